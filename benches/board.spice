@@ -1,0 +1,32 @@
+* ============================================================================
+* board.spice             sources and board parts around gyre
+* ============================================================================
+
+* Shared by the whole-circuit benches. It reads the parameters vdd (rail),
+* vstep (a rail step at 50 us, back at 60 us), test (1 for test mode) and
+* tclock (clock period).
+
+.subckt board vin vss vout vref clk en test
+
+* supply rail, 0.2 ohm and 100 nF on the board
+vsupply vsupply vss pwl(0 {vdd} 50u {vdd} 51u {vdd+vstep} 60u {vdd+vstep} 61u {vdd})
+rsupply vsupply vin 0.2
+cdecouple vin vss 100n
+
+* reference: 40 us soft start from a buffered source of 300 ohm
+vref_src vref_src vss pwl(0 0 1u 0 41u 1.2)
+rref vref_src vref 300
+
+* clock and control at rail levels, 1 ns edges through 1 kOhm
+vclock clk_src vss pulse(0 {vdd} {tclock/2} 1n 1n {tclock/2-1n} {tclock})
+rclock clk_src clk 1k
+venable en_src vss pwl(0 0 1u 0 1.001u {vdd})
+renable en_src en 1k
+vtest test_src vss {test*vdd}
+rtest test_src test 1k
+
+* output capacitor, 10 nF with 20 mOhm in series
+cout vout cout_esr 10n
+resr cout_esr vss 20m
+
+.ends board

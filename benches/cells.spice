@@ -1,0 +1,10 @@
+* ============================================================================
+* cells.spice             leaf cells as netlisted by make
+* ============================================================================
+
+* signoff replaces these with its own copies of the listed cells.
+.include ../build/netlist/power_unit.spice
+.include ../build/netlist/array_bias.spice
+.include ../build/netlist/aux_ldo.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/bias.spice

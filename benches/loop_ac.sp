@@ -1,0 +1,93 @@
+GYRE auxiliary loop gain by double injection
+* ============================================================================
+* loop_ac.sp              auxiliary loop phase margin at a load
+* ============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells.spice
+.include ../spice/power_array.spice
+.include therm_sources.spice
+
+.param vdd=1.8 iload=3.4m code=0
+.options num_threads=1
+
+* supplies, reference and logic levels
+vsupply vsupply 0 {vdd}
+rsupply vsupply vin 0.2
+cdecouple vin 0 100n
+vss vss 0 0
+vref_src vref_src 0 1.2
+rref vref_src vref 300
+vassist assist_src 0 {vdd}
+rassist assist_src assist_en 2k
+vclock clk_src 0 {vdd}
+rclock clk_src clk 1k
+
+* auxiliary LDO with its bias, comparator load and the array at a fixed code
+xbias vin vss tail_aux tail_rep casc bias
+xaux vref fb vout vsense vtap tail_aux casc assist_en vin vss aux_ldo
+xcomp clk vsense vtap more vin vss comparator
+xbias_array vref vrep vrep vgon tail_rep vin vss array_bias
+xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
++ therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15 therm_16
++ therm_17 therm_18 therm_19 therm_20 therm_21 therm_22 therm_23 therm_24
++ therm_25 therm_26 therm_27 therm_28 therm_29 therm_30 therm_31 therm_32
++ therm_33 therm_34 therm_35 therm_36 therm_37 therm_38 therm_39 therm_40
++ therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47 therm_48
++ therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55 therm_56
++ therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 vgon vout vin vss
++ power_array
+xtherm therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
++ therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15 therm_16
++ therm_17 therm_18 therm_19 therm_20 therm_21 therm_22 therm_23 therm_24
++ therm_25 therm_26 therm_27 therm_28 therm_29 therm_30 therm_31 therm_32
++ therm_33 therm_34 therm_35 therm_36 therm_37 therm_38 therm_39 therm_40
++ therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47 therm_48
++ therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55 therm_56
++ therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 vss therm_sources code={code}
+
+* loop broken between vout and the OTA input
+vprobe vout fb dc 0 ac 0
+iprobe 0 fb dc 0 ac 0
+
+* output capacitor and resistive load
+cout vout cout_esr 10n
+resr cout_esr 0 20m
+rload vout 0 {1.2/iload}
+
+.control
+* The loop is measured at the highest code that still leaves the auxiliary
+* current above its target, the top of the dither band.
+let top = 0
+let next = 1
+while next < 64
+  alterparam code = $&next
+  reset
+  op
+  if v(vsense) < v(vtap)
+    break
+  end
+  let top = next
+  let next = next + 1
+end
+alterparam code = $&top
+reset
+print top
+
+* voltage injection, then current injection
+alter @vprobe[acmag] = 1
+ac dec 40 1k 100meg
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1k 100meg
+
+let tv = -ac1.v(vout) / ac1.v(fb)
+let ti = ac2.vprobe#branch / (1 + ac2.vprobe#branch)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_re loop_im
+.endc
+.end
