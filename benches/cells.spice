@@ -8,3 +8,4 @@
 .include ../build/netlist/aux_ldo.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/bias.spice
+.include ../build/netlist/release_clamp.spice

@@ -37,7 +37,7 @@ meas tran step_max    max v(vout) from=50u to=70u
 meas tran step_min    min v(vout) from=50u to=70u
 let rise = step_max - before_step
 let fall = before_step - step_min
-let deviation_mv = 1e3 * ((rise > fall) * rise + (rise <= fall) * fall)
+let deviation_mv = 1e3 * (rise + fall + abs(rise - fall)) / 2
 print deviation_mv
 .endc
 .end

@@ -24,9 +24,10 @@ vclock clk_src 0 {vdd}
 rclock clk_src clk 1k
 
 * auxiliary LDO with its bias, comparator load and the array at a fixed code
-xbias vin vss tail_aux tail_rep casc bias
+xbias vin vss tail_aux tail_rep casc tail_clamp bias
 xaux vref fb vout vsense vtap tail_aux casc assist_en vin vss aux_ldo
 xcomp clk vsense vtap more vin vss comparator
+xclamp vout vref tail_clamp allow vin vss release_clamp
 xbias_array vref vrep vrep vgon tail_rep vin vss array_bias
 xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
 + therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15 therm_16
@@ -35,7 +36,7 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
 + therm_33 therm_34 therm_35 therm_36 therm_37 therm_38 therm_39 therm_40
 + therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47 therm_48
 + therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55 therm_56
-+ therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 vgon vout vin vss
++ therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow vgon vout vin vss
 + power_array
 xtherm therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
 + therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15 therm_16
@@ -77,13 +78,13 @@ print top
 * voltage injection, then current injection
 alter @vprobe[acmag] = 1
 ac dec 40 1k 100meg
+let tv = -v(vout) / v(fb)
+set voltage_run = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1k 100meg
-
-let tv = -ac1.v(vout) / ac1.v(fb)
-let ti = ac2.vprobe#branch / (1 + ac2.vprobe#branch)
-let loop = (tv * ti - 1) / (tv + ti + 2)
+let ti = vprobe#branch / (1 + vprobe#branch)
+let loop = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 let loop_re = real(loop)
 let loop_im = imag(loop)
 set wr_singlescale

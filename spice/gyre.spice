@@ -10,7 +10,7 @@
 + code_out_1 code_out_0
 
 * bias and auxiliary LDO
-xbias vin vss tail_aux tail_rep casc bias
+xbias vin vss tail_aux tail_rep casc tail_clamp bias
 xaux  vref vout vout vsense vtap tail_aux casc assist_en vin vss aux_ldo
 
 * array current loop
@@ -36,8 +36,11 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + therm_32 therm_33 therm_34 therm_35 therm_36 therm_37 therm_38 therm_39
 + therm_40 therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47
 + therm_48 therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55
-+ therm_56 therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 vgon vout
-+ vin vss power_array
++ therm_56 therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow vgon
++ vout vin vss power_array
+
+* release clamp: every unit off while VOUT is 5% high
+xclamp vout vref tail_clamp allow vin vss release_clamp
 
 * wire load estimates between blocks
 cw_vsense vsense vss 20f
