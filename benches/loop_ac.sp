@@ -23,11 +23,17 @@ rassist assist_src assist_en 2k
 vclock clk_src 0 {vdd}
 rclock clk_src clk 1k
 
+* The release clamp is left out: its output stays high at the working point,
+* and its 1.2 MOhm divider is no load beside the 10 nF and the load resistor.
+* Its hysteresis gives ngspice's gmin stepping a second stable state to fail on.
+vallow allow_src 0 {vdd}
+rallow allow_src allow 2k
+vtail_clamp tail_clamp 0 0.5
+
 * auxiliary LDO with its bias, comparator load and the array at a fixed code
 xbias vin vss tail_aux tail_rep casc tail_clamp bias
 xaux vref fb vout vsense vtap tail_aux casc assist_en vin vss aux_ldo
 xcomp clk vsense vtap more vin vss comparator
-xclamp vout vref tail_clamp allow vin vss release_clamp
 xbias_array vref vrep vrep vgon tail_rep vin vss array_bias
 xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
 + therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15 therm_16
@@ -58,19 +64,22 @@ rload vout 0 {1.2/iload}
 
 .control
 * The loop is measured at the highest code that still leaves the auxiliary
-* current above its target, the top of the dither band.
-let top = 0
-let next = 1
-while next < 64
-  alterparam code = $&next
+* current above its target, the top of the dither band. The sense falls with
+* the code, so the code is found by bisection.
+let low = 0
+let high = 64
+while high - low > 1
+  let middle = floor((low + high) / 2)
+  alterparam code = $&middle
   reset
   op
-  if v(vsense) < v(vtap)
-    break
+  if v(vsense) > v(vtap)
+    let low = middle
+  else
+    let high = middle
   end
-  let top = next
-  let next = next + 1
 end
+let top = low
 alterparam code = $&top
 reset
 print top

@@ -40,7 +40,7 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + vout vin vss power_array
 
 * release clamp: every unit off while VOUT is 5% high
-xclamp vout vref tail_clamp allow vin vss release_clamp
+xclamp vout vref tail_clamp assist_en allow vin vss release_clamp
 
 * wire load estimates between blocks
 cw_vsense vsense vss 20f

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=vout}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=vref}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=tail}
+C {ipin.sym} -600 -300 0 0 {name=p7 lab=assist_en}
 C {opin.sym} -520 -280 0 0 {name=p4 lab=allow}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=vin}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=vss}
@@ -191,7 +192,26 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 170 0 0 {name=l94 lab=allow}
-C {lab_pin.sym} 2520 230 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 2520 230 0 0 {name=l95 lab=gate_low}
 C {lab_pin.sym} 2480 200 0 1 {name=l96 lab=hold}
 C {lab_pin.sym} 2520 200 0 0 {name=l97 lab=vss}
-T {allow is low while VOUT is above the trip level} 2570 180 0 0 0.2 0.2 {}
+T {allow is low while VOUT is above the trip level and the assist is on} 2570 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 40 0 0 {name=M14 L=0.15 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 10 0 0 {name=l98 lab=vin}
+C {lab_pin.sym} 2920 70 0 0 {name=l99 lab=allow}
+C {lab_pin.sym} 2880 40 0 1 {name=l100 lab=assist_en}
+C {lab_pin.sym} 2920 40 0 0 {name=l101 lab=vin}
+T {holds allow high in test mode and while en is low,
+so the forced code reaches the output} 2970 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 170 0 0 {name=l102 lab=gate_low}
+C {lab_pin.sym} 2920 230 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 2880 200 0 1 {name=l104 lab=assist_en}
+C {lab_pin.sym} 2920 200 0 0 {name=l105 lab=vss}
+T {in series with M13} 2970 180 0 0 0.2 0.2 {}

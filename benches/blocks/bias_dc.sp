@@ -19,7 +19,8 @@ Raux    aux_d   tail_aux  1k
 Rrep    rep_d   tail_rep  1k
 Rcasc   casc_d  casc      1k
 
-Xdut    vin 0 tail_aux tail_rep casc bias
+Xdut    vin 0 tail_aux tail_rep casc tail_clamp bias
+Vclamp  tail_clamp 0 0.5
 
 .nodeset v(xdut.nb)=0.5 v(xdut.su)=0
 

@@ -7,6 +7,9 @@ GYRE power_unit DC bench
 .include ../../build/netlist/power_unit.spice
 .include ../../build/netlist/array_bias.spice
 .options num_threads=1
+
+* release clamp output, high
+Vallow allow 0 {vdd}
 .param vdd=1.8
 
 *-------------------------------------------------------------------------------
@@ -36,9 +39,8 @@ ron_lo   drive_lo on_lo 2k
 
 vmeas_on   vout drain_on  0
 vmeas_off  vout drain_off 0
-xon   on_hi vgon drain_on  vin 0 power_unit
-xoff  on_lo vgon drain_off vin 0 power_unit
-
+xon   on_hi allow vgon drain_on  vin 0 power_unit
+xoff  on_lo allow vgon drain_off vin 0 power_unit
 *-------------------------------------------------------------------------------
 * operating points at 1.8 V and 1.62 V
 *-------------------------------------------------------------------------------

@@ -20,8 +20,9 @@ Vvout   vout_src  0     PWL(0 1.2 20u 1.2 160u 1.34 300u 1.2)
 Rvout   vout_src  vout  1
 
 * ---------------- device and load ---------------------------------
-Xdut    vout vref tail hold vin 0 release_clamp
-Chold   hold  0   250f
+Xdut    vout vref tail assist allow vin 0 release_clamp
+Vassist assist 0 {vdd}
+Callow  allow 0   600f
 
 .tran 0.1u 300u 0 0.2u
 
@@ -31,8 +32,8 @@ run
 * trip and release at hold = VIN / 2
 let half = 0.5 * vdd
 let excess = v(vout) - v(vref)
-meas tran t_trip    when v(hold) = $&half rise=1
-meas tran t_release when v(hold) = $&half fall=1
+meas tran t_trip    when v(xdut.hold) = $&half rise=1
+meas tran t_release when v(xdut.hold) = $&half fall=1
 meas tran trip_v    find excess at=t_trip
 meas tran release_v find excess at=t_release
 let trip_mv = 1e3 * trip_v
@@ -43,7 +44,7 @@ let hysteresis_mv = trip_mv - release_mv
 meas tran i_vin  avg i(Vvin)  from=10u to=20u
 meas tran i_vout avg i(Vvout) from=10u to=20u
 meas tran i_vref avg i(Vref)  from=10u to=20u
-meas tran hold_idle max v(hold) from=10u to=20u
+meas tran hold_idle max v(xdut.hold) from=10u to=20u
 let vin_ua = -1e6 * i_vin
 let vout_ua = -1e6 * i_vout
 let vref_na = -1e9 * i_vref

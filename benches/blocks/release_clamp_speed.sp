@@ -21,8 +21,9 @@ Rvout   vout_src  vout  1
 
 * ---------------- device and load ---------------------------------
 * 64 driver gates and their route
-Xdut    vout vref tail hold vin 0 release_clamp
-Chold   hold  0   250f
+Xdut    vout vref tail assist allow vin 0 release_clamp
+Vassist assist 0 {vdd}
+Callow  allow 0   600f
 
 .control
 
@@ -30,18 +31,18 @@ Chold   hold  0   250f
 let half = 0.5 * vdd
 set half = "$&half"
 dc Vvout 1.2 1.35 0.0002
-meas dc trip_dc when v(hold) = $half rise=1
+meas dc trip_dc when v(xdut.hold) = $half rise=1
 set trip_dc = "$&trip_dc"
 dc Vvout 1.35 1.2 -0.0002
-meas dc release_dc when v(hold) = $half fall=1
+meas dc release_dc when v(xdut.hold) = $half fall=1
 set release_dc = "$&release_dc"
 
 * ramps at 1 V/us
 tran 0.02n 4u 0 0.05n
 meas tran t_cross_up   when v(vout) = $trip_dc rise=1
-meas tran t_hold_up    when v(hold) = $half rise=1
+meas tran t_hold_up    when v(xdut.hold) = $half rise=1
 meas tran t_cross_down when v(vout) = $release_dc fall=1
-meas tran t_hold_down  when v(hold) = $half fall=1
+meas tran t_hold_down  when v(xdut.hold) = $half fall=1
 
 let trip_mv = 1e3 * ($trip_dc - 1.2)
 let release_mv = 1e3 * ($release_dc - 1.2)

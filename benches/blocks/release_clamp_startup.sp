@@ -30,21 +30,22 @@ Rout_a  vout_a_src  vout_a  1
 Rout_b  vout_b_src  vout_b  1
 
 * ---------------- devices and loads -------------------------------
-Xa      vout_a vref tail_a hold_a vin 0 release_clamp
-Xb      vout_b vref tail_b hold_b vin 0 release_clamp
-Ca      hold_a 0 250f
-Cb      hold_b 0 250f
+Xa      vout_a vref tail_a assist allow_a vin 0 release_clamp
+Xb      vout_b vref tail_b assist allow_b vin 0 release_clamp
+Vassist assist 0 {vdd}
+Ca      allow_a 0 600f
+Cb      allow_b 0 600f
 
 .tran 10n 80u 0 20n
 
 .control
 run
 let half = 0.5 * vdd
-meas tran hold_a_max max v(hold_a) from=0 to=80u
-meas tran hold_a_end find v(hold_a) at=80u
-meas tran hold_b_end find v(hold_b) at=80u
-meas tran hold_b_late max v(hold_b) from=40u to=80u
-meas tran t_b_release when v(hold_b) = $&half fall=last
+meas tran hold_a_max max v(xa.hold) from=0 to=80u
+meas tran hold_a_end find v(xa.hold) at=80u
+meas tran hold_b_end find v(xb.hold) at=80u
+meas tran hold_b_late max v(xb.hold) from=40u to=80u
+meas tran t_b_release when v(xb.hold) = $&half fall=last
 meas tran vref_b_release find v(vref) at=t_b_release
 meas tran vout_b_release find v(vout_b) at=t_b_release
 let b_release_us = 1e6 * t_b_release
