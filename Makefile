@@ -26,12 +26,15 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
 
 # Generated SPICE, committed beside its generator
-generated: spice/power_array.spice spice/gyre_ctrl.spice
+generated: spice/power_array.spice spice/gyre_ctrl.spice benches/therm_sources.spice
 
 spice/power_array.spice: spice/power_array.tcl
 	tclsh $< $@
 
 spice/gyre_ctrl.spice: spice/controller.tcl
+	tclsh $< $@
+
+benches/therm_sources.spice: benches/therm.tcl
 	tclsh $< $@
 
 # Controller for d_cosim
@@ -46,13 +49,14 @@ $(COSIM): rtl/gyre_ctrl.sv rtl/gyre_ctrl_cosim.v
 
 # Steady state at tt and its plot
 doc/plots/steady_tt.png: build scripts/plot.tcl benches/steady.sp
-	signoff sim signoff/gyre.toml steady --corner tt | tee build/steady_tt.log
-	tclsh scripts/plot.tcl build/signoff/gyre/spec/steady $@
+	signoff sim signoff/gyre.toml steady --corner tt --samples 0 | tee build/steady_tt.log
+	tclsh scripts/plot.tcl build/signoff/gyre.sim.steady/spec/steady/tt $@
 
 # Tests: the project's own, then sign-off of every configuration
 test: build own-tests signoff
 
 own-tests:
+	@mkdir -p build/tests
 	tclsh tests/all.tcl
 
 signoff:

@@ -40,16 +40,18 @@ foreach row [measure::read_table [file join $folder vout.dat] 2] {
 close $handle
 
 set script [open [file join $work plot.gp] w]
-puts $script [string map [list @PNG@ $png @WORK@ $work] {
+puts $script [string map [list @PNG@ $png @WORK@ $work @CORNER@ [file tail $folder]] {
 set terminal pngcairo size 640,480 font ",9"
 set output "@PNG@"
 set multiplot layout 2,1
 set grid
 set key bottom right
 set xrange [0:60]
+set title "steady, 3.4 mA, schematic: @CORNER@"
 set ylabel "VOUT (V)"
 set yrange [0:1.4]
 plot "@WORK@/vout.txt" using 1:2 with lines lw 1 title "vout"
+unset title
 set xlabel "time (us)"
 set ylabel "code"
 set yrange [0:*]
