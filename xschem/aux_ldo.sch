@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+aux_ldo.sch  auxiliary LDO with sense copy and tap
+------------------------------------------------------------} -400 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=vref}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=fb}
 C {iopin.sym} 2600 -320 0 0 {name=p3 lab=vout}

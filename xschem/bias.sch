@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+bias.sch  beta-multiplier bias with start-up
+------------------------------------------------------------} -400 -250 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vin}
 C {iopin.sym} -400 60 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 120 0 0 {name=p3 lab=tail_aux}

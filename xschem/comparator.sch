@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+comparator.sch  StrongARM comparator with SR latch
+------------------------------------------------------------} -400 -250 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=inp}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=inn}

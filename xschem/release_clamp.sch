@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+release_clamp.sch  output over-voltage clamp of the array
+------------------------------------------------------------} -600 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=vout}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=vref}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=tail}

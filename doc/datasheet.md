@@ -1,0 +1,51 @@
+# GYRE datasheet
+
+GYRE regulates a 1.62 to 1.98 V rail to 1.2 V at up to 10 mA in SKY130, from -20 to 85 C, with 10 nF and 20 mOhm of output capacitance off-chip. The figures below come from `signoff run signoff/gyre.toml` on the schematic netlists (no layout is extracted yet) and name the bench that made them. The project's table of results gives every row of the specification with its worst corner.
+
+## 1. Pins
+
+The top-level cell `gyre` (`spice/gyre.spice`) has the following pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vin` | supply | 1.62 to 1.98 V rail, also the logic supply |
+| `vss` | ground | |
+| `vout` | output | 1.2 V, 10 nF with 20 mOhm in series off-chip |
+| `vref` | input | 1.2 V reference from a buffered source of at most 300 Ohm |
+| `clk` | input | 1 MHz, rail levels |
+| `en` | input | enable, active high |
+| `test` | input | test mode, taken at the rising edge of `en` |
+| `code_in_5` to `code_in_0` | input | forced code in test mode |
+| `code_out_5` to `code_out_0` | output | settled code in normal mode, forced code in test mode |
+
+## 2. Modes
+
+The modes are set by `en` and by `test` at the rising edge of `en`.
+
+| Mode | Entered by | Array | Auxiliary LDO | Release clamp |
+|---|---|---|---|---|
+| Off | `en` low | code 0, all units off | off | inactive |
+| Normal | `en` rising with `test` low | code moved by the loop | on | active |
+| Test | `en` rising with `test` high | code from `code_in` | off | inactive |
+
+In normal mode the comparator decides at each falling clock edge whether the auxiliary current is above its target (about 0.6 mA at tt, following the sheet resistance of res_high_po), and the controller adds or removes one unit at the next rising edge. `code_out` loads the lower code of a one-unit dither after two reversals in a row, the lowest code after eight clocks within a span of two codes, or the end code after two clocks of asking past 0 or 63. The release clamp turns every array unit off while VOUT is about 64 mV above VREF, so a release into sleep cannot carry VOUT toward VIN.
+
+Test mode is left only through `en` low, because the auxiliary LDO cannot sink and a high forced code would otherwise hold VOUT high.
+
+## 3. Wake-up
+
+The reference is expected to rise from 0 to 1.2 V over 40 us after `en` rises. The auxiliary LDO takes over once VREF passes about 0.6 V, and the array's on-level rail `vgon` is held at VIN until VREF passes about 0.8 V, so no unit conducts before the replica loop works. The code then follows the load. At 3.4 mA and 1.62 V the output last enters 1.2 V +/- 3% 39.9 us after enable at the slowest corner (`startup`, ss_cold). `doc/plots/steady_tt.png` shows the wake-up into 3.4 mA at tt (`make`, `steady`).
+
+## 4. Tester procedure
+
+A dead unit or a marginal comparator cannot be told apart from the regulated output, so each unit is checked in test mode.
+
+1. Hold `en` low, set `test` high, and load `vout` with 350 Ohm.
+2. Raise `en` with VREF at 1.2 V and the clock running. The auxiliary LDO and the release clamp stay off.
+3. Apply each code from 0 to 63 on `code_in` and let VOUT settle for at least 30 us (nine time constants of 350 Ohm and 10 nF) after the next rising clock edge.
+4. VOUT must rise at every code step. The smallest step, between codes 62 and 63, is 3.78 mV at tt (`test_mode`), against a limit of 0.2 mV.
+5. Lower `en` to leave test mode.
+
+## 5. Limitations
+
+The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79 mV at tt and 83 mV at ff_hot (`release`) while the clamp holds the array off and the code counts down, about 47 us. At light load, with the code at 0, the output sits up to about 20 mV above 1.2 V, because the auxiliary LDO's own load regulation then sets it (`aux_ldo_dc`, schematic, tt).
