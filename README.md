@@ -80,7 +80,7 @@ The first cut meets every transistor row on the schematic, with the following po
 | Point | Figure | Where it bites |
 |---|---|---|
 | Mean output at ff_hot sits high | 1.2168 V in the worst of 6 samples, against 1.22 V | `mean_output` under a longer mismatch run, because the auxiliary OTA's gain is about 6 and the pass device's VSG falls at VSD 0.78 V |
-| Replica sets every unit current | unit-to-replica ratio 46.9 to 60.9 in 12 tt_mm samples (`array_bias_loop`, block bench) | `spare_units` at ss_cold and 85 C, now 8 |
+| Replica sets every unit current | unit-to-replica ratio 46.9 to 60.9 in 12 tt_mm samples (`power_unit_dc`, block bench, seed 11) | `spare_units` at ss_cold and 85 C, now 8 |
 | Light-load output | about 20 mV high at 0.1 mA with the code at 0 (`aux_ldo_dc`, block bench, tt) | no row yet, listed in the datasheet |
 | Off-unit leakage at ff_hot | about 0.4 uA a unit into VOUT (`power_unit_dc`, block bench, ff_hot) | light loads at ff_hot |
 | Extraction | none of the blocks is drawn | every row that the specification states on extracted transistors |
