@@ -1,13 +1,13 @@
-=======================
+========================
 GYRE design review table
-=======================
+========================
 
 1. Plan review
 ==============
 
-The plan was reviewed before design work by working concrete cases through it
-at the worst corner. Each row below gives the failing case, its severity, the
-fix taken into the design, and the bench or test that covers it. A bench named
+The findings below came from working concrete cases through the plan at the
+worst corner before design work. Each row gives the failing case, its
+severity, the fix taken into the design, and the bench or test that covers it. A bench named
 here is a deck under ``benches/`` judged by ``signoff``. Where a row is not
 yet met, ``signoff/pending`` lists it with its figure.
 
