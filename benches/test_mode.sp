@@ -35,8 +35,11 @@ rcode0 code0 code_in_0 1k
 
 rload vout vss 350
 
-* The clock runs at 100 kHz, so each code is registered within 10 us and the
-* output has 30 us, nine time constants of 350 ohm and 10 nF, to settle.
+* The forced code reaches the array through the clocked controller, which a
+* DC operating point never clocks, so each code's operating point is read as
+* the settled end of a transient dwell. The clock runs at 100 kHz, so each
+* code is registered within 10 us and the output has 30 us, nine time
+* constants of 350 ohm and 10 nF, to settle.
 .control
 save v(vout)
 tran 40u 2560u 0 0.5u
