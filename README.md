@@ -58,7 +58,7 @@ Every row below was judged by `signoff run signoff/gyre.toml`, run by `.ci/run` 
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines and judges every bench against the locked limits in `signoff/gyre.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints. The other tools are xschem, ngspice 45 with d_cosim, Verilator, Tcl with tcllib, gnuplot and the sky130A PDK under `PDK_ROOT`.
 
-The first whole-circuit bench, `steady` at tt (60 us with the controller in d_cosim), took about 45 s of CPU on one thread (`signoff sim signoff/gyre.toml steady --corner tt`, schematic netlists), against the 1.6 minutes that the plan allowed. A whole `.ci/run` took 625 s on 8 cores, with 70 minutes of CPU.
+The first whole-circuit bench, `steady` at tt (60 us with the controller in d_cosim), took about 45 s of CPU on one thread (`signoff sim signoff/gyre.toml steady --corner tt`, schematic netlists), against the 1.6 minutes that the plan allowed. A whole `.ci/run` in a clean clone took 578 s on 8 cores, with 65 minutes of CPU.
 
 ## 3. Layout of the repository
 
@@ -83,4 +83,5 @@ The first cut meets every transistor row on the schematic, with the following po
 | Replica sets every unit current | unit-to-replica ratio 46.9 to 60.9 in 12 tt_mm samples (`power_unit_dc`, block bench, seed 11) | `spare_units` at ss_cold and 85 C, now 8 |
 | Light-load output | about 20 mV high at 0.1 mA with the code at 0 (`aux_ldo_dc`, block bench, tt) | no row yet, listed in the datasheet |
 | Off-unit leakage at ff_hot | about 0.4 uA a unit into VOUT (`power_unit_dc`, block bench, ff_hot) | light loads at ff_hot |
+| Dither at ff_hot | the code spans 12 to 14 in the settled window of `steady`, against one unit at tt and ss_cold, and the ripple is 9.3 mV | `ripple` and `mean_output` at ff_hot |
 | Extraction | none of the blocks is drawn | every row that the specification states on extracted transistors |
