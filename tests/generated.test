@@ -7,13 +7,19 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+proc contents {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc regenerated {script committed} {
     set fresh [file join [temporaryDirectory] [file tail $committed]]
     exec tclsh [file join $::root $script] $fresh
-    set handle [open $fresh r]; set new [read $handle]; close $handle
-    set handle [open [file join $::root $committed] r]; set old [read $handle]; close $handle
+    set new [contents $fresh]
     file delete $fresh
-    expr {$new eq $old}
+    expr {$new eq [contents [file join $::root $committed]]}
 }
 
 test power-array {power_array.spice is what power_array.tcl writes} -body {
@@ -29,9 +35,7 @@ test therm-sources {therm_sources.spice is what therm.tcl writes} -body {
 } -result 1
 
 test unit-count {the array holds 64 units, unit 64 tied off} -body {
-    set handle [open [file join $::root spice power_array.spice] r]
-    set text [read $handle]
-    close $handle
+    set text [contents [file join $::root spice power_array.spice]]
     list [regexp -all -line {^xunit_\d+ } $text] [regexp -line {^xunit_63 vss } $text]
 } -result {64 1}
 
