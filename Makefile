@@ -64,3 +64,54 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Long runs outside CI, with their results recorded in doc/runs/
+# ----------------------------------------------------------------------------
+
+SAMPLES        := 30
+MISMATCH_RUNS  := steady:tt steady:ss_cold steady:ff_hot full_load:ss_cold:temp=85
+CROSSINGS      := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ss_passives_low ff_passives_high
+CROSSING_BENCH := bias_start bias_loop loop_ac steady
+
+.PHONY: mismatch crossings
+
+# A run that misses a row still leaves its samples, so its exit is not fatal.
+mismatch: build
+	@mkdir -p build/mismatch doc/runs
+	@for run in $(MISMATCH_RUNS); do \
+	    set -- $$(echo $$run | tr ':' ' '); \
+	    folder=build/mismatch/$$1_$$2$${3:+_$$3}; \
+	    echo "== $$1 at $$2 $${3:-}, $(SAMPLES) samples"; \
+	    signoff sim signoff/gyre.toml $$1 --corner $$2 $${3:+--at $$3} --samples $(SAMPLES) \
+	        --out $$folder >$$folder.log 2>&1 || echo "$$folder: signoff sim exited non-zero"; \
+	    tail -n 3 $$folder.log; \
+	done
+	tclsh scripts/mismatch.tcl build/mismatch/table.md \
+	    build/mismatch/steady_tt:steady.vout_mean_v:1.18:1.22 \
+	    build/mismatch/steady_ss_cold:steady.vout_mean_v:1.18:1.22 \
+	    build/mismatch/steady_ff_hot:steady.vout_mean_v:1.18:1.22 \
+	    build/mismatch/steady_tt:steady.ripple_mv::10 \
+	    build/mismatch/steady_ss_cold:steady.ripple_mv::10 \
+	    build/mismatch/steady_ff_hot:steady.ripple_mv::10 \
+	    build/mismatch/full_load_ss_cold_temp=85:full_load.spare_units:4: \
+	    build/mismatch/full_load_ss_cold_temp=85:full_load.error_mv::20
+	{ echo "Written by \`make mismatch\` (scripts/mismatch.tcl) on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, netlists as signoff/gyre.toml gives them."; \
+	  echo; cat build/mismatch/table.md; } >doc/runs/mismatch.md
+
+# Each block's shortest bench once at each crossing corner.
+crossings: build
+	@mkdir -p build/crossings doc/runs
+	@rm -f build/crossings/rows.md
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCH); do \
+	    folder=build/crossings/$${bench}_$$corner; \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/extra/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out $$folder >$$folder.log 2>&1; status=$$?; \
+	    grep -E "^$$bench $$corner" $$folder.log || true; \
+	    if [ -f $$folder/spec/table.md ]; then tail -n +3 $$folder/spec/table.md >>build/crossings/rows.md; \
+	    else echo "| $$bench | | | | $$corner | | | run failed (exit $$status), see its log |" >>build/crossings/rows.md; fi; \
+	done; done
+	{ echo "Written by \`make crossings\` on $$(date -u +%Y-%m-%d), one nominal run a bench and corner, netlists as signoff/gyre.toml gives them."; \
+	  echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
+	  cat build/crossings/rows.md; } >doc/runs/crossings.md
