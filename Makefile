@@ -4,17 +4,19 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := power_unit array_bias aux_ldo comparator bias release_clamp
+CELLS    := power_unit array_bias aux_ldo comparator bias release_clamp output_discharge
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/ctrl/gyre_ctrl_cosim.so
+LAYOUTS  := bias aux_ldo
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists cosim generated test own-tests signoff clean
+.PHONY: all build netlists layout layout-plots cosim generated test own-tests signoff clean
 
 all: build doc/plots/steady_tt.png
 
-build: netlists generated cosim
+build: netlists generated cosim layout
 
 # Leaf netlists
 netlists: $(NETLISTS)
@@ -24,6 +26,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(@D) -N $(@F) $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
+
+# Drawn blocks, one Magic script each
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	@test -f $@ || (cat build/layout/$*.log; exit 1)
+
+# Pictures of the drawn blocks, KLayout in batch
+layout-plots: $(LAYOUTS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/layout/%.gds layout/plot.rb
+	klayout -b -r layout/plot.rb -rd gds=$< -rd png=$@ -rd width=900 \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Generated SPICE, committed beside its generator
 generated: spice/power_array.spice spice/gyre_ctrl.spice benches/therm_sources.spice

@@ -200,10 +200,6 @@ C {lab_pin.sym} 980 -150 0 0 {name=l90 lab=su}
 C {lab_pin.sym} 1020 -120 0 0 {name=l91 lab=nb}
 C {lab_pin.sym} 1020 -150 0 0 {name=l92 lab=vss}
 T {injects from pg into nb while su is high} 1070 -190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 250 0 0 {name=Cw_nb m=1 value=20f}
-C {lab_pin.sym} 1600 220 0 0 {name=l93 lab=nb}
-C {lab_pin.sym} 1600 280 0 0 {name=l94 lab=vss}
-T {wire load estimate} 1630 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 250 0 0 {name=Mtclamp L=2 W=1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -26,7 +26,10 @@ Xdut    vin 0 tail_aux tail_rep casc tail_clamp bias
 Vclamp  tail_clamp 0 0.5
 
 * ---------------- working and zero states --------------------------
+* The rail starts up under uic too: a step on vin through Rvin would
+* kick nb up through the p-channel junctions and start the core alone.
 .nodeset v(xdut.nb)=0.5 v(xdut.su)=0
+.ic v(vin)={v0}
 .ic v(xdut.pg)={pg0} v(xdut.nb)=0 v(xdut.rs)=0 v(xdut.r1)=0 v(xdut.r2)=0
 +   v(xdut.r3)=0 v(xdut.su)=0 v(xdut.su1)=0 v(xdut.su2)=0 v(xdut.su3)=0
 +   v(xdut.su4)=0 v(xdut.su5)=0 v(xdut.su6)=0 v(xdut.su7)=0
