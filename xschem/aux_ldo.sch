@@ -17,9 +17,6 @@ C {iopin.sym} 2600 -160 0 0 {name=p7 lab=casc}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=assist_en}
 C {iopin.sym} 2600 -80 0 0 {name=p9 lab=vin}
 C {iopin.sym} 2600 -40 0 0 {name=p10 lab=vss}
-T {aux_ldo.sch  auxiliary LDO leaf cell} -400 -760 0 0 0.5 0.5 {}
-L 4 -400 -780 2700 -780 {}
-L 4 -400 -700 2700 -700 {}
 T {Error amplifier} 0 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=1 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,14 +94,15 @@ mult=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l33 lab=pass_gate}
 C {lab_pin.sym} 500 30 0 0 {name=l34 lab=rout_1}
 C {lab_pin.sym} 480 0 0 1 {name=l35 lab=vss}
-T {100 kOhm, R_out 52 kOhm. Gate pole 1.9x unity gain at ss_cold, 0.9 mA} 540 -20 0 0 0.2 0.2 {}
+T {with R21 and R22, 125 kOhm: R_out near 60 kOhm above the lag zero,
+the gate pole near 3 MHz, twice the 1.4 MHz crossover} 540 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 100 0 0 {name=R2
 L=105
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 500 70 0 0 {name=l36 lab=rout_1}
-C {lab_pin.sym} 500 130 0 0 {name=l37 lab=mirror}
+C {lab_pin.sym} 500 130 0 0 {name=l37 lab=rout_2}
 C {lab_pin.sym} 480 100 0 1 {name=l38 lab=vss}
 T {Pass device and assist switch} 1000 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M5 L=0.15 W=1000 nf=100 mult=1
@@ -125,10 +123,6 @@ C {lab_pin.sym} 980 -200 0 1 {name=l44 lab=assist_en}
 C {lab_pin.sym} 1020 -170 0 0 {name=l45 lab=pass_gate}
 C {lab_pin.sym} 1020 -200 0 0 {name=l46 lab=vin}
 T {holds the pass gate at vin against the 14 uA tail} 1060 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 0 0 0 {name=Cw_pass_gate m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -30 0 0 {name=l47 lab=pass_gate}
-C {lab_pin.sym} 1000 30 0 0 {name=l48 lab=vss}
-T {wire load estimate} 1040 -20 0 0 0.2 0.2 {}
 T {Current sense} 1600 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M7 L=0.15 W=10.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,7 +139,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l53 lab=sense_drain}
 C {lab_pin.sym} 1580 -200 0 1 {name=l54 lab=casc}
-C {lab_pin.sym} 1620 -170 0 0 {name=l55 lab=vsense}
+C {lab_pin.sym} 1620 -170 0 0 {name=l55 lab=sense_top}
 C {lab_pin.sym} 1620 -200 0 0 {name=l56 lab=vin}
 T {six diode fingers at 6 uA, so the copy drain sits near vout} 1660 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1
@@ -163,7 +157,7 @@ L=105
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -430 0 0 {name=l61 lab=vsense}
+C {lab_pin.sym} 2100 -430 0 0 {name=l61 lab=sense_top}
 C {lab_pin.sym} 2100 -370 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 2080 -400 0 1 {name=l63 lab=vss}
 T {50 kOhm, 0.3 V at 6 uA} 2140 -420 0 0 0.2 0.2 {}
@@ -232,11 +226,60 @@ mult=1}
 C {lab_pin.sym} 2300 270 0 0 {name=l85 lab=divider_6}
 C {lab_pin.sym} 2300 330 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 2280 300 0 1 {name=l87 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=C1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -130 0 0 {name=l88 lab=vsense}
 C {lab_pin.sym} 2100 -70 0 0 {name=l89 lab=vss}
-T {1 pF, 50 ns with the sense resistor} 2140 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+T {0.6 pF, 45 ns behind 75 kOhm, same as vtap} 2140 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l90 lab=vtap}
 C {lab_pin.sym} 2100 130 0 0 {name=l91 lab=vss}
-T {2 pF against comparator kickback} 2140 80 0 0 0.2 0.2 {}
+T {0.6 pF, 45 ns behind 75 kOhm (6 units over 2), same as vsense} 2140 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 250 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 650 220 0 0 {name=l92 lab=lag}
+C {lab_pin.sym} 650 280 0 0 {name=l93 lab=mirror}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 250 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 750 220 0 0 {name=l94 lab=lag}
+C {lab_pin.sym} 750 280 0 0 {name=l95 lab=mirror}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 250 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 850 220 0 0 {name=l96 lab=lag}
+C {lab_pin.sym} 850 280 0 0 {name=l97 lab=mirror}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 250 0 0 {name=C6 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 950 220 0 0 {name=l98 lab=lag}
+C {lab_pin.sym} 950 280 0 0 {name=l99 lab=mirror}
+T {4 x 5 pF in series with R1, R2, R21, R22: lag zero near 64 kHz,
+below the lowest crossover (0.14 MHz, 0.1 mA, ff_hot), so the DC gain is
+that of the five-transistor OTA. Bottom plates (c1) on the mirror node.} 650 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2000 -250 0 0 {name=R19
+L=105
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 -280 0 0 {name=l100 lab=sense_top}
+C {lab_pin.sym} 2000 -220 0 0 {name=l101 lab=vsense}
+C {lab_pin.sym} 1980 -250 0 1 {name=l102 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 -250 0 0 {name=R20
+L=105
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2100 -280 0 0 {name=l103 lab=sense_top}
+C {lab_pin.sym} 2100 -220 0 0 {name=l104 lab=vsense}
+C {lab_pin.sym} 2080 -250 0 1 {name=l105 lab=vss}
+T {two units in parallel, 25 kOhm, so vsense sees 75 kOhm like vtap} 1700 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=R21
+L=105
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 170 0 0 {name=l106 lab=rout_2}
+C {lab_pin.sym} 400 230 0 0 {name=l107 lab=lag}
+C {lab_pin.sym} 380 200 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 200 0 0 {name=R22
+L=105
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 500 170 0 0 {name=l109 lab=rout_2}
+C {lab_pin.sym} 500 230 0 0 {name=l110 lab=lag}
+C {lab_pin.sym} 480 200 0 1 {name=l111 lab=vss}
+T {two units in parallel, 25 kOhm} 540 190 0 0 0.2 0.2 {}

@@ -1,93 +1,103 @@
-* aux_ldo_dc.sp  auxiliary LDO regulation, sense levels and quiescent current
-* ------------------------------------------------------------------
+GYRE auxiliary LDO regulation, sense levels and branch currents
+* ============================================================================
+* aux_ldo_dc.sp           output error against load, quiescent branches
+* ============================================================================
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/aux_ldo.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/comparator.spice
 .options num_threads=1
 .param vdd=1.8
-.param iaux=0.6m
 
-* ------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------
-Vvin    vin        0          {vdd}
-Vref    vref_src   0          1.2
-Rref    vref_src   vref       300
+* ----------------------------------------------------------------------------
+* Supplies, reference and logic levels
+* ----------------------------------------------------------------------------
 
-* bias block stand-in, NMOS mirror outputs
-Itail   vin        tail_ref   14u
-XMtr    tail_ref   tail_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-XMt     tail       tail_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-Icasc   vin        casc_ref   1u
-XMcr    casc_ref   casc_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-XMc     casc       casc_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+vsupply  vsupply  0         {vdd}
+rsupply  vsupply  vin       0.2
+vref_src vref_src 0         1.2
+rref     vref_src vref      300
+venable  en_src   0         {vdd}
+renable  en_src   assist_en 2k
+vclock   clk_src  0         {vdd}
+rclock   clk_src  clk       1k
 
-* standard-cell drive of assist_en
-Ven     en_drv     0          {vdd}
-Ren     en_drv     assist_en  2k
+* ----------------------------------------------------------------------------
+* Bias, device under test and comparator
+* ----------------------------------------------------------------------------
 
-* ------------------------------------------------------------------
-* Device under test and load
-* ------------------------------------------------------------------
-Vfb     vout       fb         0
-Xldo    vref fb vout vsense vtap tail casc assist_en vin 0 aux_ldo
-Iload   vout       0          {iaux}
-Cout    vout       esr        10n
-Resr    esr        0          20m
+* tail_rep and tail_clamp feed other blocks, held here at their working level
+xbias    vin 0 tail_aux tail_rep casc tail_clamp bias
+vrep     tail_rep   0 0.5
+vclamp   tail_clamp 0 0.5
 
-* comparator input stand-in
-Csense  vsense     0          10f
-Ctap    vtap       0          10f
+xldo     vref vout vout vsense vtap tail_aux casc assist_en vin 0 aux_ldo
+xcomp    clk vsense vtap more vin 0 comparator
+cw_sense vsense 0 20f
+cw_tap   vtap   0 20f
+
+iload    vout 0   0.6m
+cout     vout esr 10n
+resr     esr  0   20m
 
 .control
 
-* ------------------------------------------------------------------
-* Output error against load, VIN 1.8 V and 1.62 V
-* ------------------------------------------------------------------
-alter vvin dc = 1.8
-alter ven dc = 1.8
-dc iload 0.1m 3m 0.05m
-let err = 1000*(v(vout) - v(vref))
-meas dc error_mv_1v80_0p1ma find err at=0.1m
-meas dc error_mv_1v80_0p6ma find err at=0.6m
-meas dc error_mv_1v80_0p9ma find err at=0.9m
-meas dc error_mv_1v80_3ma   find err at=3m
+* ----------------------------------------------------------------------------
+* DC gain from 0.1 to 0.6 mA
+* ----------------------------------------------------------------------------
 
-* sense and tap
-meas dc vsense_v_0p1ma find v(vsense) at=0.1m
-meas dc vsense_v_0p6ma find v(vsense) at=0.6m
-meas dc vsense_v_0p9ma find v(vsense) at=0.9m
-meas dc vtap_v         find v(vtap)   at=0.6m
-meas dc itarget_a when v(vsense)=v(vtap)
-let itarget_ma = 1000*itarget_a
-echo itarget_ma = $&itarget_ma
-
-alter vvin dc = 1.62
-alter ven dc = 1.62
-dc iload 0.1m 3m 0.05m
-let err = 1000*(v(vout) - v(vref))
-meas dc error_mv_1v62_0p1ma find err at=0.1m
-meas dc error_mv_1v62_0p6ma find err at=0.6m
-meas dc error_mv_1v62_0p9ma find err at=0.9m
-meas dc error_mv_1v62_3ma   find err at=3m
-
-* ------------------------------------------------------------------
-* Quiescent branches at 0.6 mA, VIN 1.8 V
-* ------------------------------------------------------------------
-alter vvin dc = 1.8
-alter ven dc = 1.8
+* At tt the pass gate rises by about 120 mV from 0.6 to 0.1 mA. The output
+* moves by that step over the DC gain from vout to the pass gate.
 alter iload dc = 0.6m
 op
-let iq_ota_ua   = 1e6*@m.xmt.msky130_fd_pr__nfet_01v8[id]
-let iq_sense_ua = 1e6*@m.xldo.xm7.msky130_fd_pr__pfet_01v8[id]
-let iq_casc_ua  = 1e6*@m.xmc.msky130_fd_pr__nfet_01v8[id]
-let iq_tap_ua   = -1e6*i(vref)
-echo iq_ota_ua = $&iq_ota_ua
-echo iq_sense_ua = $&iq_sense_ua
-echo iq_casc_ua = $&iq_casc_ua
-echo iq_tap_ua = $&iq_tap_ua
-echo pass_gate_v = $&v(xldo.pass_gate)
-echo mirror_v = $&v(xldo.mirror)
-echo tail_v = $&v(tail)
-echo sense_drain_v = $&v(xldo.sense_drain)
+let gate_0p6ma = v(xldo.pass_gate)
+let vout_0p6ma = v(vout)
+set gate_0p6ma = "$&gate_0p6ma"
+set vout_0p6ma = "$&vout_0p6ma"
+alter iload dc = 0.1m
+op
+let gate_step_mv = 1000 * (v(xldo.pass_gate) - $gate_0p6ma)
+let vout_step_mv = 1000 * (v(vout) - $vout_0p6ma)
+let dc_gain = gate_step_mv / vout_step_mv
+print gate_step_mv vout_step_mv dc_gain
+
+* ----------------------------------------------------------------------------
+* Quiescent branches at 0.6 mA
+* ----------------------------------------------------------------------------
+
+alter iload dc = 0.6m
+op
+let iq_ota_ua   = 1e6 * (@m.xldo.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xldo.xm2.msky130_fd_pr__nfet_01v8[id])
+let iq_sense_ua = 1e6 * abs(@m.xldo.xm7.msky130_fd_pr__pfet_01v8[id])
+let iq_casc_ua  = 1e6 * abs(@m.xldo.xm9.msky130_fd_pr__pfet_01v8[id])
+let iq_tap_ua   = -1e6 * i(vref_src)
+let vsense_v    = v(vsense)
+let vtap_v      = v(vtap)
+let gate_v      = v(xldo.pass_gate)
+let mirror_v    = v(xldo.mirror)
+let tail_v      = v(tail_aux)
+print iq_ota_ua iq_sense_ua iq_casc_ua iq_tap_ua vsense_v vtap_v gate_v mirror_v tail_v
+
+* ----------------------------------------------------------------------------
+* Output error against load
+* ----------------------------------------------------------------------------
+
+foreach supply 1.62 1.8 1.98
+  alter vsupply dc = $supply
+  alter venable dc = $supply
+  alter vclock dc = $supply
+  dc iload 0.05m 3m 0.05m
+  let error = 1000 * (v(vout) - 1.2)
+  meas dc error_mv_0p1ma find error at=0.1m
+  meas dc error_mv_0p6ma find error at=0.6m
+  meas dc error_mv_0p9ma find error at=0.9m
+  meas dc error_mv_3ma   find error at=3m
+  meas dc itarget when v(vsense)=v(vtap)
+  let itarget_ma = 1000 * itarget
+  echo vin $supply
+  print itarget_ma
+  destroy all
+end
 .endc
 .end

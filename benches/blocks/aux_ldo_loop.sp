@@ -1,74 +1,78 @@
-* aux_ldo_loop.sp  auxiliary LDO loop gain by double injection
-* ------------------------------------------------------------------
+GYRE auxiliary LDO loop gain by double injection
+* ============================================================================
+* aux_ldo_loop.sp         loop gain, crossover and margin at three loads
+* ============================================================================
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/aux_ldo.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/comparator.spice
 .options num_threads=1
 .param vdd=1.8
-.param iaux=0.6m
 
-* ------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------
-Vvin    vin        0          {vdd}
-Vref    vref_src   0          1.2
-Rref    vref_src   vref       300
+* ----------------------------------------------------------------------------
+* Supplies, reference and logic levels
+* ----------------------------------------------------------------------------
 
-* bias block stand-in, NMOS mirror outputs
-Itail   vin        tail_ref   14u
-XMtr    tail_ref   tail_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-XMt     tail       tail_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-Icasc   vin        casc_ref   1u
-XMcr    casc_ref   casc_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-XMc     casc       casc_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+vsupply  vsupply  0         {vdd}
+rsupply  vsupply  vin       0.2
+cdecouple vin     0         100n
+vref_src vref_src 0         1.2
+rref     vref_src vref      300
+venable  en_src   0         {vdd}
+renable  en_src   assist_en 2k
+vclock   clk_src  0         {vdd}
+rclock   clk_src  clk       1k
 
-Ven     en_drv     0          {vdd}
-Ren     en_drv     assist_en  2k
+* ----------------------------------------------------------------------------
+* Bias and comparator
+* ----------------------------------------------------------------------------
 
-* ------------------------------------------------------------------
-* Loop break between vout and fb
-* ------------------------------------------------------------------
-Vinj    inj        ret        dc 0 ac 1
-Vix     inj        fb         0
-Viy     ret        vout       0
-Iinj    0          inj        dc 0 ac 0
+xbias    vin 0 tail_aux tail_rep casc tail_clamp bias
+vrep     tail_rep   0 0.5
+vclamp   tail_clamp 0 0.5
+xcomp    clk vsense vtap more vin 0 comparator
+cw_sense vsense 0 20f
+cw_tap   vtap   0 20f
 
-Xldo    vref fb vout vsense vtap tail casc assist_en vin 0 aux_ldo
-Iload   vout       0          {iaux}
-Cout    vout       esr        10n
-Resr    esr        0          20m
+* ----------------------------------------------------------------------------
+* Loop broken between vout and fb
+* ----------------------------------------------------------------------------
 
-* comparator input stand-in
-Csense  vsense     0          10f
-Ctap    vtap       0          10f
+vprobe   vout fb dc 0 ac 0
+iprobe   0    fb dc 0 ac 0
+
+xldo     vref fb vout vsense vtap tail_aux casc assist_en vin 0 aux_ldo
+iload    vout 0   0.6m
+cout     vout esr 10n
+resr     esr  0   20m
 
 .control
 foreach load 0.1m 0.6m 0.9m
   alter iload dc = $load
 
-  * voltage injection
-  alter @vinj[acmag] = 1
-  alter @iinj[acmag] = 0
-  ac dec 40 1k 1g
-  let tv = -v(vout)/v(fb)
+  * voltage injection, then current injection
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 1 100meg
+  let tv = -v(vout) / v(fb)
+  set voltage_run = $curplot
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1 100meg
+  let ti = vprobe#branch / (1 + vprobe#branch)
+  let loop = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 
-  * current injection
-  alter @vinj[acmag] = 0
-  alter @iinj[acmag] = 1
-  ac dec 40 1k 1g
-  let ti = -i(viy)/i(vix)
-
-  let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-  let tdb = db(tloop)
-  let tph = 180/pi*cph(tloop)
-  meas ac ugf when tdb=0 fall=1
-  meas ac phase_ugf find tph at=ugf
-  meas ac dc_gain_db find tdb at=1k
-  let pm = 180 + phase_ugf
-  let ugf_mhz = ugf/1e6
-  echo iaux $load
-  echo ugf_mhz = $&ugf_mhz
-  echo phase_margin_deg = $&pm
-  echo loop_gain_db = $&dc_gain_db
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac crossover when loop_db=0 fall=1
+  meas ac phase_deg find loop_deg at=crossover
+  meas ac gain_10hz_db find loop_db at=10
+  meas ac gain_1mhz_db find loop_db at=1meg
+  let phase_margin_deg = 180 + phase_deg
+  let crossover_mhz = crossover / 1e6
+  echo iload $load
+  print crossover_mhz phase_margin_deg gain_10hz_db gain_1mhz_db
   destroy all
 end
 .endc

@@ -1,39 +1,43 @@
-* aux_ldo_step.sp  auxiliary LDO load steps around 0.6 mA
-* ------------------------------------------------------------------
+GYRE auxiliary LDO load steps around 0.6 mA
+* ============================================================================
+* aux_ldo_step.sp         unit step, 1.7 mA step and its release
+* ============================================================================
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/aux_ldo.spice
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/comparator.spice
 .options num_threads=1
 .param vdd=1.8
 
-* ------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------
-Vvin    vin        0          {vdd}
-Vref    vref_src   0          1.2
-Rref    vref_src   vref       300
+* ----------------------------------------------------------------------------
+* Supplies, reference and logic levels
+* ----------------------------------------------------------------------------
 
-* bias block stand-in, NMOS mirror outputs
-Itail   vin        tail_ref   14u
-XMtr    tail_ref   tail_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-XMt     tail       tail_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-Icasc   vin        casc_ref   1u
-XMcr    casc_ref   casc_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-XMc     casc       casc_ref   0   0  sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+vsupply  vsupply  0         {vdd}
+rsupply  vsupply  vin       0.2
+cdecouple vin     0         100n
+vref_src vref_src 0         1.2
+rref     vref_src vref      300
+venable  en_src   0         {vdd}
+renable  en_src   assist_en 2k
+vclock   clk_src  0         {vdd}
+rclock   clk_src  clk       1k
 
-Ven     en_drv     0          {vdd}
-Ren     en_drv     assist_en  2k
+* ----------------------------------------------------------------------------
+* Bias, device under test and comparator
+* ----------------------------------------------------------------------------
 
-* ------------------------------------------------------------------
-* Device under test and stepped load
-* ------------------------------------------------------------------
-Vfb     vout       fb         0
-Xldo    vref fb vout vsense vtap tail casc assist_en vin 0 aux_ldo
-Cout    vout       esr        10n
-Resr    esr        0          20m
+xbias    vin 0 tail_aux tail_rep casc tail_clamp bias
+vrep     tail_rep   0 0.5
+vclamp   tail_clamp 0 0.5
 
-* comparator input stand-in
-Csense  vsense     0          10f
-Ctap    vtap       0          10f
+xldo     vref vout vout vsense vtap tail_aux casc assist_en vin 0 aux_ldo
+xcomp    clk vsense vtap more vin 0 comparator
+cw_sense vsense 0 20f
+cw_tap   vtap   0 20f
+cout     vout esr 10n
+resr     esr  0   20m
 
 * one array unit at 10 us, then 1.7 mA at 40 us, each released 15 us later
 Iload   vout       0          pwl(0 0.6m  10u 0.6m  10.1u 0.8m  25u 0.8m  25.1u 0.6m
@@ -42,6 +46,7 @@ Iload   vout       0          pwl(0 0.6m  10u 0.6m  10.1u 0.8m  25u 0.8m  25.1u 
 .tran 2n 70u 0 10n
 
 .control
+save v(vout)
 run
 
 * unit step
