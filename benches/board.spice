@@ -4,9 +4,10 @@
 
 * Shared by the whole-circuit benches. It reads the parameters vdd (rail),
 * vstep (a rail step at 50 us, back at 60 us), test (1 for test mode) and
-* tclock (clock period).
+* tclock (clock period). The instance parameter enable (default 1) set to 0
+* keeps en low for the whole run.
 
-.subckt board vin vss vout vref clk en test
+.subckt board vin vss vout vref clk en test params: enable=1
 
 * supply rail, 0.2 ohm and 100 nF on the board
 vsupply vsupply vss pwl(0 {vdd} 50u {vdd} 51u {vdd+vstep} 60u {vdd+vstep} 61u {vdd})
@@ -20,7 +21,7 @@ rref vref_src vref 300
 * clock and control at rail levels, 1 ns edges through 1 kOhm
 vclock clk_src vss pulse(0 {vdd} {tclock/2} 1n 1n {tclock/2-1n} {tclock})
 rclock clk_src clk 1k
-venable en_src vss pwl(0 0 1u 0 1.001u {vdd})
+venable en_src vss pwl(0 0 1u 0 1.001u {vdd*enable})
 renable en_src en 1k
 vtest test_src vss {test*vdd}
 rtest test_src test 1k

@@ -9,3 +9,4 @@
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/release_clamp.spice
+.include ../build/netlist/output_discharge.spice

@@ -28,7 +28,7 @@ rcode0 code_in_0 vss 1k
 rload vout vss {1.2/iload}
 
 .control
-save v(vout) @rload[i] i(v.xboard.vsupply) @m.xdut.xaux.xm5.msky130_fd_pr__pfet_01v8[id] code_out_5
+save v(vout) @rload[i] i(v.xboard.vsupply) i(v.xdut.vaux) code_out_5
 + code_out_4 code_out_3 code_out_2 code_out_1 code_out_0 xdut.therm_0 xdut.therm_1 xdut.therm_2
 + xdut.therm_3 xdut.therm_4 xdut.therm_5 xdut.therm_6 xdut.therm_7 xdut.therm_8 xdut.therm_9
 + xdut.therm_10 xdut.therm_11 xdut.therm_12 xdut.therm_13 xdut.therm_14 xdut.therm_15 xdut.therm_16
@@ -44,8 +44,8 @@ meas tran vout_mean_v avg v(vout) from=45u to=60u
 meas tran vout_pp     pp  v(vout) from=45u to=60u
 meas tran iin_mean    avg i(v.xboard.vsupply) from=45u to=60u
 meas tran iload_mean  avg @rload[i] from=45u to=60u
-meas tran aux_min     min @m.xdut.xaux.xm5.msky130_fd_pr__pfet_01v8[id] from=45u to=60u
-meas tran aux_mean    avg @m.xdut.xaux.xm5.msky130_fd_pr__pfet_01v8[id] from=45u to=60u
+meas tran aux_min     min i(v.xdut.vaux) from=45u to=60u
+meas tran aux_mean    avg i(v.xdut.vaux) from=45u to=60u
 let ripple_mv = vout_pp * 1e3
 let iin = -iin_mean
 let efficiency_pct = 100 * iload_mean / iin

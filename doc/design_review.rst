@@ -163,3 +163,95 @@ Two further cases were found by reading the plan and the specification.
        about 100 ns.
      - ``gyre_ctrl``, and ``code_out_changes`` of ``steady``. The logic bench
        sequence is not built yet.
+
+3. Review of the first landing
+==============================
+
+The landed first cut was run at its corners on its schematic netlists. Every
+locked row held, and the cases below showed where the margin was too thin or
+a condition outside the rows failed. Figures of the fixes are in the README's
+table of results and in ``doc/runs/``, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 0.1 mA with the code at 0: the auxiliary OTA's gain of about 6 leaves
+       VOUT 42.9 mV high at ff_hot.
+     - serious
+     - Four 5 pF MIM units in series with the 125 kOhm output resistor of
+       the OTA, so the resistor sets R_out only above a lag zero near
+       64 kHz and the DC gain is the OTA's own (24 to 64 over corners).
+     - ``light_load`` (project row ``light_load``, every corner), and
+       ``loop_ac`` at 0.1 mA.
+   * - L2
+     - Mean output at ff_hot: nominal 1.2148 V, 30-sample nominal plus
+       3 sigma 1.2216 V.
+     - serious
+     - That of L1.
+     - ``steady`` (row ``mean_output``), and ``make mismatch`` with
+       30 samples at each corner (``doc/runs/mismatch.md``).
+   * - L3
+     - Spare units at ss_cold, 85 C, 1.62 V: 8 nominal, sigma 4.7 units
+       from one 0.3 um2 replica finger.
+     - serious
+     - Unit and replica at L = 0.18 um and the replica resistor at
+       233 kOhm, so a unit carries 0.26 mA and 10 mA needs about 42 units.
+       The replica's own mismatch is unchanged, and the margin comes from
+       the larger unit.
+     - ``full_load`` (row ``spare_units``), and ``make mismatch`` at
+       ss_cold and 85 C.
+   * - L4
+     - Design notes cited files under ``build/`` that were never committed,
+       one of them in Python.
+     - minor
+     - Every figure in ``doc/notes/`` now names a committed bench
+       (``aux_ldo_vsg``, ``aux_ldo_loop``, ``aux_ldo_dc`` among them).
+     - Document only.
+   * - L5
+     - No block page for ``aux_ldo`` or ``release_clamp``.
+     - minor
+     - ``doc/blocks/aux_ldo.md`` and ``doc/blocks/release_clamp.md``.
+     - Document only.
+   * - L6
+     - ``bias_start`` loaded the bias with ideal sources through 1 kOhm.
+     - minor
+     - Each output is loaded by the input pair or diode that it feeds, and
+       the rail and the pins around the bias start at their initial values
+       so a supply step does not start the core by itself.
+     - ``bias_start`` (rows ``bias_start`` of both configurations) and the
+       planted fault ``bias_start_slip``.
+   * - L7
+     - ff_hot, code 0, 10 uA: 64 off units and the off pass device leak
+       about 30 uA into VOUT, which climbs to 1.469 V. With ``en`` low VOUT
+       rests at 1.455 V.
+     - serious
+     - Units at L = 0.18 um leak about 10 nA each at ff_hot. New leaf cell
+       ``output_discharge``: an NMOS switch from VOUT to ground, driven
+       from ``en`` (not ``assist_en``, which is low in test mode too).
+     - ``sleep`` (project row ``sleep_load``) and ``disabled`` (project row
+       ``disabled_output``), every corner.
+   * - L8
+     - ff_hot dithers over codes 12 to 14 with 9.3 mV of ripple, because
+       ``vgon`` recovers from each unit's kick in 0.86 us.
+     - minor
+     - ``vgon`` decoupling at 18 pF, so the array step is 93 to 96 %
+       settled 500 ns after it. Not met in full: the larger unit of L3 and
+       the lag of L1 keep a three-code dither at tt and ff_hot, and the
+       ripple is above its 10 mV design target there (README, section 4).
+     - ``steady`` (row ``ripple``, limit 20 mV), and the code span that it
+       prints.
+   * - L9
+     - ``vsense`` had 0.97 pF behind 48.7 kOhm and ``vtap`` 1.98 pF behind
+       73 kOhm, so the kicks differed and moved the threshold by about
+       6 mV.
+     - minor
+     - Both inputs see 75 kOhm of res_high_po units and 0.6 pF of MIM.
+     - ``comparator_decide``, driven through copies of the aux_ldo's own
+       networks (kicks within 3 % of each other at every corner).

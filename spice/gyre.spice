@@ -11,7 +11,11 @@
 
 * bias and auxiliary LDO
 xbias vin vss tail_aux tail_rep casc tail_clamp bias
-xaux  vref vout vout vsense vtap tail_aux casc assist_en vin vss aux_ldo
+xaux  vref vout aux_out vsense vtap tail_aux casc assist_en vin vss aux_ldo
+
+* The auxiliary current is read here, because the drawn pass device is
+* extracted finger by finger and has no single device to probe.
+vaux aux_out vout 0
 
 * array current loop
 xcomp clk vsense vtap more vin vss comparator
@@ -41,6 +45,9 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 
 * release clamp: every unit off while VOUT is 5% high
 xclamp vout vref tail_clamp assist_en allow vin vss release_clamp
+
+* output held at ground while en is low
+xdischarge en vout vin vss output_discharge
 
 * wire load estimates between blocks
 cw_vsense vsense vss 20f

@@ -14,7 +14,7 @@ C {opin.sym} -1300 -200 0 0 {name=p4 lab=vgon}
 C {iopin.sym} -1300 -150 0 0 {name=p5 lab=tail}
 C {iopin.sym} -1300 -100 0 0 {name=p6 lab=vin}
 C {iopin.sym} -1300 -50 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MR L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MR L=0.18 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -22,29 +22,30 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vin}
 C {lab_pin.sym} 20 -270 0 1 {name=l2 lab=vrep}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vgon}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vin}
-T {one power_unit finger, 4 uA at balance} 90 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {one power_unit finger, 5.1 uA at balance} 90 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=37.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l5 lab=vrep}
 C {lab_pin.sym} 0 -70 0 1 {name=l6 lab=mid1}
 C {lab_pin.sym} -20 -100 0 0 {name=l7 lab=vss}
-T {six 50 kOhm segments, 300 kOhm to set 4 uA at VREF 1.2 V} 150 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R2 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {six 39 kOhm segments, 233 kOhm, so a unit carries 0.26 mA at tt
+and the array has about 20 units to spare at ss, 85 C, 1.62 V and 10 mA} 150 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R2 L=37.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l8 lab=mid1}
 C {lab_pin.sym} 0 30 0 1 {name=l9 lab=mid2}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R3 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R3 L=37.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 70 0 1 {name=l11 lab=mid2}
 C {lab_pin.sym} 0 130 0 1 {name=l12 lab=mid3}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=R4 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=R4 L=37.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l14 lab=mid3}
 C {lab_pin.sym} 0 230 0 1 {name=l15 lab=mid4}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R5 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R5 L=37.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 1 {name=l17 lab=mid4}
 C {lab_pin.sym} 0 330 0 1 {name=l18 lab=mid5}
 C {lab_pin.sym} -20 300 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R6 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R6 L=37.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l20 lab=mid5}
 C {lab_pin.sym} 0 430 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l22 lab=vss}
@@ -85,11 +86,12 @@ C {lab_pin.sym} -580 -230 0 1 {name=l35 lab=vin}
 C {lab_pin.sym} -580 -170 0 1 {name=l36 lab=vgon}
 C {lab_pin.sym} -620 -200 0 0 {name=l37 lab=mirror}
 C {lab_pin.sym} -580 -200 0 1 {name=l38 lab=vin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=CD model=cap_mim_m3_1 W=30 L=30 MF=14 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=CD model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 1 {name=l39 lab=vgon}
 C {lab_pin.sym} 500 -270 0 1 {name=l40 lab=vin}
-T {25 pF holds the vgon step to 1.9 to 2.5 mV per unit switched
-and sets the dominant pole of the replica loop} 560 -320 0 0 0.25 0.25 {}
+T {18 pF, the dominant pole of the replica loop
+kept small, so the array step is back within 5% half a clock after a
+unit switches. The 3.5 mV kick per unit then costs no more charge.} 560 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 500 0 0 {name=MD1 L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

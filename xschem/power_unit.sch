@@ -13,7 +13,7 @@ C {ipin.sym} -400 -100 0 0 {name=p2 lab=vgon}
 C {iopin.sym} -400 -50 0 0 {name=p3 lab=vout}
 C {iopin.sym} -400 0 0 0 {name=p4 lab=vin}
 C {iopin.sym} -400 50 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MU L=0.15 W=2 nf=1 mult=50
+C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MU L=0.18 W=2 nf=1 mult=50
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -23,8 +23,9 @@ C {lab_pin.sym} 680 -100 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 720 -100 0 1 {name=l4 lab=vin}
 T {50 copies of the array_bias replica finger (2 um)
 mult, not nf, because the kit's VTH shift takes the total W of an nf device
-0.2 mA at VSD 0.42 V, 0.29 V above VDSAT at ss, -20 and 85 C
-L 0.15 for the least gate charge and the highest vgon at ss_cold} 280 -20 0 0 0.25 0.25 {}
+0.26 mA at tt, saturated at VSD 0.42 V at ss, 1.62 V, -20 and 85 C
+L 0.18, not 0.15: off current at ff_hot falls from 0.4 uA to 8 nA a unit
+for 17% more gate charge and a lower vgon (0.60 V at ss_cold)} 280 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

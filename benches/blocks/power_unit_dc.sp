@@ -6,6 +6,7 @@ GYRE power_unit DC bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/power_unit.spice
 .include ../../build/netlist/array_bias.spice
+.include ../../build/netlist/bias.spice
 .options num_threads=1
 
 * release clamp output, high
@@ -20,10 +21,11 @@ vrefsrc  vref_src 0  1.2
 rref     vref_src vref 300
 vout     vout     0  1.2
 
-* tail sink, standing for the bias block's NMOS mirror output
-ibias    vin  bias_n  2u
-xbias_d  bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-xbias_o  tail   bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+* tail from the bias cell, its other outputs held at their working levels
+xbias_gen   vin 0 tail_aux tail casc tail_clamp bias
+vtail_aux   tail_aux   0 0.5
+vcasc       casc       0 0.6
+vtail_clamp tail_clamp 0 0.5
 
 *-------------------------------------------------------------------------------
 * bias cell with its loop closed, and two units
@@ -42,10 +44,10 @@ vmeas_off  vout drain_off 0
 xon   on_hi allow vgon drain_on  vin 0 power_unit
 xoff  on_lo allow vgon drain_off vin 0 power_unit
 *-------------------------------------------------------------------------------
-* operating points at 1.8 V and 1.62 V
+* operating points at 1.98 V, 1.8 V and 1.62 V
 *-------------------------------------------------------------------------------
 .control
-foreach supply 1.8 1.62
+foreach supply 1.98 1.8 1.62
   alterparam vdd=$supply
   reset
   op

@@ -5,6 +5,7 @@ GYRE power_unit switching bench
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/array_bias.spice
+.include ../../build/netlist/bias.spice
 .include ../../build/netlist/power_unit.spice
 .options num_threads=1
 
@@ -20,9 +21,11 @@ vrefsrc  vref_src 0  1.2
 rref     vref_src vref 300
 vout     vout     0  1.2
 
-ibias    vin  bias_n  2u
-xbias_d  bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-xbias_o  tail   bias_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+* tail from the bias cell, its other outputs held at their working levels
+xbias_gen   vin 0 tail_aux tail casc tail_clamp bias
+vtail_aux   tail_aux   0 0.5
+vcasc       casc       0 0.6
+vtail_clamp tail_clamp 0 0.5
 
 *-------------------------------------------------------------------------------
 * bias cell, one switching unit and 47 units on
