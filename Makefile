@@ -88,6 +88,9 @@ clean:
 # ----------------------------------------------------------------------------
 
 SAMPLES        := 30
+# schematic netlists by default, since an extracted steady run takes 4 minutes;
+# make mismatch NETLISTS_FROM= runs the drawn blocks' extraction
+NETLISTS_FROM  := --schematic
 MISMATCH_RUNS  := steady:tt steady:ss_cold steady:ff_hot full_load:ss_cold:temp=85
 CROSSINGS      := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ss_passives_low ff_passives_high
 CROSSING_BENCH := bias_start bias_loop loop_ac steady
@@ -102,7 +105,7 @@ mismatch: build
 	    folder=build/mismatch/$$1_$$2$${3:+_$$3}; \
 	    echo "== $$1 at $$2 $${3:-}, $(SAMPLES) samples"; \
 	    signoff sim signoff/gyre.toml $$1 --corner $$2 $${3:+--at $$3} --samples $(SAMPLES) \
-	        --out $$folder >$$folder.log 2>&1 || echo "$$folder: signoff sim exited non-zero"; \
+	        $(NETLISTS_FROM) --out $$folder >$$folder.log 2>&1 || echo "$$folder: signoff sim exited non-zero"; \
 	    tail -n 3 $$folder.log; \
 	done
 	tclsh scripts/mismatch.tcl build/mismatch/table.md \
@@ -114,7 +117,7 @@ mismatch: build
 	    build/mismatch/steady_ff_hot:steady.ripple_mv::10 \
 	    build/mismatch/full_load_ss_cold_temp=85:full_load.spare_units:4: \
 	    build/mismatch/full_load_ss_cold_temp=85:full_load.error_mv::20
-	{ echo "Written by \`make mismatch\` (scripts/mismatch.tcl) on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, netlists as signoff/gyre.toml gives them."; \
+	{ echo "Written by \`make mismatch\` (scripts/mismatch.tcl) on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, $(if $(NETLISTS_FROM),schematic netlists of every block,netlists as signoff/gyre.toml gives them, drawn blocks extracted)."; \
 	  echo; cat build/mismatch/table.md; } >doc/runs/mismatch.md
 
 # Each block's shortest bench once at each crossing corner.
