@@ -71,6 +71,6 @@ C {lab_pin.sym} 520 420 0 1 {name=l23 lab=vout}
 C {lab_pin.sym} 520 480 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 480 450 0 0 {name=l25 lab=leak}
 C {lab_pin.sym} 520 450 0 1 {name=l26 lab=vss}
-T {1:120 sink, about 20 uA at ff_hot against the pass device's 2.7 uA
-and 60 nA at tt. It keeps the auxiliary LDO above about 20 uA at a
+T {1:120 sink, about 17 uA at ff_hot against the pass device's 2.7 uA
+and 80 nA at tt. It keeps the auxiliary LDO above about 20 uA at a
 10 uA sleep load, where its OTA would otherwise run out of gain} 590 400 0 0 0.25 0.25 {}

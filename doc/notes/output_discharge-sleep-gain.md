@@ -10,7 +10,15 @@ The off pass device still leaks 2.7 uA at ff_hot, so the auxiliary LDO carried o
 
 ## 3. Fix
 
-One off finger of the pass device (W = 10 um, L = 0.15 um, gate at VIN) feeds an NMOS diode, and a 1:120 mirror sinks its current from VOUT. The finger's leakage follows that of the pass device over process and temperature, so the sink is about 20 uA at ff_hot, 8 uA at ff and 1.62 V, 60 nA at tt and under 1 nA at ss_cold (operating points of the three devices alone at each corner). The auxiliary LDO then carries about 25 uA at a 10 uA load at ff_hot.
+One off finger of the pass device (W = 10 um, L = 0.15 um, gate at VIN) feeds an NMOS diode, and a 1:120 mirror sinks its current from VOUT. The finger's leakage follows that of the pass device over process and temperature. The table below gives the sink against the pass device's own leakage (`signoff sim benches/extra/blocks.toml output_discharge_leak --corner C`, schematic simulation).
+
+| Corner | Sink (uA) | Pass device leakage (uA) |
+|---|---|---|
+| tt | 0.077 | 0.0028 |
+| ss_cold | 0.0004 | 0.000001 |
+| ff_hot | 16.9 | 2.71 |
+
+The auxiliary LDO then carries about 24 uA at a 10 uA load at ff_hot.
 
 The table below gives the row before and after the sink (`signoff sim signoff/gyre.toml sleep --corner C`, aux_ldo and bias extracted, other blocks schematic).
 
