@@ -37,16 +37,16 @@ The sizes below are those of the schematic, with L = 0.15 um unless given.
 
 ## 4. Results
 
-The results below come from `comparator_decide.sp` (schematic simulation). The clock has 2 ns edges behind 2 kOhm, each input is fed through 50 kOhm with 1.5 pF to ground around 0.3 V, and `more` is loaded with 5 fF. The ss_cold and ff_hot figures come from corner copies of the same deck at 1.62 V, -20 C and 1.98 V, 85 C with the "high" and "low" resistor and capacitor sets.
+The results below come from `comparator_decide.sp` run at each corner as `signoff sim benches/extra/blocks.toml comparator_decide --corner C` (schematic simulation). The clock has 2 ns edges behind 2 kOhm. Each input is driven through a copy of the aux_ldo network that feeds it: `vtap` from the 1.2 V reference through its eight-unit res_high_po divider, `vsense` from a current into the sense unit and the two units in parallel behind it, each with its 0.6 pF MIM capacitor.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Decision at +1, -1, +10, -10 mV | correct | correct | correct |
-| Delay, falling `clk` to `more`, 1 mV (ns) | 2.25 | 5.6 | 1.44 |
-| Delay at 10 mV (ns) | 1.86 | 4.1 | 1.27 |
+| Delay, falling `clk` to `more`, 1 mV (ns) | 2.26 | 5.63 | 1.44 |
+| Delay at 10 mV (ns) | 1.86 | 4.10 | 1.27 |
 | `more` held across the rising edge | yes | yes | yes |
-| Kickback on one input, peak (mV) | 7.0 | 3.9 | 10.2 |
-| Kickback, differential peak (mV) | 1.3 | 1.0 | 1.5 |
-| Average supply current at 1 MHz (uA) | 0.11 | 0.08 | 0.35 |
+| Kickback on `vsense`, peak (mV) | 16.3 | 8.1 | 26.8 |
+| Kickback on `vtap`, peak (mV) | 15.8 | 7.8 | 26.2 |
+| Kickback, differential peak (mV) | 3.2 | 2.2 | 4.3 |
 
-The kickback is mostly common mode and occurs at the falling edge, when the tail node charges. It decays with the 75 ns time constant of the input filter, long before the next decision. The losing latch output peaks at 0.63 V at tt (0.53 V at ss_cold, 0.67 V at ff_hot), and the inverter behind it moves by less than 0.1 V.
+Both inputs see 75 kOhm and 0.6 pF, so the kicks on the two sides lie within 3% of each other and their difference has died away long before the next decision (residue below 16 uV at every corner).
