@@ -12,7 +12,7 @@ The comparator output `cmp_out` is driven by at most the 2 uA tail and by a tran
 
 The first inverter is minimum size, with an LVT PMOS (W = 0.42 um, L = 0.35 um) so that its switching point sits high and `cmp_out` needs a smaller swing. A feed-forward MIM capacitor from `vout` to the mirror node was also tried on a netlist copy, but it gained only 2 to 4 ns on the rising edge and was left out.
 
-The table below gives the delays of the final schematic from `benches/blocks/release_clamp_speed.sp` and its corner copies, with 250 fF on `hold` (schematic simulation).
+The table below gives the delays of the final schematic from `benches/blocks/release_clamp_speed.sp` at each corner, with 250 fF on `hold` (schematic simulation). The figures were made from corner copies of the deck, and the deck itself runs at each corner as `signoff sim benches/extra/blocks.toml release_clamp_speed --corner C`.
 
 | Corner | Tail (uA) | Trip delay (ns) | Release delay (ns) |
 |---|---|---|---|

@@ -20,7 +20,7 @@ With the inputs near 1.2 V the common source of the pair sits near 0.5 V. The re
 
 M3 and M4 are pfet_01v8_lvt with the same size, which lowers the mirror VSG to about 0.6 V at tt and 0.72 V at ss_cold, so M1 keeps more than 0.3 V of VDS at every corner. The pair was lengthened to L = 1 um (4 um2) for offset. The LVT mirror leaves a systematic offset of about +6 mV at tt, so R2 was shortened from 45 um to 41 um to bring the tt trip back near 60 mV.
 
-The table below gives the trip level of the final schematic from `benches/blocks/release_clamp_dc.sp` and its corner copies (schematic simulation).
+The table below gives the trip level of the final schematic from `benches/blocks/release_clamp_dc.sp` at each corner (schematic simulation). The figures were made from corner copies of the deck, and the deck itself runs at each corner as `signoff sim benches/extra/blocks.toml release_clamp_dc --corner C`.
 
 | Corner | Trip (mV) | Release (mV) |
 |---|---|---|
