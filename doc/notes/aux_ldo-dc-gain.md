@@ -35,3 +35,20 @@ The mean output at 3.4 mA from `steady` (schematic simulation, nominal and six f
 | ff_hot | 1.2018 | 1.2008 to 1.2040, sigma 1.5 mV |
 
 The lag costs phase margin near the zero. In `loop_ac` (schematic simulation) the margin at 0.1 mA falls from about 90 deg in the first cut to 72.1 deg at tt, 74.8 deg at ss_cold and 69.6 deg at ff_hot. From 1 to 10 mA it stays between 61.3 and 91.0 deg.
+
+## 4. Open: ripple in the dither
+
+The lag adds about 3 mV of ripple at tt, because its zero lies below the dither frequencies, so the loop dithers at its high-frequency gain and the slow part of the lag keeps a memory of about 1 mV between states. With the 0.26 mA array unit the ripple stays above its 10 mV design target at tt and ff_hot (the row limit is 20 mV). The table below gives the attempts, each a variant of this schematic run in `steady` at tt (`signoff sim signoff/gyre.toml steady --corner tt`, schematic simulation). The variants were not committed.
+
+| Variant | Ripple at tt (mV) | Other effect |
+|---|---|---|
+| 10 pF lag, 100 kOhm | 10.2 | margin at low load falls |
+| 20 pF lag, 100 kOhm | 11.9 | |
+| 30 pF lag, 100 kOhm | 12.1 | |
+| 40 pF lag, 100 kOhm | 11.8 | |
+| 300 kOhm across the 20 pF lag | 10.5 | light-load error about 18 mV at ff_hot |
+| 600 kOhm across the 20 pF lag | 11.1 | light-load error about 14 mV at ff_hot |
+| 150 kOhm output resistor | not run | margin 54.2 deg at ss_cold and 1 mA |
+| 125 kOhm output resistor, 20 pF (kept) | 10.1 | 11.6 mV at ff_hot, 4.5 mV at ss_cold |
+
+More tail current in the OTA, or a smaller array unit with a second replica finger, are the next steps.
