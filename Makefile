@@ -93,7 +93,8 @@ SAMPLES        := 30
 NETLISTS_FROM  := --schematic
 MISMATCH_RUNS  := steady:tt steady:ss_cold steady:ff_hot full_load:ss_cold:temp=85
 CROSSINGS      := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ss_passives_low ff_passives_high
-CROSSING_BENCH := bias_start bias_loop loop_ac steady
+CROSSING_BENCH := bias_start bias_loop loop_ac aux_ldo_dc aux_ldo_loop power_unit_dc array_bias_loop \
+                  comparator_decide release_clamp_dc output_discharge_dc output_discharge_leak
 
 .PHONY: mismatch crossings
 
@@ -120,19 +121,21 @@ mismatch: build
 	{ echo "Written by \`make mismatch\` (scripts/mismatch.tcl) on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, $(if $(NETLISTS_FROM),schematic netlists of every block,netlists as signoff/gyre.toml gives them, drawn blocks extracted)."; \
 	  echo; cat build/mismatch/table.md; } >doc/runs/mismatch.md
 
-# Each block's shortest bench once at each crossing corner.
+# Each block's shortest bench once at each crossing corner, the corners at once.
 crossings: build
 	@mkdir -p build/crossings doc/runs
-	@rm -f build/crossings/rows.md
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCH); do \
+	@rm -f build/crossings/rows.md build/crossings/figures.txt
+	@for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCH); do \
 	    folder=build/crossings/$${bench}_$$corner; \
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/extra/crossings.toml $$bench --corner $$corner --samples 0 \
 	        --out $$folder >$$folder.log 2>&1; status=$$?; \
-	    grep -E "^$$bench $$corner" $$folder.log || true; \
+	    grep -E "^$$bench $$corner" $$folder.log | tee -a build/crossings/figures.txt || \
+	        echo "$$bench $$corner: no figure printed (exit $$status)" | tee -a build/crossings/figures.txt; \
 	    if [ -f $$folder/spec/table.md ]; then tail -n +3 $$folder/spec/table.md >>build/crossings/rows.md; \
 	    else echo "| $$bench | | | | $$corner | | | run failed (exit $$status), see its log |" >>build/crossings/rows.md; fi; \
-	done; done
+	done ) & done; wait
 	{ echo "Written by \`make crossings\` on $$(date -u +%Y-%m-%d), one nominal run a bench and corner, netlists as signoff/gyre.toml gives them."; \
 	  echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
-	  cat build/crossings/rows.md; } >doc/runs/crossings.md
+	  cat build/crossings/rows.md; echo; echo "Figures printed by each run, as signoff sim printed them:"; echo; \
+	  echo '```'; cat build/crossings/figures.txt; echo '```'; } >doc/runs/crossings.md

@@ -1,6 +1,6 @@
 # GYRE datasheet
 
-GYRE regulates a 1.62 to 1.98 V rail to 1.2 V at up to 10 mA in SKY130, from -20 to 85 C, with 10 nF and 20 mOhm of output capacitance off-chip. The figures below come from `signoff run signoff/gyre.toml` on the schematic netlists (no layout is extracted yet) and name the bench that made them. The project's table of results gives every row of the specification with its worst corner.
+GYRE regulates a 1.62 to 1.98 V rail to 1.2 V at up to 10 mA in SKY130, from -20 to 85 C, with 10 nF and 20 mOhm of output capacitance off-chip. The figures below come from `signoff run signoff/gyre.toml`, in which `aux_ldo` and `bias` are simulated as their extracted layouts and the other blocks as their schematics, and each names the bench that made it. The project's table of results gives every row of the specification with its worst corner.
 
 ## 1. Pins
 
@@ -24,11 +24,11 @@ The modes are set by `en` and by `test` at the rising edge of `en`.
 
 | Mode | Entered by | Array | Auxiliary LDO | Release clamp |
 |---|---|---|---|---|
-| Off | `en` low | code 0, all units off | off | inactive |
+| Off | `en` low | code 0, all units off | off | inactive, VOUT held at ground |
 | Normal | `en` rising with `test` low | code moved by the loop | on | active |
 | Test | `en` rising with `test` high | code from `code_in` | off | inactive |
 
-In normal mode the comparator decides at each falling clock edge whether the auxiliary current is above its target (about 0.6 mA at tt, following the sheet resistance of res_high_po), and the controller adds or removes one unit at the next rising edge. `code_out` loads the lower code of a one-unit dither after two reversals in a row, the lowest code after eight clocks within a span of two codes, or the end code after two clocks of asking past 0 or 63. The release clamp turns every array unit off while VOUT is about 64 mV above VREF, so a release into sleep cannot carry VOUT toward VIN.
+In normal mode the comparator decides at each falling clock edge whether the auxiliary current is above its target (about 0.6 mA at tt, following the sheet resistance of res_high_po), and the controller adds or removes one unit at the next rising edge. `code_out` loads the lower code of a one-unit dither after two reversals in a row, the lowest code after eight clocks within a span of two codes, or the end code after two clocks of asking past 0 or 63. The release clamp turns every array unit off while VOUT is about 64 mV above VREF, so a release into sleep cannot carry VOUT toward VIN. While `en` is low an NMOS switch of about 230 Ohm holds VOUT at ground, and in every mode a mirror of one off pass-device finger sinks about six times the pass device's own leakage from VOUT, so leakage cannot lift a sleep load at ff_hot.
 
 Test mode is left only through `en` low, because the auxiliary LDO cannot sink and a high forced code would otherwise hold VOUT high.
 

@@ -20,4 +20,6 @@ The table below gives the switch figures from `benches/blocks/output_discharge_d
 | ss_cold | 462 uA | 217 Ohm | 1.2 pA | 7.8 us |
 | ff_hot | 407 uA | 246 Ohm | 45 pA | 7.5 us |
 
-The project row `disabled_output` (bench `disabled`, `en` low for 300 us into 10 uA) holds the whole circuit to at most 0.1 V at every corner. A first cut of MD at W 2 um held VOUT at 73 mV at ff_hot, too close to that limit, and was widened.
+The off currents above were read before the leakage sink was added to the cell. `output_discharge_dc` now reads the switch's off current together with the sink, which is 16.9 uA at ff_hot by design (note on the auxiliary gain at a sleep load).
+
+The project row `disabled_output` (bench `disabled`, `en` low for 100 us into 10 uA) holds the whole circuit to at most 0.1 V at every corner. A first cut of MD at W 2 um held VOUT at 73 mV at ff_hot, too close to that limit, and was widened.

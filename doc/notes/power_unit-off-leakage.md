@@ -12,4 +12,4 @@ The pfet_01v8 threshold rolls off steeply at the minimum length, and at ff and 8
 
 MU and the replica finger MR in `array_bias` are now L 0.18 um. An off unit leaks 10.2 nA at ff_hot and 1.98 V (`power_unit_dc.sp` at the ff_hot model section, schematic simulation), so the whole array leaks about 0.65 uA, below the auxiliary pass device's own floor of about 4 uA and well below the 10 uA sleep load. The auxiliary LDO therefore keeps conducting at every corner and holds VOUT. The cost is 17% more gate charge per unit and a VSG about 55 mV higher at ss_cold, which lowers `vgon` to 0.60 V there and still leaves the replica OTA in its working range. A longer channel would cut the leakage further, but a long pfet_01v8 needs a VSG near 1.1 V at ss_cold (note on OTA headroom at 1.62 V), which would put `vgon` below the replica OTA's tail.
 
-The new project row `sleep_load` (bench `sleep`, 10 uA for 400 us) covers the sleep case at every corner, and `disabled_output` (bench `disabled`) covers `en` low, where the output_discharge cell holds VOUT near ground.
+The new project row `sleep_load` (bench `sleep`, 0.1 mA and then 10 uA from 60 us to 160 us) covers the sleep case at every corner, and `disabled_output` (bench `disabled`) covers `en` low, where the output_discharge cell holds VOUT near ground.
