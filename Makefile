@@ -95,6 +95,8 @@ MISMATCH_RUNS  := steady:tt steady:ss_cold steady:ff_hot full_load:ss_cold:temp=
 CROSSINGS      := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ss_passives_low ff_passives_high
 CROSSING_BENCH := bias_start bias_loop loop_ac aux_ldo_dc aux_ldo_loop power_unit_dc array_bias_loop \
                   comparator_decide release_clamp_dc output_discharge_dc output_discharge_leak
+# benches that probe devices by name, which an extraction renumbers
+SCHEMATIC_ONLY := aux_ldo_dc
 
 .PHONY: mismatch crossings
 
@@ -128,14 +130,15 @@ crossings: build
 	@for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCH); do \
 	    folder=build/crossings/$${bench}_$$corner; \
 	    echo "== $$bench at $$corner"; \
-	    signoff sim benches/extra/crossings.toml $$bench --corner $$corner --samples 0 \
+	    flags=$$(case " $(SCHEMATIC_ONLY) " in *" $$bench "*) echo --schematic;; esac); \
+	    signoff sim benches/extra/crossings.toml $$bench --corner $$corner --samples 0 $$flags \
 	        --out $$folder >$$folder.log 2>&1; status=$$?; \
 	    grep -E "^$$bench $$corner" $$folder.log | tee -a build/crossings/figures.txt || \
 	        echo "$$bench $$corner: no figure printed (exit $$status)" | tee -a build/crossings/figures.txt; \
 	    if [ -f $$folder/spec/table.md ]; then tail -n +3 $$folder/spec/table.md >>build/crossings/rows.md; \
 	    else echo "| $$bench | | | | $$corner | | | run failed (exit $$status), see its log |" >>build/crossings/rows.md; fi; \
 	done ) & done; wait
-	{ echo "Written by \`make crossings\` on $$(date -u +%Y-%m-%d), one nominal run a bench and corner, netlists as signoff/gyre.toml gives them."; \
+	{ echo "Written by \`make crossings\` on $$(date -u +%Y-%m-%d), one nominal run a bench and corner, netlists as signoff/gyre.toml gives them except for $(SCHEMATIC_ONLY), which runs on the schematic."; \
 	  echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	  cat build/crossings/rows.md; echo; echo "Figures printed by each run, as signoff sim printed them:"; echo; \
 	  echo '```'; cat build/crossings/figures.txt; echo '```'; } >doc/runs/crossings.md
