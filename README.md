@@ -16,72 +16,91 @@ GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail
    en, test, code_in ──►    │  assist_en ─► aux_ldo
           │                 └─► code_out[5:0]
           └── bias (beta multiplier): OTA tails, cascode bias, clamp tail
+   en ──────────► output_discharge: VOUT to ground while en is low, leakage sink
 ```
 
 ## 1. Results
 
-Every row below was judged by `signoff run signoff/gyre.toml`, run by `.ci/run` in a clean clone of this repository, on the schematic netlists that `make` writes from `xschem/` (no block is drawn or extracted yet). The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot` is a row of the project's own, and the six rows marked pending are listed in `signoff/pending`.
+Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 8ee460c (the commits after it change documents, bench time-outs and the targets outside CI only). `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only). `power_unit`, `array_bias`, `comparator`, `release_clamp` and `output_discharge` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load` and `disabled_output` are rows of the project's own, and the six rows marked pending are listed in `signoff/pending`.
 
-| Row | Bench | Limit | tt | Worst (where) | Status |
+| Row | Bench | Limit | tt | Worst (where) | Netlists | Status |
+|---|---|---|---|---|---|---|
+| `mean_output` | `steady` | ≥ 1.18, ≤ 1.22 V | 1.1990 to 1.2028 (6 samples) | 1.2050 V (ff_hot sample 6) | aux_ldo, bias extracted | met |
+| `ripple` | `steady` | ≤ 20 mV | 10.75 | 11.505 mV (ff_hot) | aux_ldo, bias extracted | met, above the 10 mV design target |
+| `efficiency` | `steady` | ≥ 98.5 % | 98.78 | 98.779 % (tt) | aux_ldo, bias extracted | met |
+| `quiescent` | `steady` | ≤ 50 uA | 42.96 | 42.964 uA (tt) | aux_ldo, bias extracted | met |
+| `undershoot` | `load_step` | ≤ 60 mV | 17.40 | 17.981 mV (ff_hot) | aux_ldo, bias extracted | met |
+| `undershoot_stretch` | `load_step` | ≤ 40 mV | 17.40 | 17.981 mV (ff_hot) | aux_ldo, bias extracted | met (stretch) |
+| `line_step` | `line_step` | ≤ 40 mV | 8.96 | 8.959 mV (tt) | aux_ldo, bias extracted | met (stretch) |
+| `full_load_output` | `full_load` | ≤ 20 mV | 1.32 to 1.37 (2 points) | 1.374 mV (ss_cold temp=-20 vdd=1.62) | aux_ldo, bias extracted | met |
+| `spare_units` | `full_load` | ≥ 4 units | 24 to 27 (2 points) | 20 units (ss_cold temp=85 vdd=1.62) | aux_ldo, bias extracted | met |
+| `phase_margin` | `loop_ac` | ≥ 45 deg | 64.08 to 75.65 (4 points) | 58.974 deg (ss_cold iload=1m) | aux_ldo, bias extracted | met |
+| `aux_phase_margin` | `loop_ac` (`aux_ldo.toml`) | ≥ 45 deg | 72.40 to 75.64 (2 points) | 70.118 deg (ff_hot iload=0.1m) | aux_ldo extracted | met |
+| `array_bias_margin` | `bias_loop` | ≥ 45 deg | 90.69 to 90.73 (2 points) | 90.673 deg (ss_cold units=0) | aux_ldo, bias extracted | met |
+| `startup` | `startup` | ≤ 80 us | 39.81 | 39.864 us (ss_cold vdd=1.62) | aux_ldo, bias extracted | met |
+| `bias_start` | `bias_start` (`gyre.toml`, `bias.toml`) | ≤ 20 us | 2.987 | 11.411 us (ss_cold) | bias extracted | met |
+| `test_mode` | `test_mode` | ≥ 0.2 mV | 0.737 | 0.73743 mV (tt) | aux_ldo, bias extracted | met |
+| `release_overshoot` | `release` | ≤ 100 mV | 79.32 | 83.358 mV (ff_hot) | aux_ldo, bias extracted | met |
+| `light_load` | `light_load` | ≤ 20 mV | 1.645 | 7.063 mV (ff_hot) | aux_ldo, bias extracted | met |
+| `sleep_load` | `sleep` | ≤ 20 mV | 5.916 | 13.287 mV (ff_hot) | aux_ldo, bias extracted | met |
+| `disabled_output` | `disabled` | ≤ 0.1 V | 0.00004 | 0.013946 V (ff_hot) | aux_ldo, bias extracted | met |
+| `model_undershoot` | `model` | ≤ 10 mV |  | no value | | pending, not built yet |
+| `logic_bench` | `logic` | ≤ 0 failures |  | no value | | pending, not built yet |
+| `logic_reset` | `logic` | ≤ 0 outputs |  | no value | | pending, not built yet |
+| `route_violations` | `flow` | ≤ 0 violations |  | no value | | pending, not built yet |
+| `setup_slack` | `flow` | ≥ 0 ns |  | no value | | pending, not built yet |
+| `hold_slack` | `flow` | ≥ 0 ns |  | no value | | pending, not built yet |
+
+The drawn blocks pass zero-error DRC (KLayout's deck and Magic's full rules) and an LVS match in the same run. The table below gives their figures.
+
+| Block | Area and wiring | Devices matched | `signoff run` | Planted fault | Caught by |
 |---|---|---|---|---|---|
-| `mean_output` | `steady` | ≥ 1.18, ≤ 1.22 V | 1.195 to 1.204 (6 samples) | 1.2168 V (ff_hot sample 2) | met on the schematic |
-| `ripple` | `steady` | ≤ 20 mV | 3.59 | 9.3006 mV (ff_hot) | met on the schematic |
-| `efficiency` | `steady` | ≥ 98.5 % | 98.92 | 98.917 % (tt) | met on the schematic |
-| `quiescent` | `steady` | ≤ 50 uA | 38.3 | 38.301 uA (tt) | met on the schematic |
-| `undershoot` | `load_step` | ≤ 60 mV | 16.69 | 19.784 mV (ff_hot) | met on the schematic |
-| `undershoot_stretch` | `load_step` | ≤ 40 mV | 16.69 | 19.784 mV (ff_hot) | met on the schematic (stretch) |
-| `line_step` | `line_step` | ≤ 40 mV | 4.86 | 7.411 mV (ff_hot) | met on the schematic (stretch) |
-| `full_load_output` | `full_load` | ≤ 20 mV | 2.402 to 3.875 (2 points) | 5.625 mV (ss_cold temp=-20 vdd=1.62) | met on the schematic |
-| `spare_units` | `full_load` | ≥ 4 units | 14 to 17 (2 points) | 8 units (ss_cold temp=85 vdd=1.62) | met on the schematic |
-| `phase_margin` | `loop_ac` | ≥ 45 deg | 78.09 to 97.2 (4 points) | 73.238 deg (ss_cold iload=1m) | met on the schematic |
-| `array_bias_margin` | `bias_loop` | ≥ 45 deg | 90.76 to 90.81 (2 points) | 90.547 deg (ss_cold units=0) | met on the schematic |
-| `startup` | `startup` | ≤ 80 us | 39.87 | 39.887 us (ss_cold vdd=1.62) | met on the schematic |
-| `bias_start` | `bias_start` | ≤ 20 us | 0.8056 | 2.9548 us (ss_cold) | met on the schematic |
-| `test_mode` | `test_mode` | ≥ 0.2 mV | 3.779 | 3.7787 mV (tt) | met on the schematic |
-| `model_undershoot` | `model` | ≤ 10 mV |  | no value | pending, not built yet |
-| `logic_bench` | `logic` | ≤ 0 failures |  | no value | pending, not built yet |
-| `logic_reset` | `logic` | ≤ 0 outputs |  | no value | pending, not built yet |
-| `route_violations` | `flow` | ≤ 0 violations |  | no value | pending, not built yet |
-| `setup_slack` | `flow` | ≥ 0 ns |  | no value | pending, not built yet |
-| `hold_slack` | `flow` | ≥ 0 ns |  | no value | pending, not built yet |
-| `release_overshoot` | `release` | ≤ 100 mV | 78.53 | 82.772 mV (ff_hot) | met on the schematic |
+| `aux_ldo` | 41,769 um2, 2253 fF of wiring | 34 devices, 10 ports | SIGNOFF PASS | `aux_ldo_layout_slip`: sense finger drawn at the cascode's 2 um width | `lvs` |
+| `bias` | 4,502 um2, 243 fF of wiring | 25 devices, 6 ports | SIGNOFF PASS | `bias_start_slip`: start-up injection drain on `vss` in schematic and layout | `bias_start` at every corner |
+
+`doc/plots/aux_ldo_layout.png` and `doc/plots/bias_layout.png` show the layouts (`make layout-plots`).
+
+The long runs outside CI are recorded in `doc/runs/`, failures included: `mismatch.md` (`make mismatch`, 30 fixed-seed samples a run on schematic netlists) and `crossings.md` (`make crossings`, each block's own bench and the loop and start-up rows at six crossing corners, drawn blocks extracted). The whole `.ci/run` above took 3877 s on 8 cores while those runs shared the machine, against the 30 minutes aimed at. The extracted pass device adds 100 fingers to every whole-circuit bench, which now takes about 4 minutes (`steady` at tt) where the first cut took 45 s.
 
 ## 2. Use
 
-`make` netlists the leaf schematics, writes the generated SPICE, builds the controller for ngspice's d_cosim with Verilator, runs `steady` at tt and writes `doc/plots/steady_tt.png` (VOUT and the array code). `make test` runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
+`make` netlists the leaf schematics, draws `bias` and `aux_ldo` in Magic from their Tcl scripts, writes the generated SPICE, builds the controller for ngspice's d_cosim with Verilator, runs `steady` at tt and writes `doc/plots/steady_tt.png` (VOUT and the array code). `make test` runs the project's own tests and then `signoff run` on every configuration in `signoff/`.
 
 | Command | Does |
 |---|---|
 | `make` | build, then `steady` at tt and its plot |
-| `make test` | own tests (`tests/all.tcl`), then `signoff run signoff/gyre.toml` |
+| `make test` | own tests (`tests/all.tcl`), then `signoff run` on `gyre.toml`, `aux_ldo.toml` and `bias.toml` |
 | `signoff sim signoff/gyre.toml BENCH --corner tt` | one bench at one corner while working |
+| `make mismatch` | `steady` at the three corners and `full_load` at ss_cold and 85 C, 30 fixed-seed samples each, table in `doc/runs/mismatch.md` |
+| `make crossings` | each block's own bench, `bias_start`, `bias_loop` and `loop_ac` at six crossing corners (`benches/extra/crossings.toml`), table in `doc/runs/crossings.md` |
+| `make layout-plots` | the layout pictures in `doc/plots/`, KLayout in batch |
 
-The project needs the sign-off command `signoff`, which is installed on the project's machines and judges every bench against the locked limits in `signoff/gyre.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints. The other tools are xschem, ngspice 45 with d_cosim, Verilator, Tcl with tcllib, gnuplot and the sky130A PDK under `PDK_ROOT`.
-
-The first whole-circuit bench, `steady` at tt (60 us with the controller in d_cosim), took about 45 s of CPU on one thread (`signoff sim signoff/gyre.toml steady --corner tt`, schematic netlists), against the 1.6 minutes that the plan allowed. A whole `.ci/run` in a clean clone took 578 s on 8 cores, with 65 minutes of CPU.
+The project needs the sign-off command `signoff`, which is installed on the project's machines and judges every bench against the locked limits in `signoff/gyre.limits.toml`, `signoff/aux_ldo.limits.toml` and `signoff/bias.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet are listed with their reasons in `signoff/pending`, which CI prints. The other tools are xschem, ngspice 45 with d_cosim, Verilator, Magic and netgen (layout, extraction and LVS through `signoff`), Tcl with tcllib, gnuplot, KLayout for the layout pictures only, and the sky130A PDK under `PDK_ROOT`. Every script is Tcl except `layout/plot.rb`, because KLayout's batch mode runs Ruby or Python and Magic's own `plot pnm` gives no readable picture without a display.
 
 ## 3. Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `power_unit`, `array_bias`, `aux_ldo`, `comparator`, `bias`, `release_clamp` |
+| `xschem/` | leaf cells: `power_unit`, `array_bias`, `aux_ldo`, `comparator`, `bias`, `release_clamp`, `output_discharge` |
+| `layout/` | one Magic script a drawn block (`bias.tcl`, `aux_ldo.tcl`), and `plot.rb` for the pictures |
 | `spice/` | levels above: `gyre.spice` by hand, `power_array.spice` and `gyre_ctrl.spice` written by the Tcl scripts beside them |
 | `rtl/` | `gyre_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | whole-circuit and loop benches judged by `signoff`, and `blocks/` with each leaf cell's own benches |
-| `scripts/` | `measure.tcl` (figures from ngspice data) and `plot.tcl` |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | review table, block descriptions, design notes and plots |
+| `benches/` | whole-circuit and loop benches judged by `signoff`, `blocks/` with each leaf cell's own benches, and `extra/` with the configurations run outside CI |
+| `scripts/` | `measure.tcl` (figures from ngspice data), `mismatch.tcl` (statistics of mismatch runs) and `plot.tcl` |
+| `tests/` | tests of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | review table, block descriptions, design notes, plots and the records of the long runs (`doc/runs/`) |
 
 ## 4. Open design points
 
-The first cut meets every transistor row on the schematic, with the following points left for the corner and layout work. Each figure is from the clean-clone `.ci/run` above unless another run is named.
+The points below remain after the corner and layout work. Each names the run that gave its figure.
 
 | Point | Figure | Where it bites |
 |---|---|---|
-| Mean output at ff_hot sits high | 1.2168 V in the worst of 6 samples, against 1.22 V | `mean_output` under a longer mismatch run, because the auxiliary OTA's gain is about 6 and the pass device's VSG falls at VSD 0.78 V |
-| Replica sets every unit current | unit-to-replica ratio 46.9 to 60.9 in 12 tt_mm samples (`power_unit_dc`, block bench, seed 11) | `spare_units` at ss_cold and 85 C, now 8 |
-| Light-load output | about 20 mV high at 0.1 mA with the code at 0 (`aux_ldo_dc`, block bench, tt) | no row yet, listed in the datasheet |
-| Off-unit leakage at ff_hot | about 0.4 uA a unit into VOUT (`power_unit_dc`, block bench, ff_hot) | light loads at ff_hot |
-| Dither at ff_hot | the code spans 12 to 14 in the settled window of `steady`, against one unit at tt and ss_cold, and the ripple is 9.3 mV | `ripple` and `mean_output` at ff_hot |
-| Extraction | none of the blocks is drawn | every row that the specification states on extracted transistors |
+| Ripple above its 10 mV design target at tt and ff_hot | 10.75 mV at tt and 11.51 mV at ff_hot nominal (clean-clone CI run), and a mean plus 3 sigma of MISMATCH_RIPPLE (`make mismatch`) | The row's 20 mV limit is met. The larger unit (0.26 mA, for `spare_units`) and the lag network of the auxiliary OTA leave a three-code dither at tt and ff_hot. Attempts and their figures are in `doc/notes/array_bias-vgon-kick.md` and `doc/notes/aux_ldo-dc-gain.md` (lag of 10 to 40 pF, a resistor across the lag, 150 kOhm of output resistance, `vgon` decoupling of 18 and 25 pF, the 0.2 mA unit). More OTA tail current or a faster sense path are the next steps |
+| `code_out` moves once in the settled window at tt and ss_cold | 1 change each (`steady`, clean-clone CI run), none at ff_hot | The three-code dither reloads `code_out` when the loop leaves the two-code span for one clock |
+| Sense copy ratio at ff_hot | the auxiliary target reads 0.567 mA against 0.671 mA from the resistor alone (`steady`, ff_hot, schematic) | The copy runs about 18% above 1:100 at ff_hot, as it did in the first cut |
+| Mismatch of the drawn blocks | `make mismatch` runs on schematic netlists, because an extracted `steady` run takes about 4 minutes | Only the six CI samples a corner of `mean_output` run on the extraction |
+| CI time | 3877 s for the clean-clone `.ci/run`, shared with the long runs | Above the 30 minutes aimed at. The extracted pass device's 100 fingers and the 100 to 160 us runs of `light_load` and `sleep` are the largest costs |
+| Extraction of the lag capacitor | 0.91 pF between `lag` and `mirror` beside the 20 pF MIM array (`signoff extract signoff/aux_ldo.toml aux_ldo`) | Likely the metal3 to metal4 overlap under the MIM plates counted again. The phase margin rows hold with it |
+| Blocks not drawn | `power_unit`, `array_bias`, `comparator`, `release_clamp`, `output_discharge` | They are simulated as schematics with wire-load estimates |
