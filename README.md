@@ -97,7 +97,7 @@ The points below remain after the corner and layout work. Each names the run tha
 
 | Point | Figure | Where it bites |
 |---|---|---|
-| Ripple above its 10 mV design target at tt and ff_hot | 10.75 mV at tt and 11.51 mV at ff_hot nominal (clean-clone CI run), and a mean plus 3 sigma of MISMATCH_RIPPLE (`make mismatch`) | The row's 20 mV limit is met. The larger unit (0.26 mA, for `spare_units`) and the lag network of the auxiliary OTA leave a three-code dither at tt and ff_hot. Attempts and their figures are in `doc/notes/array_bias-vgon-kick.md` and `doc/notes/aux_ldo-dc-gain.md` (lag of 10 to 40 pF, a resistor across the lag, 150 kOhm of output resistance, `vgon` decoupling of 18 and 25 pF, the 0.2 mA unit). More OTA tail current or a faster sense path are the next steps |
+| Ripple above its 10 mV design target at tt and ff_hot | 10.75 mV at tt and 11.51 mV at ff_hot nominal (clean-clone CI run), and a mean plus 3 sigma of 10.98 mV over 30 samples at tt (`make mismatch`, schematic) | The row's 20 mV limit is met. The larger unit (0.26 mA, for `spare_units`) and the lag network of the auxiliary OTA leave a three-code dither at tt and ff_hot. Attempts and their figures are in `doc/notes/array_bias-vgon-kick.md` and `doc/notes/aux_ldo-dc-gain.md` (lag of 10 to 40 pF, a resistor across the lag, 150 kOhm of output resistance, `vgon` decoupling of 18 and 25 pF, the 0.2 mA unit). More OTA tail current or a faster sense path are the next steps |
 | `code_out` moves once in the settled window at tt and ss_cold | 1 change each (`steady`, clean-clone CI run), none at ff_hot | The three-code dither reloads `code_out` when the loop leaves the two-code span for one clock |
 | Sense copy ratio at ff_hot | the auxiliary target reads 0.567 mA against 0.671 mA from the resistor alone (`steady`, ff_hot, schematic) | The copy runs about 18% above 1:100 at ff_hot, as it did in the first cut |
 | Mismatch of the drawn blocks | `make mismatch` runs on schematic netlists, because an extracted `steady` run takes about 4 minutes | Only the six CI samples a corner of `mean_output` run on the extraction |
