@@ -98,7 +98,7 @@ CROSSING_BENCH := bias_start bias_loop loop_ac aux_ldo_dc aux_ldo_loop power_uni
 # benches that probe devices by name, which an extraction renumbers
 SCHEMATIC_ONLY := aux_ldo_dc
 
-.PHONY: mismatch crossings
+.PHONY: mismatch mismatch-table crossings
 
 # A run that misses a row still leaves its samples, so its exit is not fatal.
 mismatch: build
@@ -111,6 +111,10 @@ mismatch: build
 	        $(NETLISTS_FROM) --out $$folder >$$folder.log 2>&1 || echo "$$folder: signoff sim exited non-zero"; \
 	    tail -n 3 $$folder.log; \
 	done
+	$(MAKE) mismatch-table
+
+# The table alone, from the runs in build/mismatch
+mismatch-table:
 	tclsh scripts/mismatch.tcl build/mismatch/table.md \
 	    build/mismatch/steady_tt:steady.vout_mean_v:1.18:1.22 \
 	    build/mismatch/steady_ss_cold:steady.vout_mean_v:1.18:1.22 \
@@ -120,7 +124,7 @@ mismatch: build
 	    build/mismatch/steady_ff_hot:steady.ripple_mv::10 \
 	    build/mismatch/full_load_ss_cold_temp=85:full_load.spare_units:4: \
 	    build/mismatch/full_load_ss_cold_temp=85:full_load.error_mv::20
-	{ echo "Written by \`make mismatch\` (scripts/mismatch.tcl) on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, $(if $(NETLISTS_FROM),schematic netlists of every block,netlists as signoff/gyre.toml gives them, drawn blocks extracted)."; \
+	{ echo "Written by \`make mismatch-table\` (scripts/mismatch.tcl) from the runs of \`make mismatch\` on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, $(if $(NETLISTS_FROM),schematic netlists of every block,netlists as signoff/gyre.toml gives them, drawn blocks extracted)."; \
 	  echo; cat build/mismatch/table.md; } >doc/runs/mismatch.md
 
 # Each block's shortest bench once at each crossing corner, the corners at once.

@@ -56,7 +56,9 @@ proc mismatch::folders {run bench} {
     foreach folder [glob -nocomplain -type d -directory $base *] {
         if {![regexp {_sample_\d+$} $folder]} {lappend nominal $folder}
     }
-    if {[llength $nominal] != 1} {error "[llength $nominal] nominal runs under $base"}
+    # A run stopped before its nominal started has none; its row then reads
+    # no value and is a miss.
+    if {[llength $nominal] > 1} {error "[llength $nominal] nominal runs under $base"}
     set ordered {}
     foreach pair [lsort -integer -index 0 $samples] {lappend ordered [lindex $pair 1]}
     return [list [lindex $nominal 0] $ordered]
@@ -108,7 +110,7 @@ proc mismatch::row {entry} {
         set value [sample $folder $name]
         if {$value eq ""} {incr missing} else {lappend values $value}
     }
-    set center [sample $nominal $name]
+    set center [expr {$nominal eq "" ? "" : [sample $nominal $name]}]
     lassign [stats $values] mean sigma least greatest
 
     set bounds [expr {$low eq "" ? "at most $high" : ($high eq "" ? "at least $low" : "$low to $high")}]

@@ -109,6 +109,12 @@ test row-missed {the same spread against a lower bound of 7} -body {
     string match {*| at least 7 | missed |} [mismatch::row $run:full_load.spare_units:7:]
 } -result 1
 
+# A run stopped before its nominal: samples 1.202 and 1.204 within the bounds,
+# but the missing nominal makes the row a miss.
+test row-no-nominal {a run without its nominal is a miss} -body {
+    mismatch::row [file join $cases mismatch_stopped]:steady.vout_mean_v:1.18:1.22
+} -result {| `steady.vout_mean_v` | ff_hot | 2 | no value | 1.203 | 0.00141 | 1.202 | 1.204 | 1.199 to 1.207 | 1.18 to 1.22 | missed |}
+
 test row-entry {an entry must have four fields} -body {
     mismatch::row $run:steady.vout_mean_v:1.18
 } -returnCodes error -match glob -result {entry*}
