@@ -124,7 +124,7 @@ mismatch-table:
 	    build/mismatch/steady_ff_hot:steady.ripple_mv::10 \
 	    build/mismatch/full_load_ss_cold_temp=85:full_load.spare_units:4: \
 	    build/mismatch/full_load_ss_cold_temp=85:full_load.error_mv::20
-	{ echo "Written by \`make mismatch-table\` (scripts/mismatch.tcl) from the runs of \`make mismatch\` on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, $(if $(NETLISTS_FROM),schematic netlists of every block,netlists as signoff/gyre.toml gives them, drawn blocks extracted)."; \
+	{ echo "Written by \`make mismatch-table\` (scripts/mismatch.tcl) from the runs in build/mismatch (those of \`make mismatch\`) on $$(date -u +%Y-%m-%d), $(SAMPLES) fixed-seed samples a run, $(if $(NETLISTS_FROM),schematic netlists of every block,netlists as signoff/gyre.toml gives them, drawn blocks extracted)."; \
 	  echo; cat build/mismatch/table.md; } >doc/runs/mismatch.md
 
 # Each block's shortest bench once at each crossing corner, the corners at once.
