@@ -13,8 +13,9 @@
 xbias vin vss tail_aux tail_rep casc tail_clamp bias
 xaux  vref vout aux_out vsense vtap tail_aux casc assist_en vin vss aux_ldo
 
-* The auxiliary current is read here, because the drawn pass device is
-* extracted finger by finger and has no single device to probe.
+* vaux is a 0 V current meter, a wire in the layout. The auxiliary current
+* is read here because the drawn pass device is extracted finger by finger
+* and has no single device to probe.
 vaux aux_out vout 0
 
 * array current loop
