@@ -60,15 +60,15 @@ The drawn blocks pass zero-error DRC (KLayout's deck and Magic's full rules) and
 
 `doc/plots/aux_ldo_layout.png` and `doc/plots/bias_layout.png` show the layouts (`make layout-plots`).
 
-The long runs outside CI are recorded in `doc/runs/`, failures included: `mismatch.md` (`make mismatch`, 30 fixed-seed samples a run on schematic netlists) and `crossings.md` (`make crossings`, each block's own bench and the loop and start-up rows at six crossing corners, drawn blocks extracted). The table below gives the mismatch results against the targets of the review of the first landing (`doc/runs/mismatch.md`, 30 fixed-seed samples, schematic netlists). The ff_hot run of `steady` was stopped after 8 of its 30 samples had finished, to leave the machine to the other runs, so it is recorded as missed. Its 8 samples lie well inside the limits.
+The long runs outside CI are recorded in `doc/runs/`, failures included: `mismatch.md` (`make mismatch`, 30 fixed-seed samples a run on schematic netlists) and `crossings.md` (`make crossings`, each block's own bench and the loop and start-up rows at six crossing corners, drawn blocks extracted). The table below gives the mismatch results against the targets of the review of the first landing (`doc/runs/mismatch.md`, 30 fixed-seed samples, schematic netlists). One ff_hot sample of `steady` reads 47.45 mV of ripple, above the 20 mV row, from a late settling after wake-up inside the measurement window. Its cause is not found yet (`doc/notes/gyre-ripple-mismatch-ff_hot.md`, and `signoff/pending`).
 
 | Target | Run | Mean -/+ 3 sigma | Verdict |
 |---|---|---|---|
 | Mean output inside 1.18 to 1.22 V | `steady`, tt, 30 samples | 1.195 to 1.204 V | met |
 | Mean output inside 1.18 to 1.22 V | `steady`, ss_cold, 30 samples | 1.194 to 1.204 V | met |
-| Mean output inside 1.18 to 1.22 V | `steady`, ff_hot, 8 of 30 samples | 1.196 to 1.207 V | missed: run stopped, no nominal |
+| Mean output inside 1.18 to 1.22 V | `steady`, ff_hot, 30 samples | 1.195 to 1.208 V | met |
 | Spare units, mean - 3 sigma at least 4 | `full_load`, ss_cold and 85 C, 30 samples | 10.0 (mean 21.1, sigma 3.7) | met |
-| Ripple at most 10 mV (design target) | `steady`, tt, ss_cold, ff_hot | up to 10.98, 10.47 and 18.56 mV | missed |
+| Ripple at most 10 mV (design target) | `steady`, tt, ss_cold, ff_hot | up to 10.98, 10.47 and 33.65 mV (one ff_hot sample at 47.45 mV) | missed |
 
 The whole `.ci/run` above took 3877 s on 8 cores while those runs shared the machine, against the 30 minutes aimed at. The extracted pass device adds 100 fingers to every whole-circuit bench, which now takes about 4 minutes (`steady` at tt) where the first cut took 45 s.
 
@@ -107,7 +107,7 @@ The points below remain after the corner and layout work. Each names the run tha
 
 | Point | Figure | Where it bites |
 |---|---|---|
-| Ripple above its 10 mV design target at tt and ff_hot | 10.75 mV at tt and 11.51 mV at ff_hot nominal (clean-clone CI run), and a mean plus 3 sigma of 10.98 mV at tt, 10.47 mV at ss_cold and 18.56 mV at ff_hot (`make mismatch`, schematic, ff_hot from 8 samples) | The row's 20 mV limit is met. The larger unit (0.26 mA, for `spare_units`) and the lag network of the auxiliary OTA leave a three-code dither at tt and ff_hot. Attempts and their figures are in `doc/notes/array_bias-vgon-kick.md` and `doc/notes/aux_ldo-dc-gain.md` (lag of 10 to 40 pF, a resistor across the lag, 150 kOhm of output resistance, `vgon` decoupling of 18 and 25 pF, the 0.2 mA unit). More OTA tail current or a faster sense path are the next steps |
+| Ripple above its 10 mV design target at tt and ff_hot | 10.75 mV at tt and 11.51 mV at ff_hot nominal (clean-clone CI run), and a mean plus 3 sigma of 10.98 mV at tt and 10.47 mV at ss_cold (`make mismatch`, schematic); at ff_hot one of 30 samples settles late and reads 47.45 mV | The row's 20 mV limit is met. The larger unit (0.26 mA, for `spare_units`) and the lag network of the auxiliary OTA leave a three-code dither at tt and ff_hot. Attempts and their figures are in `doc/notes/array_bias-vgon-kick.md` and `doc/notes/aux_ldo-dc-gain.md` (lag of 10 to 40 pF, a resistor across the lag, 150 kOhm of output resistance, `vgon` decoupling of 18 and 25 pF, the 0.2 mA unit). More OTA tail current or a faster sense path are the next steps |
 | `code_out` moves once in the settled window at tt and ss_cold | 1 change each (`steady`, clean-clone CI run), none at ff_hot | The three-code dither reloads `code_out` when the loop leaves the two-code span for one clock |
 | Sense copy ratio at ff_hot | the auxiliary target reads 0.567 mA against 0.671 mA from the resistor alone (`steady`, ff_hot, schematic) | The copy runs about 18% above 1:100 at ff_hot, as it did in the first cut |
 | Mismatch of the drawn blocks | `make mismatch` runs on schematic netlists, because an extracted `steady` run takes about 4 minutes | Only the six CI samples a corner of `mean_output` run on the extraction |
