@@ -137,8 +137,9 @@ crossings: build
 	    flags=$$(case " $(SCHEMATIC_ONLY) " in *" $$bench "*) echo --schematic;; esac); \
 	    signoff sim benches/extra/crossings.toml $$bench --corner $$corner --samples 0 $$flags \
 	        --out $$folder >$$folder.log 2>&1; status=$$?; \
-	    grep -E "^$$bench $$corner" $$folder.log | tee -a build/crossings/figures.txt || \
-	        echo "$$bench $$corner: no figure printed (exit $$status)" | tee -a build/crossings/figures.txt; \
+	    figures=$$(grep -E "^$$bench $$corner" $$folder.log); \
+	    [ -n "$$figures" ] || figures="$$bench $$corner: no figure printed (exit $$status)"; \
+	    echo "$$figures" | tee -a build/crossings/figures.txt; \
 	    if [ -f $$folder/spec/table.md ]; then tail -n +3 $$folder/spec/table.md >>build/crossings/rows.md; \
 	    else echo "| $$bench | | | | $$corner | | | run failed (exit $$status), see its log |" >>build/crossings/rows.md; fi; \
 	done ) & done; wait
