@@ -117,8 +117,7 @@ proc mismatch::row {entry} {
     set met [expr {!$missing && $center ne "" && [within $mean $sigma $low $high]}]
     set verdict [expr {$met ? "met" : "missed"}]
     if {$missing} {append verdict ", $missing without a value"}
-    set where [file tail [lindex [glob -type d -directory [file join $run spec $bench] *] 0]]
-    regsub {_sample_\d+$} $where {} where
+    regsub {_sample_\d+$} [file tail [lindex $samples 0]] {} where
     set nominal_text [expr {$center eq "" ? "no value" : [format %.4g $center]}]
     return [format "| `%s` | %s | %d | %s | %.4g | %.3g | %.4g | %.4g | %.4g to %.4g | %s | %s |" \
         $figure $where [llength $samples] $nominal_text $mean $sigma $least $greatest \
