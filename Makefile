@@ -27,14 +27,20 @@ build/netlist/%.spice: xschem/%.sch
 	    -o $(@D) -N $(@F) $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
 
-# Drawn blocks, one Magic script each
-layout: $(LAYOUTS:%=build/layout/%.gds)
+# Drawn blocks, one Magic script each, and their simulation netlists
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/extract/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
 	@test -f $@ || (cat build/layout/$*.log; exit 1)
+
+build/extract/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	CELL=$* $(MAGIC) layout/extract.tcl </dev/null >build/extract/$*.log 2>&1 || (cat build/extract/$*.log; exit 1)
+	@test -f $@ || (cat build/extract/$*.log; exit 1)
 
 # Pictures of the drawn blocks, KLayout in batch
 layout-plots: $(LAYOUTS:%=doc/plots/%_layout.png)

@@ -66,7 +66,7 @@ yet met, ``signoff/pending`` lists it with its figure.
      - A first entry into the 3 % band passes an output that only crosses
        it on its way to 1.55 V.
      - serious
-     - ``settle_us`` is the last entry into the band in a 120 us run, with no
+     - ``settle_us`` is the last entry into the band in a 100 us run, with no
        value when VOUT ends outside.
      - ``startup`` (row ``startup``) and the ``settle`` tests of
        ``tests/measure.test``. The planted swapped-input fault is not built

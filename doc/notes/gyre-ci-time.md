@@ -1,0 +1,29 @@
+# gyre: sign-off run above its 30-minute aim
+
+## 1. Failure
+
+The clean-clone `.ci/run` of the first drawn release took 3877 s on 8 cores, with 3762 s in the `spec` check of `signoff/gyre.toml` (70 ngspice runs). The aim is 30 minutes. With `aux_ldo` and `bias` extracted, one `steady` run at tt took about 2.5 times the CPU time of the same run on schematics, and the single `test_mode` run took 1108 s, the longest of all.
+
+## 2. Cause
+
+Two causes were found, both in the simulator's work rather than in the circuit.
+
+ngspice's `rusage` for one `steady` run at tt (60 us, same deck, netlists as below) gives the following counts.
+
+| Netlists | Newton iterations | Time points | CPU time |
+|---|---|---|---|
+| every block schematic | 61,711 | 15,601 | 117 s |
+| `aux_ldo` and `bias` as Magic extracts them | 128,767 | 17,369 | 179 s |
+| `bias` extracted, `aux_ldo` schematic | 135,202 | 17,626 | 143 s |
+| the same, `bias` without its parasitic capacitors | 140,548 | 17,803 | 171 s |
+| the same, `bias` without its four rail-tied dummy transistors | 61,634 | 15,622 | 79 s |
+
+The extracted netlists hold the dummies at the ends of the device rows, with drain, gate, source and body all on `vss` or all on `vin`. Such a transistor carries no current and has no capacitance to another net, but the SKY130 models give it internal drain, source and body nodes, and at exactly zero bias ngspice needs about twice as many Newton iterations at every time point of the whole circuit. Taking away the capacitors, merging the 100 pass fingers or turning the reversed fingers round changed nothing.
+
+In `test_mode` the clock ran at 100 kHz, four periods a code. Every clock period costs about 150 time points at its edges (the comparator regenerates and the controller's outputs switch), against one point in 0.5 us between them, so the 256 clock periods made up most of the run's 44,157 points.
+
+## 3. Fix
+
+- `layout/extract.tcl`, run by `make layout`, extracts each drawn block in Magic with the same settings as the sign-off's own extraction (flattened, capacitance only) and leaves out every device whose terminals all lie on one net. The drawn dummies stay in the layout, where they serve the matching, and LVS still compares the whole layout. `signoff/gyre.toml`, `aux_ldo.toml` and `bias.toml` name the result as each drawn block's `extracted` netlist, which `signoff` matches against the schematic before it simulates it. For `bias` the capacitance between every pair of nets equals that of `signoff extract` exactly. For `aux_ldo` the total is the same, 2.253 pF. `steady` at tt then reads the same figures as before (ripple 10.747 mV, efficiency 98.779 %, quiescent 42.963 uA) in 113 s of wall time (`signoff sim signoff/gyre.toml steady --corner tt --samples 0`, extracted layout), and `aux_phase_margin` stays 70.118 deg (`signoff run signoff/aux_ldo.toml`).
+- `test_mode` clocks at 25 kHz, one period a code. Each code is applied 5 us before its edge and read 30 us after it. The sequence starts one dwell late, because the controller leaves reset at the second clock edge after `en`. The run has 17,428 points and takes 212 s alone, and `min_step_mv` reads 0.73743 mV as before (`signoff sim signoff/gyre.toml test_mode --corner tt`, extracted layout).
+- `startup` runs 100 us instead of 120 us, still 20 us past its 80 us limit.
