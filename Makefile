@@ -94,7 +94,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 SAMPLES        := 30
-# schematic netlists by default, since an extracted steady run takes 4 minutes;
+# schematic netlists by default, as in the recorded tables;
 # make mismatch NETLISTS_FROM= runs the drawn blocks' extraction
 NETLISTS_FROM  := --schematic
 MISMATCH_RUNS  := steady:tt steady:ss_cold steady:ff_hot full_load:ss_cold:temp=85
