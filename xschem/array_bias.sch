@@ -92,7 +92,7 @@ C {lab_pin.sym} 500 -270 0 1 {name=l40 lab=vin}
 T {18 pF, the dominant pole of the replica loop
 kept small, so the array step is back within 5% half a clock after a
 unit switches. The 3.5 mV kick per unit then costs no more charge.} 560 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 500 0 0 {name=MD1 L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -900 500 0 0 {name=MD1 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -100,7 +100,10 @@ C {lab_pin.sym} -880 470 0 1 {name=l41 lab=vin}
 C {lab_pin.sym} -880 530 0 1 {name=l42 lab=ref_low}
 C {lab_pin.sym} -920 500 0 0 {name=l43 lab=vref}
 C {lab_pin.sym} -880 500 0 1 {name=l44 lab=vin}
-T {VREF detector, releases vgon at VREF 0.73 to 0.88 V
+T {VREF detector, releases vgon at VREF 0.67 to 0.70 V
+MD1 long and weak, so the trip follows MD2's threshold and
+not VIN: at 1.98 V a trip near VIN/2 let the code run up
+before the units could conduct
 less than 30 nA once VREF is up} -960 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 600 0 0 {name=MD2 L=10 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -25,13 +25,13 @@ The devices and the reasons for their sizes are listed below.
 | M1, M2 | nfet_01v8 | 2 / 4 um | 8 um2 pair, high VGS to keep the tail below `vgon` at ss_cold |
 | M3, M4 | pfet_01v8 | 16 / 0.25 um | low VSG, so the mirror node stays above the tail at 1.62 V |
 | CD | cap_mim_m3_1 | 30 x 30 um, MF 10 | 18.1 pF, restores the array step within half a clock (note on the late array step) |
-| MD1 | pfet_01v8 | 0.42 / 2 um | VREF detector load |
+| MD1 | pfet_01v8 | 0.42 / 20 um | VREF detector load, weak so the trip follows MD2 and not VIN |
 | MD2 | nfet_01v8 | 0.42 / 10 um | VREF detector input, trips near the OTA's working point |
 | MI1, MI2 | pfet_01v8, nfet_01v8 | 0.42 / 0.15 um | inverter driving the hold switch |
 | MH | pfet_01v8 | 0.42 / 0.5 um | holds `vgon` at `vin`, off with VSG 0 after release |
 | Cw_vgon, Cw_vrep | wire load | 20 fF, 10 fF | routes to the capacitor bank and the resistor head |
 
-The detector is an inverter with VREF at its input, a weak long PMOS and a long NMOS. Below the trip point its output `ref_low` is high, so `release` is low and MH holds `vgon` at `vin` with no unit conducting. Above the trip point MH is off with VSG 0. The OTA branch voltages over the corners are given in the note on OTA headroom at 1.62 V. With the L 0.18 um units, `vgon` sits at 0.60 V at ss_cold and 1.62 V, about 55 mV lower than with L 0.15 um, and the OTA still holds V(vrep) within 6 mV of VREF there (7 mV at ss, 85 C and 1.62 V).
+The detector is an inverter with VREF at its input, a weak long PMOS and a long NMOS. It trips at VREF 0.67 to 0.70 V over the corners (`array_bias_start`, schematic simulation), near the NMOS threshold. With a stronger PMOS (L = 2 um) the trip followed VIN and came at VREF 0.89 V at 1.98 V, so the code counted up while no unit could conduct and overshot the load after the reference ramp (note on the late ff_hot settling). Below the trip point its output `ref_low` is high, so `release` is low and MH holds `vgon` at `vin` with no unit conducting. Above the trip point MH is off with VSG 0. The OTA branch voltages over the corners are given in the note on OTA headroom at 1.62 V. With the L 0.18 um units, `vgon` sits at 0.60 V at ss_cold and 1.62 V, about 55 mV lower than with L 0.15 um, and the OTA still holds V(vrep) within 6 mV of VREF there (7 mV at ss, 85 C and 1.62 V).
 
 ## 2. Results
 
@@ -54,7 +54,7 @@ The start-up figures come from `array_bias_start.sp` at tt. VREF ramps from 0 to
 
 | Figure | Value |
 |---|---|
-| VREF when `vgon` leaves `vin` by 50 mV | 0.756 V (26.2 us) |
+| VREF when `vgon` leaves `vin` by 50 mV | 0.673 V (23.4 us) |
 | Replica current within 2% of final | 40.3 us |
 | Final replica current | 5.16 uA |
 | Final unit current, `on` high | 0.257 mA |
