@@ -64,4 +64,4 @@ Every sample reads less ripple than before, by 0.3 to 8.2 mV apart from sample 3
 
 The other two sets of `make mismatch` were also rerun on netlist copies (schematic simulation). The 30 ss_cold samples of `steady` read within 0.05 mV of their earlier ripple, with a mean plus 3 sigma of 10.48 mV (10.47 mV before), and the 30 samples of `full_load` at ss, 85 C and 1.62 V give the same spare units as before in every sample (mean less 3 sigma 10.0 units).
 
-The change was run only as far as this note shows. The other whole-circuit benches (`load_step`, `line_step`, `release`, `light_load`, `sleep`, `disabled`, `loop_ac`, `bias_loop`, `test_mode`) and the crossings were not rerun with it, and every `steady` and `full_load` figure here is from schematic netlists of all blocks.
+With the change committed, `make mismatch` (`doc/runs/mismatch.md`, 30 fixed-seed samples a run, schematic netlists) gives the same figures. At ff_hot the ripple spans 5.15 to 13.41 mV, with a mean plus 3 sigma of 15.9 mV, and the mean output 1.198 to 1.207 V at mean minus and plus 3 sigma. At ss, 85 C and 1.62 V the spare units read a mean minus 3 sigma of 10.0. The other whole-circuit benches ran with the change in the clean-clone CI run that the README cites. The crossings were not rerun, because their block benches hold VREF at 1.2 V, where the detector has tripped with either load.
