@@ -194,7 +194,11 @@ table of results and in ``doc/runs/``, each with its run.
      - Mean output at ff_hot: nominal 1.2148 V, 30-sample nominal plus
        3 sigma 1.2216 V.
      - serious
-     - That of L1.
+     - That of L1. ``make mismatch`` then found one ff_hot sample settling
+       late after the reference ramp (47.45 mV of ripple), because the
+       VREF detector in ``array_bias`` tripped near VIN/2 and let the code
+       run ahead of the array. Its load is now 20 um long, so it trips at
+       VREF 0.67 to 0.70 V at every corner.
      - ``steady`` (row ``mean_output``), and ``make mismatch`` with
        30 samples at each corner (``doc/runs/mismatch.md``).
    * - L3
@@ -242,9 +246,13 @@ table of results and in ``doc/runs/``, each with its run.
        ``vgon`` recovers from each unit's kick in 0.86 us.
      - minor
      - ``vgon`` decoupling at 18 pF, so the array step is 93 to 96 %
-       settled 500 ns after it. Not met in full: the larger unit of L3 and
-       the lag of L1 keep a three-code dither at tt and ff_hot, and the
-       ripple is above its 10 mV design target there (README, section 4).
+       settled 500 ns after it. Not met in full after three recorded
+       attempts: with one comparator threshold, a code whose settled
+       auxiliary current lies near the target is decided both ways, so
+       the dither spans three codes at tt and ff_hot and the ripple is
+       10.8 and 11.2 mV, above its 10 mV design target. The 0.2 mA unit
+       that gives a one-unit dither fails L3 (note on the ``vgon`` kick,
+       section 5).
      - ``steady`` (row ``ripple``, limit 20 mV), and the code span that it
        prints.
    * - L9

@@ -34,7 +34,7 @@ Test mode is left only through `en` low, because the auxiliary LDO cannot sink a
 
 ## 3. Wake-up
 
-The reference is expected to rise from 0 to 1.2 V over 40 us after `en` rises. The auxiliary LDO takes over once VREF passes about 0.6 V, and the array's on-level rail `vgon` is held at VIN until VREF passes about 0.8 V, so no unit conducts before the replica loop works. The code then follows the load. At 3.4 mA and 1.62 V the output last enters 1.2 V +/- 3% 39.86 us after enable at the slowest corner (`startup`, ss_cold, clean-clone CI run, aux_ldo and bias extracted). `doc/plots/steady_tt.png` shows the wake-up into 3.4 mA at tt (`make`, `steady`).
+The reference is expected to rise from 0 to 1.2 V over 40 us after `en` rises. The auxiliary LDO takes over once VREF passes about 0.6 V, and the array's on-level rail `vgon` is held at VIN until VREF passes 0.67 to 0.70 V at every corner (`array_bias_start`, schematic), so no unit conducts before the replica loop works and the code does not run ahead of the array. The code then follows the load. At 3.4 mA and 1.62 V the output last enters 1.2 V +/- 3% 39.86 us after enable at the slowest corner (`startup`, ss_cold, clean-clone CI run, aux_ldo and bias extracted). `doc/plots/steady_tt.png` shows the wake-up into 3.4 mA at tt (`make`, `steady`).
 
 ## 4. Tester procedure
 
@@ -48,4 +48,4 @@ A dead unit or a marginal comparator cannot be told apart from the regulated out
 
 ## 5. Limitations
 
-The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79.3 mV at tt and 83.4 mV at ff_hot (`release`) while the clamp holds the array off and the code counts down. At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output: the error is 7.06 mV at 0.1 mA (`light_load`) and 13.3 mV at a 10 uA sleep load (`sleep`), both at ff_hot. The ripple at 3.4 mA is 10.7 mV at tt and 11.5 mV at ff_hot (`steady`), above its 10 mV design target, because the loop dithers over three codes there. Each figure comes from the clean-clone CI run with aux_ldo and bias extracted.
+The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79.3 mV at tt and 83.4 mV at ff_hot (`release`) while the clamp holds the array off and the code counts down. At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output: the error is 7.06 mV at 0.1 mA (`light_load`) and 13.3 mV at a 10 uA sleep load (`sleep`), both at ff_hot. The ripple at 3.4 mA is 10.8 mV at tt and 11.2 mV at ff_hot (`steady`), above its 10 mV design target, because the loop dithers over three codes there. Each figure comes from the clean-clone CI run with aux_ldo and bias extracted.

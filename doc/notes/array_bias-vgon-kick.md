@@ -52,4 +52,4 @@ Three changes were aimed at the three-code dither, and each is recorded with its
 | Lag network of the auxiliary LDO, eight variants | note on the auxiliary DC gain, section 4 | 10.1 to 12.1 mV | margin at light load, or light-load error |
 | Smaller unit, 0.2 mA (replica resistor 300 kOhm) | section 4 above | one-unit dither, codes 14 to 15, 3.63 mV | spare units at ss, 85 C and 1.62 V fall to 8 nominal with sigma 4.7 (note on spare units), below 4 at mean minus 3 sigma |
 
-Read at 0.8 us into each clock, the code of `steady` at tt runs 10, 11, 10, 11, 10, 11, 12, 11 and repeats (`signoff sim signoff/gyre.toml steady --corner tt --samples 0`, aux_ldo and bias extracted). It is a one-unit dither between 10 and 11 with a step to 12 every sixth clock, and the step to 12 sets the ripple. The comparator has one threshold and no dead band. When the settled auxiliary current of one code lies within the uncertainty of a decision (the residue of the last step, the slow part of the lag, the comparator's offset) of the 0.6 mA target, that code is decided both ways, and the dither reaches the codes on either side. Whether a load falls there depends on where 0.6 mA lies between the settled currents of two neighbouring codes, so a smaller unit narrows the band but does not remove it, and with the unit that the spare-unit margin needs the band covers 3.4 mA at tt and ff_hot. A dead band in the comparator or a decision later in the clock period would change the controller's architecture. The 10 mV design target therefore stays unmet and is listed in `signoff/pending` with its best figures. The 20 mV row is met at every corner.
+Read at 0.8 us into each clock, the code of `steady` at tt runs 10, 11, 10, 11, 12, 11 and repeats from 46 us on (clean-clone CI run of commit c4c4912, aux_ldo and bias extracted, 10.77 mV of ripple). It is a one-unit dither between 10 and 11 with a step to 12 every sixth clock, and the step to 12 sets the ripple. The comparator has one threshold and no dead band. When the settled auxiliary current of one code lies within the uncertainty of a decision (the residue of the last step, the slow part of the lag, the comparator's offset) of the 0.6 mA target, that code is decided both ways, and the dither reaches the codes on either side. Whether a load falls there depends on where 0.6 mA lies between the settled currents of two neighbouring codes, so a smaller unit narrows the band but does not remove it, and with the unit that the spare-unit margin needs the band covers 3.4 mA at tt and ff_hot. A dead band in the comparator or a decision later in the clock period would change the controller's architecture. The 10 mV design target therefore stays unmet and is listed in `signoff/pending` with its best figures. The 20 mV row is met at every corner.

@@ -27,3 +27,5 @@ In `test_mode` the clock ran at 100 kHz, four periods a code. Every clock period
 - `layout/extract.tcl`, run by `make layout`, extracts each drawn block in Magic with the same settings as the sign-off's own extraction (flattened, capacitance only) and leaves out every device whose terminals all lie on one net. The drawn dummies stay in the layout, where they serve the matching, and LVS still compares the whole layout. `signoff/gyre.toml`, `aux_ldo.toml` and `bias.toml` name the result as each drawn block's `extracted` netlist, which `signoff` matches against the schematic before it simulates it. For `bias` the capacitance between every pair of nets equals that of `signoff extract` exactly. For `aux_ldo` the total is the same, 2.253 pF. `steady` at tt then reads the same figures as before (ripple 10.747 mV, efficiency 98.779 %, quiescent 42.963 uA) in 113 s of wall time (`signoff sim signoff/gyre.toml steady --corner tt --samples 0`, extracted layout), and `aux_phase_margin` stays 70.118 deg (`signoff run signoff/aux_ldo.toml`).
 - `test_mode` clocks at 25 kHz, one period a code. Each code is applied 5 us before its edge and read 30 us after it. The sequence starts one dwell late, because the controller leaves reset at the second clock edge after `en`. The run has 17,428 points and takes 212 s alone, and `min_step_mv` reads 0.73743 mV as before (`signoff sim signoff/gyre.toml test_mode --corner tt`, extracted layout).
 - `startup` runs 100 us instead of 120 us, still 20 us past its 80 us limit.
+
+With these changes the clean-clone `.ci/run` of commit c4c4912 took 1105 s on 8 cores, 1044 s of it in the `spec` check of `signoff/gyre.toml`, and every row met before was met again.
