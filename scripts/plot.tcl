@@ -47,7 +47,7 @@ set multiplot layout 2,1
 set grid
 set key bottom right
 set xrange [0:60]
-set title "steady, 3.4 mA, schematic: @CORNER@"
+set title "steady, 3.4 mA, aux_ldo and bias extracted: @CORNER@"
 set ylabel "VOUT (V)"
 set yrange [0:1.4]
 plot "@WORK@/vout.txt" using 1:2 with lines lw 1 title "vout"
