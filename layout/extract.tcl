@@ -67,9 +67,8 @@ if {[lsort $ports] ne [lsort $drawn]} {
 
 # A device whose every terminal lies on one net (the dummies at the ends of
 # the rows, tied to their rail) carries no current and has no capacitance to
-# any other net, so it is left out. ngspice finds no exact solution for such
-# a transistor's internal nodes at zero bias, and four of them double its
-# Newton iterations for the whole circuit.
+# any other net, so it is left out. The four such transistors of bias alone
+# double ngspice's Newton iterations over a whole-circuit run.
 set handle [open $raw r]
 set lines [split [read $handle] \n]
 close $handle
