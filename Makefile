@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := power_unit array_bias aux_ldo comparator bias release_clamp output_discharge
+CELLS    := power_unit array_bias aux_ldo comparator bias release_clamp output_discharge power_on_reset
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/ctrl/gyre_ctrl_cosim.so
 LAYOUTS  := bias aux_ldo

@@ -10,3 +10,4 @@
 .include ../build/netlist/bias.spice
 .include ../build/netlist/release_clamp.spice
 .include ../build/netlist/output_discharge.spice
+.include ../build/netlist/power_on_reset.spice

@@ -263,3 +263,20 @@ table of results and in ``doc/runs/``, each with its run.
      - Both inputs see 75 kOhm of res_high_po units and 0.6 pF of MIM.
      - ``comparator_decide``, driven through copies of the aux_ldo's own
        networks (kicks within 3 % of each other at every corner).
+   * - L10
+     - No power-on reset. With ``en`` high while VIN ramps, the flops start
+       unknown, and a mode flop that powers up set holds the part in test
+       mode with VOUT near 0 until ``en`` toggles. The reset test counted
+       6397 unknown output bits over 32 power-up cases (Icarus, RTL).
+     - serious
+     - New leaf cell ``power_on_reset``: a VIN/2 divider of two matched
+       PMOS diodes drives an NMOS sensor against low-VT pull-ups, so
+       ``por_n`` rises at about two NMOS thresholds, 0.98 to 1.35 V over
+       the corners (``por_start``, schematic), at 0.2 to 0.7 uA.
+       ``por_n`` clears the mode flop and the reset synchroniser of
+       ``gyre_ctrl``, so a part powered up with ``en`` high runs in normal
+       mode.
+     - ``logic`` (row ``logic_reset``: no unknown output from any power-up
+       state of ``en`` and ``test``), ``por_start`` (project rows
+       ``por_release`` and ``por_ready``) and ``power_up`` (project row
+       ``power_up``: 20 us VIN ramp with ``en`` strapped high).

@@ -4,6 +4,7 @@
 
 module gyre_ctrl (
   input  logic        clk,
+  input  logic        por_n,
   input  logic        en,
   input  logic        test,
   input  logic        more,
@@ -16,23 +17,30 @@ module gyre_ctrl (
   localparam logic [5:0] CODE_MAX = 6'd63;
 
   // Reset synchroniser
-  // en low clears everything at once; the release waits two clock edges.
+  // en low or the power-on reset clears everything at once; the release
+  // waits two clock edges.
+  logic       enable;
   logic [1:0] enable_sync;
   logic       running;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) enable_sync <= 2'b00;
+  assign enable = en && por_n;
+
+  always_ff @(posedge clk or negedge enable)
+    if (!enable) enable_sync <= 2'b00;
     else     enable_sync <= {enable_sync[0], 1'b1};
 
   assign running = enable_sync[1];
 
   // Mode capture
   // test is taken at the rising edge of en, while the clock domain is still
-  // held in reset, so the mode never changes under a running loop.
+  // held in reset, so the mode never changes under a running loop. The
+  // power-on reset clears it, so a part powered up with en high runs in
+  // normal mode until en is toggled.
   logic test_mode;
 
-  always_ff @(posedge en)
-    test_mode <= test;
+  always_ff @(posedge en or negedge por_n)
+    if (!por_n) test_mode <= 1'b0;
+    else        test_mode <= test;
 
   // Next code
   logic       normal;

@@ -7,7 +7,7 @@
 // input vector and three output vectors of at most 32 bits, in the order
 // that spice/controller.tcl writes out.
 module gyre_ctrl_cosim (
-  input  wire [9:0]  pins_in,
+  input  wire [10:0] pins_in,
   output wire [31:0] array_low,
   output wire [31:0] array_high,
   output wire [5:0]  code_out
@@ -15,6 +15,7 @@ module gyre_ctrl_cosim (
 
   gyre_ctrl core (
     .clk       (pins_in[0]),
+    .por_n     (pins_in[10]),
     .en        (pins_in[1]),
     .test      (pins_in[2]),
     .more      (pins_in[3]),

@@ -18,9 +18,10 @@ xaux  vref vout aux_out vsense vtap tail_aux casc assist_en vin vss aux_ldo
 * and has no single device to probe.
 vaux aux_out vout 0
 
-* array current loop
+* array current loop, its controller cleared as VIN rises
+xpor  vin vss por_n power_on_reset
 xcomp clk vsense vtap more vin vss comparator
-xctrl clk en test more code_in_5 code_in_4 code_in_3 code_in_2 code_in_1
+xctrl clk por_n en test more code_in_5 code_in_4 code_in_3 code_in_2 code_in_1
 + code_in_0 therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + therm_8 therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15
 + therm_16 therm_17 therm_18 therm_19 therm_20 therm_21 therm_22 therm_23
@@ -54,5 +55,6 @@ xdischarge en vout vin vss output_discharge
 cw_vsense vsense vss 20f
 cw_vtap   vtap   vss 20f
 cw_more   more   vss 10f
+cw_por_n  por_n  vss 10f
 
 .ends gyre

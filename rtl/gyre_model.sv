@@ -1,0 +1,192 @@
+// ============================================================================
+// gyre_model.sv           real-number model of the GYRE regulator
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module gyre_model #(
+  // auxiliary OTA
+  parameter real OTA_GM      = 130e-6,   // S, input pair to the pass gate
+  parameter real OTA_RO      = 400e3,    // Ohm, at the pass gate, DC
+  parameter real OTA_TAIL    = 14e-6,    // A, sets the slew
+  parameter real OTA_OFFSET  = 0.0,      // V, input referred, vout above vref
+  parameter real VSG_REST    = 0.75,     // V, pass VSG with the OTA balanced
+  parameter real GATE_C      = 1.0e-12,  // F, pass gate to vin
+  parameter real LAG_R       = 62e3,     // Ohm, lag branch as seen at the gate
+  parameter real LAG_C       = 40e-12,   // F, lag branch as seen at the gate
+
+  // pass device, i = PASS_BETA * (vsg - PASS_VT) ** PASS_ALPHA
+  parameter real PASS_BETA   = 10e-3,
+  parameter real PASS_VT     = 0.45,
+  parameter real PASS_ALPHA  = 1.6,
+  parameter real PASS_LIMIT  = 5e-3,     // A, gate at its lowest level
+  parameter real VSG_MAX     = 1.4,      // V, gate at its lowest level
+
+  // sense copy, reference tap and comparator
+  parameter real SENSE_R     = 500.0,    // V/A, vsense over the pass current
+  parameter real SENSE_V0    = 0.0,      // V, vsense at zero pass current
+  parameter real SENSE_TAU   = 45e-9,
+  parameter real TAP_RATIO   = 0.25,
+  parameter real TAP_TAU     = 45e-9,
+  parameter real COMP_OFFSET = 0.0,      // V, more while vsense > vtap + offset
+
+  // array units
+  parameter real UNIT_I      = 0.26e-3,  // A, at UNIT_VSD
+  parameter real UNIT_R      = 200e3,    // Ohm, output resistance of one unit
+  parameter real UNIT_VSD    = 0.6,      // V, VSD at which UNIT_I was taken
+  parameter real ARRAY_KICK  = 0.0,      // A lost per unit on, per unit turned on
+  parameter real KICK_TAU    = 150e-9,   // s, on-level recovery
+
+  // release clamp and output discharge
+  parameter real CLAMP_TRIP    = 1.05,   // of vref
+  parameter real CLAMP_RELEASE = 1.04,   // of vref
+  parameter real DISCHARGE_R   = 2e3,    // Ohm, en low
+
+  // board and integration
+  parameter real COUT        = 10e-9,
+  parameter real ESR         = 20e-3,
+  parameter real STEP_NS     = 1.0
+) (
+  input  logic       clk,
+  input  logic       por_n,
+  input  logic       en,
+  input  logic       test,
+  input  logic [5:0] code_in,
+  output logic [5:0] code_out,
+  input  real        vin,
+  input  real        vref,
+  input  real        iload,
+  output real        vout
+);
+
+  // --------------------------------------------------------------------------
+  // Controller, the design itself
+  // --------------------------------------------------------------------------
+
+  logic        more;
+  logic [62:0] therm;
+  logic        assist_en;
+  logic        allow;
+
+  gyre_ctrl ctrl (
+    .clk       (clk),
+    .por_n     (por_n),
+    .en        (en),
+    .test      (test),
+    .more      (more),
+    .code_in   (code_in),
+    .therm     (therm),
+    .assist_en (assist_en),
+    .code_out  (code_out)
+  );
+
+  // --------------------------------------------------------------------------
+  // State
+  // --------------------------------------------------------------------------
+
+  real vsg      = 0.0;   // pass gate below vin
+  real lag      = 0.0;   // lag capacitor voltage
+  real vcap     = 0.0;   // output capacitor, ESR excluded
+  real vsense   = 0.0;
+  real vtap     = 0.0;
+  real kick     = 0.0;   // array current lost to the on-level kick
+  real i_pass   = 0.0;
+  real i_array  = 0.0;
+  real i_ota    = 0.0;
+  int  units_on = 0;
+
+  initial begin
+    vout  = 0.0;
+    allow = 1'b1;
+    more  = 1'b0;
+  end
+
+  // --------------------------------------------------------------------------
+  // Device laws
+  // --------------------------------------------------------------------------
+
+  function automatic real pass_current(input real gate_vsg);
+    real drive;
+    drive = gate_vsg - PASS_VT;
+    if (drive <= 0.0) return 0.0;
+    pass_current = PASS_BETA * $pow(drive, PASS_ALPHA);
+    if (pass_current > PASS_LIMIT) pass_current = PASS_LIMIT;
+  endfunction
+
+  function automatic int count_on(input logic [62:0] bits);
+    count_on = 0;
+    for (int unit = 0; unit < 63; unit++) count_on += bits[unit];
+  endfunction
+
+  // units asked for by the thermometer code
+  int code_units = 0;
+
+  always @(therm) code_units = count_on(therm);
+
+  // --------------------------------------------------------------------------
+  // Comparator, decided at the falling edge and held in its SR latch
+  // --------------------------------------------------------------------------
+
+  always @(negedge clk)
+    more <= (vsense - vtap - COMP_OFFSET) > 0.0;
+
+  // --------------------------------------------------------------------------
+  // Analog time step
+  // --------------------------------------------------------------------------
+
+  localparam real DT = STEP_NS * 1e-9;
+
+  always #(STEP_NS) begin : analog_step
+    real i_lag, i_ro, i_unit, i_cout, g_units, now_on, drive_units;
+    int  units_next;
+
+    // OTA into the pass gate: sinking raises VSG, the tail sets the slew
+    if (assist_en) begin
+      i_ota = OTA_TAIL * $tanh(OTA_GM * (vref - vout - OTA_OFFSET) / OTA_TAIL);
+      i_ro  = (vsg - VSG_REST) / OTA_RO;
+      i_lag = (vsg - VSG_REST - lag) / LAG_R;
+      vsg  += DT * (i_ota - i_ro - i_lag) / GATE_C;
+      lag  += DT * i_lag / LAG_C;
+    end else begin
+      // assist off: the gate is pulled to vin within a few nanoseconds
+      i_ota = 0.0;
+      vsg  -= vsg * DT / 5e-9;
+      lag   = 0.0;
+    end
+    if (vsg > VSG_MAX) vsg = VSG_MAX;
+    if (vsg < 0.0)     vsg = 0.0;
+    i_pass = pass_current(vsg);
+
+    // release clamp with its hysteresis, active in normal mode only
+    if (!assist_en)                      allow = 1'b1;
+    else if (vout > CLAMP_TRIP * vref)   allow = 1'b0;
+    else if (vout < CLAMP_RELEASE * vref) allow = 1'b1;
+
+    // array: unit steps, less the on-level kick of units turned on
+    units_next = allow ? code_units : 0;
+    if (units_next > units_on)
+      kick += (units_next - units_on) * units_on * ARRAY_KICK;
+    units_on = units_next;
+    kick    -= kick * DT / KICK_TAU;
+    if (units_on == 0) kick = 0.0;
+
+    // Units are current sources with a finite output resistance, so the
+    // output node is solved with them: vout = vcap + ESR * i_cout.
+    g_units     = units_on / UNIT_R;
+    drive_units = units_on * (UNIT_I + (vin - UNIT_VSD) / UNIT_R) - kick;
+    if (en) begin
+      vout = (vcap + ESR * (i_pass + drive_units - iload)) / (1.0 + ESR * g_units);
+    end else begin
+      vout = (vcap + ESR * (i_pass + drive_units - iload)) /
+             (1.0 + ESR * (g_units + 1.0 / DISCHARGE_R));
+    end
+    i_array = drive_units - g_units * vout;
+    i_cout  = (vout - vcap) / ESR;
+    vcap   += DT * i_cout / COUT;
+
+    // sense copy and reference tap, each behind its filter
+    vsense += DT * (SENSE_V0 + SENSE_R * i_pass - vsense) / SENSE_TAU;
+    vtap   += DT * (TAP_RATIO * vref - vtap) / TAP_TAU;
+  end
+
+endmodule

@@ -1,0 +1,397 @@
+// ============================================================================
+// gyre_ctrl_tb.sv         directed checks of the array code controller
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module gyre_ctrl_tb;
+
+  localparam real PERIOD   = 1000.0;
+  localparam int  WATCHDOG = 2000;
+
+  logic        clk = 1'b0;
+  logic        por_n;
+  logic        en;
+  logic        test;
+  logic        more;
+  logic [5:0]  code_in;
+  wire  [62:0] therm;
+  wire         assist_en;
+  wire  [5:0]  code_out;
+
+  int checks = 0;
+  int failed = 0;
+  int code   = 0;
+  int clocks = 0;
+
+  gyre_ctrl dut (
+    .clk       (clk),
+    .por_n     (por_n),
+    .en        (en),
+    .test      (test),
+    .more      (more),
+    .code_in   (code_in),
+    .therm     (therm),
+    .assist_en (assist_en),
+    .code_out  (code_out)
+  );
+
+  always #(PERIOD / 2) clk = !clk;
+
+  // A bench that hangs ends without its closing line, which the script
+  // reports as a run that stopped early.
+  always @(posedge clk) begin
+    clocks++;
+    if (clocks > WATCHDOG) $fatal(1, "watchdog: %0d clocks", WATCHDOG);
+  end
+
+  // --------------------------------------------------------------------------
+  // Helpers
+  // --------------------------------------------------------------------------
+
+  function automatic logic [62:0] therm_of(input int value);
+    return (63'd1 << value) - 63'd1;
+  endfunction
+
+  task automatic check(input string name, input logic pass, input string detail);
+    checks++;
+    if (pass === 1'b1) begin
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic check_code(input string name, input int expected);
+    check(name, therm === therm_of(expected),
+          $sformatf("therm %h, expected code %0d", therm, expected));
+  endtask
+
+  task automatic check_out(input string name, input int expected);
+    check(name, code_out === expected[5:0],
+          $sformatf("code_out %0d, expected %0d", code_out, expected));
+  endtask
+
+  // The comparator decides at the falling edge and the controller takes the
+  // decision at the next rising edge.
+  task automatic step(input logic request);
+    @(negedge clk) more = request;
+    @(posedge clk) #1;
+    if (request) code = (code < 63) ? code + 1 : 63;
+    else         code = (code > 0)  ? code - 1 : 0;
+  endtask
+
+  task automatic climb(input int steps);
+    repeat (steps) step(1'b1);
+  endtask
+
+  task automatic descend(input int steps);
+    repeat (steps) step(1'b0);
+  endtask
+
+  // en low, then high with the given test level, a quarter period after a
+  // rising edge; returns once the reset synchroniser has released the loop.
+  task automatic restart(input logic mode);
+    @(posedge clk) #(PERIOD / 4) en = 1'b0;
+    repeat (2) @(posedge clk);
+    test = mode;
+    #(PERIOD / 4) en = 1'b1;
+    repeat (2) @(posedge clk);
+    #1 code = 0;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // One-unit dither
+  // --------------------------------------------------------------------------
+
+  task automatic one_unit_dither;
+    restart(1'b0);
+    climb(20);
+    check_code("dither_up.climb", 20);
+    check_out("dither_up.climb_leaves_code_out", 0);
+
+    step(1'b0);
+    check_out("dither_up.one_reversal_holds", 0);
+    step(1'b1);
+    check_out("dither_up.lower_code_after_two_reversals", 19);
+    repeat (5) begin
+      step(1'b0);
+      step(1'b1);
+    end
+    check_code("dither_up.code_dithers", 20);
+    check_out("dither_up.code_out_holds", 19);
+
+    // second reversal downward, so the lower code is the next one
+    restart(1'b0);
+    climb(30);
+    descend(5);
+    step(1'b1);
+    check_out("dither_down.one_reversal_holds", 0);
+    step(1'b0);
+    check_out("dither_down.lower_code_after_two_reversals", 25);
+    repeat (5) begin
+      step(1'b1);
+      step(1'b0);
+    end
+    check_code("dither_down.code_dithers", 25);
+    check_out("dither_down.code_out_holds", 25);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Four-clock dither over three codes
+  // --------------------------------------------------------------------------
+
+  task automatic three_code_dither;
+    logic pattern [4] = '{1'b1, 1'b1, 1'b0, 1'b0};
+    logic moved;
+
+    // From reset the span restarts as the code reaches 12, so the eighth
+    // clock of the dither is the first that may load code_out.
+    restart(1'b0);
+    climb(12);
+    for (int clock = 0; clock < 7; clock++) step(pattern[clock % 4]);
+    check_out("three_code_up.none_before_eight_clocks", 0);
+    step(pattern[3]);
+    check_code("three_code_up.code_at_lowest", 12);
+    check_out("three_code_up.lowest_after_eight_clocks", 12);
+    moved = 1'b0;
+    for (int clock = 0; clock < 16; clock++) begin
+      step(pattern[clock % 4]);
+      if (code_out !== 6'd12) moved = 1'b1;
+    end
+    check("three_code_up.code_out_holds", !moved, "code_out moved during the dither");
+
+    // entered from above, ending on the highest code
+    restart(1'b0);
+    climb(20);
+    descend(4);
+    for (int clock = 0; clock < 12; clock++) step(pattern[(clock + 2) % 4]);
+    check_code("three_code_down.code_at_highest", 16);
+    check_out("three_code_down.lowest_within_twelve_clocks", 14);
+
+    // four codes never make a span of two
+    restart(1'b0);
+    climb(12);
+    moved = 1'b0;
+    repeat (5) begin
+      climb(3);
+      descend(3);
+      if (code_out !== 6'd0) moved = 1'b1;
+    end
+    check_code("four_code.code_dithers", 12);
+    check("four_code.code_out_never_loads", !moved && code_out === 6'd0,
+          $sformatf("code_out %0d", code_out));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Saturation
+  // --------------------------------------------------------------------------
+
+  task automatic saturation;
+    restart(1'b0);
+    climb(63);
+    check_code("saturate_top.reaches_63", 63);
+    step(1'b1);
+    check_code("saturate_top.no_wrap", 63);
+    check_out("saturate_top.one_request_holds", 0);
+    step(1'b1);
+    check_out("saturate_top.loads_after_two_requests", 63);
+    climb(8);
+    check_code("saturate_top.stays_at_63", 63);
+    check_out("saturate_top.code_out_stays", 63);
+
+    restart(1'b0);
+    climb(6);
+    step(1'b0);
+    step(1'b1);
+    check_out("saturate_bottom.dither_loads_5", 5);
+    descend(6);
+    check_code("saturate_bottom.reaches_0", 0);
+    step(1'b0);
+    check_code("saturate_bottom.no_wrap", 0);
+    check_out("saturate_bottom.one_request_holds", 5);
+    step(1'b0);
+    check_out("saturate_bottom.loads_after_two_requests", 0);
+    descend(8);
+    check_code("saturate_bottom.stays_at_0", 0);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // en low
+  // --------------------------------------------------------------------------
+
+  task automatic enable_low;
+    realtime edge_time;
+
+    restart(1'b0);
+    climb(20);
+    step(1'b0);
+    step(1'b1);
+    check_out("en_low.settled_before", 19);
+
+    @(posedge clk) edge_time = $realtime;
+    more = 1'b1;
+    #(PERIOD / 4) en = 1'b0;
+    #1;
+    check("en_low.clears_therm_at_once", therm === '0 && $realtime - edge_time < PERIOD / 2,
+          $sformatf("therm %h", therm));
+    check_out("en_low.clears_code_out_at_once", 0);
+    check("en_low.clears_assist_at_once", assist_en === 1'b0,
+          $sformatf("assist_en %b", assist_en));
+
+    repeat (4) @(posedge clk);
+    #1;
+    check("en_low.clock_moves_nothing", therm === '0 && code_out === '0 && assist_en === 1'b0,
+          $sformatf("therm %h code_out %0d assist_en %b", therm, code_out, assist_en));
+
+    // the release waits two clock edges, and the first step is at the third
+    test = 1'b0;
+    #(PERIOD / 4) en = 1'b1;
+    @(posedge clk) #1;
+    check("en_high.first_edge_idle", assist_en === 1'b0,
+          $sformatf("assist_en %b", assist_en));
+    @(posedge clk) #1;
+    check("en_high.second_edge_runs", assist_en === 1'b1 && therm === '0,
+          $sformatf("assist_en %b therm %h", assist_en, therm));
+    code = 0;
+    step(1'b1);
+    check_code("en_high.third_edge_steps", 1);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Test mode and forced code
+  // --------------------------------------------------------------------------
+
+  task automatic test_mode;
+    code_in = 6'd37;
+    restart(1'b1);
+    more = 1'b1;
+    @(posedge clk) #1;
+    check("test_mode.assist_off", assist_en === 1'b0,
+          $sformatf("assist_en %b", assist_en));
+    check_code("test_mode.forced_code", 37);
+    check_out("test_mode.code_out_forced", 37);
+
+    @(negedge clk) code_in = 6'd5;
+    #1;
+    check_code("test_mode.code_in_waits_for_edge", 37);
+    @(posedge clk) #1;
+    check_code("test_mode.code_in_taken", 5);
+    check_out("test_mode.code_out_follows", 5);
+
+    @(negedge clk) code_in = 6'd63;
+    @(posedge clk) #1;
+    check_code("test_mode.forced_63", 63);
+    @(negedge clk) code_in = 6'd0;
+    more = 1'b0;
+    @(posedge clk) #1;
+    check_code("test_mode.forced_0", 0);
+
+    // test is taken at the rising edge of en only
+    @(negedge clk) test = 1'b0;
+    code_in = 6'd21;
+    repeat (3) @(posedge clk);
+    #1;
+    check("test_mode.test_low_ignored", assist_en === 1'b0 && therm === therm_of(21),
+          $sformatf("assist_en %b therm %h", assist_en, therm));
+
+    restart(1'b0);
+    @(negedge clk) test = 1'b1;
+    climb(3);
+    check("test_mode.test_high_ignored", assist_en === 1'b1 && therm === therm_of(3),
+          $sformatf("assist_en %b therm %h", assist_en, therm));
+
+    // test dropped just after the rising edge of en still selects test mode
+    code_in = 6'd9;
+    @(posedge clk) #(PERIOD / 4) en = 1'b0;
+    repeat (2) @(posedge clk);
+    test = 1'b1;
+    #(PERIOD / 4) en = 1'b1;
+    #1 test = 1'b0;
+    repeat (3) @(posedge clk);
+    #1;
+    check("test_mode.sampled_at_en_rise", assist_en === 1'b0 && therm === therm_of(9),
+          $sformatf("assist_en %b therm %h", assist_en, therm));
+
+    // only en low leaves test mode
+    restart(1'b0);
+    climb(2);
+    check("test_mode.left_through_en", assist_en === 1'b1 && therm === therm_of(2),
+          $sformatf("assist_en %b therm %h", assist_en, therm));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Power-on reset
+  // --------------------------------------------------------------------------
+
+  task automatic power_on_reset;
+    code_in = 6'd40;
+    restart(1'b1);
+    @(posedge clk) #1;
+    check_code("por.test_mode_running", 40);
+
+    #(PERIOD / 4) por_n = 1'b0;
+    #1;
+    check("por.clears_at_once", therm === '0 && code_out === '0 && assist_en === 1'b0,
+          $sformatf("therm %h code_out %0d assist_en %b", therm, code_out, assist_en));
+
+    // en stays high throughout, so the loop restarts in normal mode
+    more = 1'b1;
+    repeat (3) @(posedge clk);
+    #(PERIOD / 4) por_n = 1'b1;
+    @(posedge clk) #1;
+    check("por.first_edge_idle", assist_en === 1'b0 && therm === '0,
+          $sformatf("assist_en %b therm %h", assist_en, therm));
+    @(posedge clk) #1;
+    check("por.second_edge_runs_normal", assist_en === 1'b1 && therm === '0,
+          $sformatf("assist_en %b therm %h", assist_en, therm));
+    code = 0;
+    step(1'b1);
+    check_code("por.third_edge_steps", 1);
+    climb(4);
+    check_code("por.loop_follows_more", 5);
+
+    // en raised with test high while the reset is held
+    @(posedge clk) #(PERIOD / 4) en = 1'b0;
+    por_n = 1'b0;
+    repeat (2) @(posedge clk);
+    test = 1'b1;
+    #(PERIOD / 4) en = 1'b1;
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4) por_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #1;
+    check("por.en_rise_in_reset_is_normal", assist_en === 1'b1,
+          $sformatf("assist_en %b", assist_en));
+    code = 0;
+    climb(3);
+    check_code("por.en_rise_in_reset_steps", 3);
+    test = 1'b0;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Sequence
+  // --------------------------------------------------------------------------
+
+  initial begin
+    por_n   = 1'b0;
+    en      = 1'b0;
+    test    = 1'b0;
+    more    = 1'b0;
+    code_in = '0;
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4) por_n = 1'b1;
+
+    one_unit_dither;
+    three_code_dither;
+    saturation;
+    enable_low;
+    test_mode;
+    power_on_reset;
+
+    $display("END gyre_ctrl_tb checks %0d failed %0d", checks, failed);
+    $finish;
+  end
+
+endmodule

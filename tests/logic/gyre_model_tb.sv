@@ -1,0 +1,136 @@
+// ============================================================================
+// gyre_model_tb.sv        controller dither with the model as its plant
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module gyre_model_tb;
+
+  localparam real PERIOD   = 1000.0;
+  localparam real VIN      = 1.8;
+  localparam real VREF     = 1.2;
+  localparam real RAMP     = 40000.0;
+  localparam real ILOAD    = 3.4e-3;
+  localparam int  SETTLE   = 80;
+  localparam int  WINDOW   = 40;
+  localparam int  WATCHDOG = 400;
+
+  logic       clk = 1'b0;
+  logic       por_n;
+  logic       en;
+  wire  [5:0] code_out;
+  real        vin;
+  real        vref;
+  real        iload;
+  real        vout;
+
+  int checks = 0;
+  int failed = 0;
+  int clocks = 0;
+
+  gyre_model dut (
+    .clk      (clk),
+    .por_n    (por_n),
+    .en       (en),
+    .test     (1'b0),
+    .code_in  (6'd0),
+    .code_out (code_out),
+    .vin      (vin),
+    .vref     (vref),
+    .iload    (iload),
+    .vout     (vout)
+  );
+
+  always #(PERIOD / 2) clk = !clk;
+
+  always @(posedge clk) begin
+    clocks++;
+    if (clocks > WATCHDOG) $fatal(1, "watchdog: %0d clocks", WATCHDOG);
+  end
+
+  // --------------------------------------------------------------------------
+  // Helpers
+  // --------------------------------------------------------------------------
+
+  task automatic check(input string name, input logic pass, input string detail);
+    checks++;
+    if (pass === 1'b1) begin
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  // The array code is read from the controller inside the model.
+  function automatic int array_code;
+    array_code = 0;
+    for (int unit = 0; unit < 63; unit++)
+      if (dut.ctrl.therm[unit] === 1'b1) array_code++;
+      else if (dut.ctrl.therm[unit] !== 1'b0) return -1;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Supply, reference ramp at enable, fixed load
+  // --------------------------------------------------------------------------
+
+  initial begin
+    vin   = VIN;
+    vref  = 0.0;
+    iload = ILOAD;
+    por_n = 1'b0;
+    en    = 1'b0;
+    #(2.25 * PERIOD) por_n = 1'b1;
+    #(PERIOD) en = 1'b1;
+    while (vref < VREF) begin
+      #1 vref += VREF / RAMP;
+    end
+    vref = VREF;
+  end
+
+  // --------------------------------------------------------------------------
+  // Settled dither
+  // --------------------------------------------------------------------------
+
+  initial begin
+    int   lowest, highest, code, last, reversals, held;
+    real  vout_low, vout_high;
+    logic unknown;
+
+    wait (en === 1'b1);
+    repeat (SETTLE) @(posedge clk);
+
+    #1 last = array_code();
+    lowest    = last;
+    highest   = last;
+    held      = code_out;
+    reversals = 0;
+    vout_low  = vout;
+    vout_high = vout;
+    unknown   = (last < 0) || ($isunknown(code_out));
+    for (int clock = 0; clock < WINDOW; clock++) begin
+      @(posedge clk) #1;
+      code = array_code();
+      if (code < 0 || $isunknown(code_out)) unknown = 1'b1;
+      if (code != last) reversals++;
+      if (code < lowest)  lowest  = code;
+      if (code > highest) highest = code;
+      if (code_out !== held[5:0]) held = -1;
+      if (vout < vout_low)  vout_low  = vout;
+      if (vout > vout_high) vout_high = vout;
+      last = code;
+    end
+
+    check("model.outputs_known", !unknown, "therm or code_out unknown");
+    check("model.vout_regulated", vout_low > 0.97 * VREF && vout_high < 1.03 * VREF,
+          $sformatf("vout %.4f to %.4f V", vout_low, vout_high));
+    check("model.one_unit_dither", highest - lowest == 1 && reversals == WINDOW,
+          $sformatf("code %0d to %0d, %0d changes in %0d clocks", lowest, highest, reversals, WINDOW));
+    check("model.code_out_lower_code", held == lowest,
+          $sformatf("code_out %0d, lower code %0d", held, lowest));
+
+    $display("END gyre_model_tb checks %0d failed %0d", checks, failed);
+    $finish;
+  end
+
+endmodule
