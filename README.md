@@ -17,6 +17,7 @@ GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail
           │                 └─► code_out[5:0]
           └── bias (beta multiplier): OTA tails, cascode bias, clamp tail
    en ──────────► output_discharge: VOUT to ground while en is low, leakage sink
+   vin ─────────► power_on_reset ── por_n ─► gyre_ctrl: flops cleared until VIN is up
 ```
 
 ## 1. Results
@@ -91,7 +92,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `power_unit`, `array_bias`, `aux_ldo`, `comparator`, `bias`, `release_clamp`, `output_discharge` |
+| `xschem/` | leaf cells: `power_unit`, `array_bias`, `aux_ldo`, `comparator`, `bias`, `release_clamp`, `output_discharge`, `power_on_reset` |
 | `layout/` | one Magic script a drawn block (`bias.tcl`, `aux_ldo.tcl`), `extract.tcl` for their simulation netlists, and `plot.rb` for the pictures |
 | `spice/` | levels above: `gyre.spice` by hand, `power_array.spice` and `gyre_ctrl.spice` written by the Tcl scripts beside them |
 | `rtl/` | `gyre_ctrl.sv` and its d_cosim wrapper |
@@ -113,4 +114,7 @@ The points below remain after the corner and layout work. Each names the run tha
 | Mismatch of the drawn blocks | `make mismatch` runs on schematic netlists, as in its recorded tables | Only the six CI samples a corner of `mean_output` run on the extraction. `make mismatch NETLISTS_FROM=` runs the extraction, at about 2 minutes a `steady` run |
 | Current meter in the top level | `spice/gyre.spice` holds `vaux`, a 0 V source between the auxiliary LDO's output and VOUT | It is a wire in the layout, kept because the extracted pass device has no single device to probe. `steady` and `light_load` read the auxiliary current there |
 | Extraction of the lag capacitor | 0.91 pF between `lag` and `mirror` beside the 20 pF MIM array (`signoff extract signoff/aux_ldo.toml aux_ldo`) | Likely the metal3 to metal4 overlap under the MIM plates counted again. The phase margin rows hold with it |
-| Blocks not drawn | `power_unit`, `array_bias`, `comparator`, `release_clamp`, `output_discharge` | They are simulated as schematics with wire-load estimates |
+| Blocks not drawn | `power_unit`, `array_bias`, `comparator`, `release_clamp`, `output_discharge`, `power_on_reset` | They are simulated as schematics with wire-load estimates |
+| Brown-out | `power_on_reset` re-arms only when VIN falls to about 0.3 V (`por_start`, schematic, `rearm_v`) | A dip of the rail that stays above that level does not reset the controller |
+| Unknown flops in the whole-circuit runs | Verilator starts every flop at 0 in d_cosim | `power_up` shows start-up with `en` high and the reset released, but not a flop that powers up set; that case is shown only by the Icarus reset test |
+| Logic thresholds in d_cosim | the bridges switch at half of the corner's nominal rail, not of VIN | During `power_up` a pin strapped to VIN reads high from VIN = 0.9 V at tt, where silicon would read it high from the start |
