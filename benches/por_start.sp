@@ -9,6 +9,8 @@ GYRE power-on reset from slow and fast supply ramps
 .param vdd=1.8
 .options num_threads=1
 
+* Each output carries the controller input and 100 um of wire, 10 fF.
+
 * slow ramp: 1 ms up, held, then 1 ms down, for the thresholds
 vslow slow_src 0 pwl(0 0 1m {vdd} 1.2m {vdd} 2.2m 0)
 rslow slow_src vin_slow 10
@@ -21,8 +23,6 @@ rfast fast_src vin_fast 10
 xfast vin_fast 0 por_fast power_on_reset
 cfast por_fast 0 10f
 bhalf half_fast 0 v=0.5*v(vin_fast)
-
-* controller input and 100 um of wire on each output: 10 fF
 
 .control
 save v(vin_slow) v(por_slow) v(vin_fast) v(por_fast) v(half_fast) i(vslow)

@@ -96,7 +96,7 @@ proc logic::run {folder bench sources} {
     file delete -force $vvp $log
 
     set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -s $bench -o $vvp {*}$paths >& $compile_log}]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root tests logic] -s $bench -o $vvp {*}$paths >& $compile_log}]} {
         error "$bench does not compile:\n[read_log $compile_log]"
     }
     if {[catch {exec vvp -n $vvp >& $log}]} {

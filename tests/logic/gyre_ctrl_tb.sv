@@ -19,10 +19,7 @@ module gyre_ctrl_tb;
   wire         assist_en;
   wire  [5:0]  code_out;
 
-  int checks = 0;
-  int failed = 0;
   int code   = 0;
-  int clocks = 0;
 
   gyre_ctrl dut (
     .clk       (clk),
@@ -38,12 +35,7 @@ module gyre_ctrl_tb;
 
   always #(PERIOD / 2) clk = !clk;
 
-  // A bench that hangs ends without its closing line, which the script
-  // reports as a run that stopped early.
-  always @(posedge clk) begin
-    clocks++;
-    if (clocks > WATCHDOG) $fatal(1, "watchdog: %0d clocks", WATCHDOG);
-  end
+  `include "checks.svh"
 
   // --------------------------------------------------------------------------
   // Helpers
@@ -52,16 +44,6 @@ module gyre_ctrl_tb;
   function automatic logic [62:0] therm_of(input int value);
     return (63'd1 << value) - 63'd1;
   endfunction
-
-  task automatic check(input string name, input logic pass, input string detail);
-    checks++;
-    if (pass === 1'b1) begin
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
 
   task automatic check_code(input string name, input int expected);
     check(name, therm === therm_of(expected),

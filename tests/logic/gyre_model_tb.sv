@@ -24,9 +24,6 @@ module gyre_model_tb;
   real        iload;
   real        vout;
 
-  int checks = 0;
-  int failed = 0;
-  int clocks = 0;
 
   gyre_model dut (
     .clk      (clk),
@@ -43,24 +40,11 @@ module gyre_model_tb;
 
   always #(PERIOD / 2) clk = !clk;
 
-  always @(posedge clk) begin
-    clocks++;
-    if (clocks > WATCHDOG) $fatal(1, "watchdog: %0d clocks", WATCHDOG);
-  end
+  `include "checks.svh"
 
   // --------------------------------------------------------------------------
   // Helpers
   // --------------------------------------------------------------------------
-
-  task automatic check(input string name, input logic pass, input string detail);
-    checks++;
-    if (pass === 1'b1) begin
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
 
   // The array code is read from the controller inside the model.
   function automatic int array_code;
