@@ -15,10 +15,10 @@ module gyre_model #(
   parameter real LAG_R       = 62e3,     // Ohm, lag branch as seen at the gate
   parameter real LAG_C       = 40e-12,   // F, lag branch as seen at the gate
 
-  // pass device, i = PASS_BETA * (vsg - PASS_VT) ** PASS_ALPHA
-  parameter real PASS_BETA   = 10e-3,
-  parameter real PASS_VT     = 0.45,
-  parameter real PASS_ALPHA  = 1.6,
+  // pass device, i = PASS_IS * ln(1 + exp((vsg - PASS_VT) / PASS_SLOPE)) ** 2
+  parameter real PASS_IS     = 4.09e-3,
+  parameter real PASS_VT     = 0.791,
+  parameter real PASS_SLOPE  = 0.110,
   parameter real PASS_LIMIT  = 5e-3,     // A, gate at its lowest level
   parameter real VSG_MAX     = 1.4,      // V, gate at its lowest level
 
@@ -106,10 +106,12 @@ module gyre_model #(
   // --------------------------------------------------------------------------
 
   function automatic real pass_current(input real gate_vsg);
-    real drive;
-    drive = gate_vsg - PASS_VT;
-    if (drive <= 0.0) return 0.0;
-    pass_current = PASS_BETA * $pow(drive, PASS_ALPHA);
+    real x, smooth;
+    x = (gate_vsg - PASS_VT) / PASS_SLOPE;
+    if (x > 30.0)       smooth = x;
+    else if (x < -30.0) smooth = $exp(x);
+    else                smooth = $ln(1.0 + $exp(x));
+    pass_current = PASS_IS * smooth * smooth;
     if (pass_current > PASS_LIMIT) pass_current = PASS_LIMIT;
   endfunction
 
@@ -137,7 +139,7 @@ module gyre_model #(
   localparam real DT = STEP_NS * 1e-9;
 
   always #(STEP_NS) begin : analog_step
-    real i_lag, i_ro, i_unit, i_cout, g_units, now_on, drive_units;
+    real i_lag, i_ro, i_cout, g_units, g_load, drive_units;
     int  units_next;
 
     // OTA into the pass gate: sinking raises VSG, the tail sets the slew
@@ -173,13 +175,9 @@ module gyre_model #(
     // Units are current sources with a finite output resistance, so the
     // output node is solved with them: vout = vcap + ESR * i_cout.
     g_units     = units_on / UNIT_R;
+    g_load      = en ? g_units : g_units + 1.0 / DISCHARGE_R;
     drive_units = units_on * (UNIT_I + (vin - UNIT_VSD) / UNIT_R) - kick;
-    if (en) begin
-      vout = (vcap + ESR * (i_pass + drive_units - iload)) / (1.0 + ESR * g_units);
-    end else begin
-      vout = (vcap + ESR * (i_pass + drive_units - iload)) /
-             (1.0 + ESR * (g_units + 1.0 / DISCHARGE_R));
-    end
+    vout        = (vcap + ESR * (i_pass + drive_units - iload)) / (1.0 + ESR * g_load);
     i_array = drive_units - g_units * vout;
     i_cout  = (vout - vcap) / ESR;
     vcap   += DT * i_cout / COUT;

@@ -1,0 +1,855 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model.tcl               model characterisation, runs and figures
+# ============================================================================
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+# A wrdata or model file: a header of names, then rows of numbers. Returns a
+# dict of columns by name. Any other line is an error, so a cut or garbled
+# file never reads as a shorter run.
+proc model::read_data {path {least 1}} {
+    if {![file readable $path]} {error "no data file $path"}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set names {}
+    set columns {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$names eq ""} {
+            if {[string is double -strict [lindex $line 0]]} {error "no header in $path"}
+            set names $line
+            continue
+        }
+        if {[llength $line] != [llength $names]} {
+            error "row of [llength $line] values where [llength $names] were expected in $path"
+        }
+        foreach name $names word $line {
+            if {![string is double -strict $word]} {error "unreadable value '$word' in $path"}
+            dict lappend columns $name [expr {double($word)}]
+        }
+    }
+    if {$names eq ""} {error "empty data file $path"}
+    set rows [llength [dict get $columns [lindex $names 0]]]
+    if {$rows < $least} {error "$rows rows in $path where $least were expected"}
+    return $columns
+}
+
+proc model::column {data name} {
+    if {![dict exists $data $name]} {error "no column $name"}
+    return [dict get $data $name]
+}
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+# Linear interpolation of ys at x; xs must rise.
+proc model::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {error "$x outside the data"}
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {set low $middle} else {set high $middle}
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    if {$x1 == $x0} {return [lindex $ys $low]}
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Time average over [from, to] by trapezoids, for uneven time steps.
+proc model::average {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        error "window $from to $to outside the data"
+    }
+    set area 0.0
+    set previous_time $from
+    set previous_value [interpolate $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} continue
+        if {$time >= $to} break
+        set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [interpolate $times $values $to]
+    set area [expr {$area + 0.5 * ($last + $previous_value) * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+proc model::minimum {times values from to} {
+    set least ""
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        if {$least eq "" || $value < $least} {set least $value}
+    }
+    if {$least eq ""} {error "no sample from $from to $to"}
+    return $least
+}
+
+# Undershoot of a load step at step_time, in volts: the mean over the 5 us
+# before the step less the lowest value up to end_time.
+proc model::undershoot {times values step_time end_time} {
+    set before [average $times $values [expr {$step_time - 5e-6}] $step_time]
+    return [expr {$before - [minimum $times $values $step_time $end_time]}]
+}
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+proc model::linear_fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {error "linear fit needs two points or more"}
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} {error "linear fit on one abscissa"}
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+}
+
+# i = PASS_IS * ln(1 + exp((vsg - vt) / slope)) ** 2, which runs from weak
+# to strong inversion. For each trial vt and slope the scale is the mean of
+# the log error; a coarse grid is refined once. Returns {is vt slope}.
+proc model::inversion_fit {vsgs currents} {
+    foreach current $currents {
+        if {$current <= 0} {error "pass fit needs positive currents"}
+    }
+    if {[llength $vsgs] < 3 || [llength $vsgs] != [llength $currents]} {
+        error "pass fit needs three points or more"
+    }
+    set logs {}
+    foreach current $currents {lappend logs [expr {log($current)}]}
+
+    set best ""
+    set vt_range    {0.2 1.2 0.02}
+    set slope_range {0.02 0.2 0.01}
+    foreach pass {coarse fine finest} {
+        lassign $vt_range vt_low vt_high vt_step
+        lassign $slope_range slope_low slope_high slope_step
+        for {set vt $vt_low} {$vt <= $vt_high} {set vt [expr {$vt + $vt_step}]} {
+            for {set slope $slope_low} {$slope <= $slope_high} {set slope [expr {$slope + $slope_step}]} {
+                set shapes {}
+                set sum 0.0
+                foreach vsg $vsgs log $logs {
+                    set shape [expr {2 * log([softplus [expr {($vsg - $vt) / $slope}]])}]
+                    lappend shapes $shape
+                    set sum [expr {$sum + $log - $shape}]
+                }
+                set scale [expr {$sum / [llength $vsgs]}]
+                set error 0.0
+                foreach shape $shapes log $logs {
+                    set error [expr {$error + ($scale + $shape - $log) ** 2}]
+                }
+                if {$best eq "" || $error < [lindex $best 0]} {
+                    set best [list $error [expr {exp($scale)}] $vt $slope]
+                }
+            }
+        }
+        lassign $best error scale vt slope
+        set vt_range    [list [expr {$vt - 2 * $vt_step}] [expr {$vt + 2 * $vt_step}] [expr {$vt_step / 8}]]
+        set slope_range [list [expr {max($slope - 2 * $slope_step, 0.005)}] [expr {$slope + 2 * $slope_step}] [expr {$slope_step / 8}]]
+    }
+    return [lrange $best 1 end]
+}
+
+# ln(1 + exp(x)) without underflow
+proc model::softplus {x} {
+    if {$x > 30} {return $x}
+    if {$x < -30} {return [expr {exp($x)}]}
+    return [expr {log(1 + exp($x))}]
+}
+
+proc model::inversion_current {is vt slope vsg} {
+    return [expr {$is * log(1 + exp(($vsg - $vt) / $slope)) ** 2}]
+}
+
+# dI/dVSG of the same law
+proc model::inversion_gm {is vt slope vsg} {
+    set x [expr {($vsg - $vt) / $slope}]
+    return [expr {2 * $is * log(1 + exp($x)) / (1 + exp(-$x)) / $slope}]
+}
+
+# Gate network from the impedance seen at the pass gate. Y = 1/ro + jwCg +
+# 1/(Rlag + 1/(jwClag)): ro from the lowest frequency, Cg and Rlag from
+# f_high, where the lag capacitor is a short, Clag from f_middle.
+proc model::gate_network {frequencies z_re z_im f_middle f_high} {
+    set pi [expr {acos(-1)}]
+    lassign [admittance $frequencies $z_re $z_im [lindex $frequencies 0]] g0
+    if {$g0 <= 0} {error "no output resistance at the gate"}
+    set ro [expr {1.0 / $g0}]
+
+    lassign [admittance $frequencies $z_re $z_im $f_high] g_high b_high
+    set omega [expr {2 * $pi * $f_high}]
+    set gate_c [expr {$b_high / $omega}]
+    set g_lag [expr {$g_high - $g0}]
+    if {$gate_c <= 0 || $g_lag <= 0} {error "gate network does not fit"}
+    set lag_r [expr {1.0 / $g_lag}]
+
+    lassign [admittance $frequencies $z_re $z_im $f_middle] g_middle b_middle
+    set omega [expr {2 * $pi * $f_middle}]
+    set branch_re [expr {$g_middle - $g0}]
+    set branch_im [expr {$b_middle - $omega * $gate_c}]
+    set magnitude [expr {$branch_re ** 2 + $branch_im ** 2}]
+    set branch_x [expr {-$branch_im / $magnitude}]
+    if {$branch_x >= 0} {error "lag branch is not capacitive"}
+    set lag_c [expr {-1.0 / ($omega * $branch_x)}]
+    return [list $ro $gate_c $lag_r $lag_c]
+}
+
+proc model::admittance {frequencies z_re z_im frequency} {
+    set re [interpolate $frequencies $z_re $frequency]
+    set im [interpolate $frequencies $z_im $frequency]
+    set magnitude [expr {$re * $re + $im * $im}]
+    if {$magnitude == 0} {error "zero impedance at $frequency Hz"}
+    return [list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]]
+}
+
+# First-order time constant from a response H at frequency.
+proc model::time_constant {re im frequency} {
+    if {$re <= 0} {error "response has turned over at $frequency Hz"}
+    return [expr {-$im / $re / (2 * acos(-1) * $frequency)}]
+}
+
+# ----------------------------------------------------------------------------
+# Comparator and array
+# ----------------------------------------------------------------------------
+
+# Threshold of a clocked comparator from a slow ramp: the decision is read
+# 10 ns before each rising edge (period, first rising edge at one period)
+# and belongs to the input at the falling edge half a period earlier. The
+# threshold is the midpoint between the highest input decided low and the
+# lowest decided high.
+proc model::threshold {times differences decisions period} {
+    set highest_low ""
+    set lowest_high ""
+    set end [lindex $times end]
+    for {set edge 1} {$edge * $period <= $end} {incr edge} {
+        set decision [interpolate $times $decisions [expr {$edge * $period - 10e-9}]]
+        set input [interpolate $times $differences [expr {($edge - 0.5) * $period}]]
+        if {$decision > 0.5} {
+            if {$lowest_high eq "" || $input < $lowest_high} {set lowest_high $input}
+        } else {
+            if {$highest_low eq "" || $input > $highest_low} {set highest_low $input}
+        }
+    }
+    if {$highest_low eq "" || $lowest_high eq ""} {error "the ramp never crossed the threshold"}
+    return [expr {0.5 * ($highest_low + $lowest_high)}]
+}
+
+# On-level kick of the array. Rows of total unit current (magnitude) against
+# time, a unit turned on at edge with units_on already on. Returns the
+# current lost per unit on, 5 ns after the edge, and the time constant that
+# carries the same charge.
+proc model::kick {times currents edge units_on} {
+    set final [lindex $currents end]
+    set start [interpolate $times $currents [expr {$edge + 5e-9}]]
+    set deficit [expr {$final - $start}]
+    if {$deficit <= 0} {return [list 0.0 1e-9]}
+    set charge 0.0
+    set previous_time ""
+    foreach time $times current $currents {
+        if {$time < $edge + 5e-9} continue
+        set lost [expr {$final - $current}]
+        if {$previous_time ne ""} {
+            set charge [expr {$charge + 0.5 * ($lost + $previous_lost) * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_lost $lost
+    }
+    return [list [expr {$deficit / $units_on}] [expr {max($charge / $deficit, 1e-9)}]]
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+# Text of a SPICE file with every .include inlined, relative paths taken
+# from the including file, and $ROOT set to the project root.
+proc model::flatten {path} {
+    variable root
+    if {![file readable $path]} {error "no SPICE file $path"}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set folder [file dirname [file normalize $path]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            if {[file pathtype $name] ne "absolute"} {set name [file join $folder $name]}
+            lappend lines "* from $name" [flatten $name]
+        } else {
+            lappend lines [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return [join $lines \n]
+}
+
+# A deck of benches/model completed for one corner: title, header, netlist,
+# extra text, then the deck's own lines with its includes inlined.
+proc model::complete {deck target header netlist {extra ""}} {
+    set text [flatten $deck]
+    set lines [split $text \n]
+    set out [open $target w]
+    puts $out [lindex $lines 0]
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    if {$extra ne ""} {puts $out $extra}
+    puts $out [join [lrange $lines 1 end] \n]
+    close $out
+}
+
+# aux_ldo with its pass gate brought out, for the open-loop decks
+proc model::probe_cell {netlist} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set cell {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt aux_ldo\s} $line]} {
+            set inside 1
+            regsub {^\.subckt aux_ldo} $line {.subckt aux_ldo_probe} line
+            set line "$line pass_gate"
+        }
+        if {$inside} {
+            if {[regexp {^\+} $line] && [llength $cell] == 1} {
+                error "aux_ldo ports run over two lines"
+            }
+            lappend cell $line
+            if {[regexp -nocase {^\.ends} $line]} break
+        }
+    }
+    if {!$inside} {error "no aux_ldo in $netlist"}
+    return [join $cell \n]
+}
+
+proc model::spice {deck folder log} {
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {$status} {error "ngspice failed on $deck: $message"}
+    foreach pattern {{^Error} {[Ff]atal} {simulation interrupted} {Timestep too small}} {
+        if {[regexp -line $pattern $text line]} {error "ngspice on $deck: $line"}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+# Parameters of gyre_model from the block decks, as a dict of name and value.
+proc model::characterise {folder header netlist} {
+    variable root
+    set decks [file join $root benches model]
+    set probe [file join $folder aux_ldo_probe.spice]
+    set handle [open $probe w]
+    puts $handle [probe_cell $netlist]
+    close $handle
+
+    foreach name {aux_open aux_limit array_step comparator_offset} {
+        complete [file join $decks $name.sp] [file join $folder $name.sp] $header $netlist \
+            [expr {[string match aux_* $name] ? ".include $probe" : ""}]
+        spice $name.sp $folder $name.log
+    }
+
+    # working point at 0.6 mA
+    set point [read_data point.dat 1]
+    set vsg0   [lindex [column $point vsg_v] 0]
+    set vout0  [lindex [column $point vout_v] 0]
+    set vref0  [lindex [column $point vref_v] 0]
+    set vtap0  [lindex [column $point vtap_v] 0]
+    set tail   [expr {abs([lindex [column $point tail_a] 0])}]
+
+    # gate network and OTA
+    set gate [read_data gate.dat 10]
+    set frequency [column $gate frequency]
+    lassign [gate_network $frequency [column $gate z_re] [column $gate z_im] 50e3 10e6] \
+        ro gate_c lag_r lag_c
+    set ota [read_data ota.dat 10]
+    set a0 [lindex [column $ota a_re] 0]
+    set gm [expr {$a0 / $ro}]
+    set rest [expr {$vsg0 - $a0 * ($vref0 - $vout0)}]
+
+    # pass device, fitted over 0.2 to 3.4 mA
+    set pass [read_data pass.dat 10]
+    set vsgs {}
+    set currents {}
+    set sense_i {}
+    set sense_v {}
+    foreach vsg [column $pass vsg] current [column $pass pass] vsense [column $pass vsense] {
+        if {$current >= 0.19e-3 && $current <= 3.41e-3} {
+            lappend vsgs $vsg
+            lappend currents $current
+        }
+        if {$current >= 0.29e-3 && $current <= 1.21e-3} {
+            lappend sense_i $current
+            lappend sense_v $vsense
+        }
+    }
+    lassign [inversion_fit $vsgs $currents] pass_is vt slope
+    lassign [linear_fit $sense_i $sense_v] sense_r sense_v0
+    set sense_tau [time_constant [interpolate $frequency [column $gate sense_re] 1e6] \
+                       [interpolate $frequency [column $gate sense_im] 1e6] 1e6]
+    set gm_pass [inversion_gm $pass_is $vt $slope $vsg0]
+
+    set limit [read_data limit.dat 1]
+    set vsg_max [lindex [column $limit vsg_v] 0]
+    set pass_limit [lindex [column $limit limit_a] 0]
+
+    # tap
+    set tap [read_data tap.dat 10]
+    set tap_frequency [column $tap frequency]
+    set tap_ratio [lindex [column $tap tap_re] 0]
+    set tap_tau [time_constant [interpolate $tap_frequency [column $tap tap_re] 1e6] \
+                     [interpolate $tap_frequency [column $tap tap_im] 1e6] 1e6]
+
+    # array units
+    set unit [read_data unit.dat 1]
+    set unit_i [expr {-[lindex [column $unit op1.unit_a] 0]}]
+    set unit_vsd [lindex [column $unit op1.vsd_v] 0]
+    set unit_r [expr {0.1 / ([lindex [column $unit op3.high_a] 0] - [lindex [column $unit op2.low_a] 0])}]
+    if {$unit_r <= 0} {error "unit output resistance is not positive"}
+    set step [read_data step.dat 100]
+    set total {}
+    foreach rest_a [column $step rest_a] step_a [column $step step_a] {
+        lappend total [expr {-($rest_a + $step_a)}]
+    }
+    lassign [kick [column $step time] $total 1e-6 15] array_kick kick_tau
+
+    # comparator
+    set comparator [read_data comparator.dat 100]
+    set offset [threshold [column $comparator time] [column $comparator difference] \
+                    [column $comparator decision] 1e-6]
+
+    return [dict create \
+        OTA_GM $gm OTA_RO $ro OTA_TAIL $tail OTA_OFFSET 0.0 VSG_REST $rest \
+        GATE_C $gate_c LAG_R $lag_r LAG_C $lag_c \
+        PASS_IS $pass_is PASS_VT $vt PASS_SLOPE $slope PASS_LIMIT $pass_limit VSG_MAX $vsg_max \
+        SENSE_R $sense_r SENSE_V0 $sense_v0 SENSE_TAU $sense_tau \
+        TAP_RATIO $tap_ratio TAP_TAU $tap_tau COMP_OFFSET $offset \
+        UNIT_I $unit_i UNIT_R $unit_r UNIT_VSD $unit_vsd ARRAY_KICK $array_kick KICK_TAU $kick_tau \
+        _gm_pass $gm_pass _a0 $a0 _vtap $vtap0]
+}
+
+proc model::write_parameters {parameters path} {
+    set items {}
+    dict for {name value} $parameters {
+        if {[string match _* $name]} continue
+        lappend items [format "  .%-12s (%.6e)" $name $value]
+    }
+    set handle [open $path w]
+    puts $handle [join $items ",\n"]
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+# Compiles and runs the testbench with the parameters in folder. Returns the
+# data file.
+proc model::run_model {folder sequence vdd stop_us every_ns {name ""}} {
+    variable root
+    if {$name eq ""} {set name model_$sequence}
+    set image [file join $folder gyre_model_tb.vvp]
+    exec iverilog -g2012 -I $folder -o $image \
+        [file join $root benches model gyre_model_tb.sv] \
+        [file join $root rtl gyre_model.sv] [file join $root rtl gyre_ctrl.sv] 2>@1
+    set data [file join $folder $name.dat]
+    file delete $data
+    exec vvp -n $image +record=$sequence +data=$data +vdd=$vdd +stop_us=$stop_us \
+        +every_ns=$every_ns >[file join $folder $name.log] 2>@1
+    if {![file exists $data]} {error "model run $sequence wrote no data"}
+    return $data
+}
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+
+# Radix-2 FFT of a real list whose length is a power of two. Returns the
+# complex bins as a flat list of re im pairs.
+proc model::fft {values} {
+    set count [llength $values]
+    if {$count < 2 || ($count & ($count - 1)) != 0} {error "FFT length $count is not a power of two"}
+    set bits 0
+    while {(1 << $bits) < $count} {incr bits}
+    set re [lrepeat $count 0.0]
+    set im [lrepeat $count 0.0]
+    for {set index 0} {$index < $count} {incr index} {
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            if {$index & (1 << $bit)} {set reversed [expr {$reversed | (1 << ($bits - 1 - $bit))}]}
+        }
+        lset re $reversed [expr {double([lindex $values $index])}]
+    }
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $count} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        set angle [expr {-2 * $pi / $size}]
+        for {set start 0} {$start < $count} {incr start $size} {
+            for {set offset 0} {$offset < $half} {incr offset} {
+                set wr [expr {cos($angle * $offset)}]
+                set wi [expr {sin($angle * $offset)}]
+                set top [expr {$start + $offset}]
+                set bottom [expr {$top + $half}]
+                set br [lindex $re $bottom]
+                set bi [lindex $im $bottom]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                set ar [lindex $re $top]
+                set ai [lindex $im $top]
+                lset re $top [expr {$ar + $tr}]
+                lset im $top [expr {$ai + $ti}]
+                lset re $bottom [expr {$ar - $tr}]
+                lset im $bottom [expr {$ai - $ti}]
+            }
+        }
+    }
+    set bins {}
+    foreach r $re i $im {lappend bins $r $i}
+    return $bins
+}
+
+# One-sided amplitude spectrum of a uniformly sampled waveform, mean removed
+# and Hann windowed, so a sine of amplitude A reads A at its bin. Returns
+# rows {frequency amplitude} up to half the sample rate.
+proc model::spectrum {values step} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set pi [expr {acos(-1)}]
+    set windowed {}
+    set index 0
+    foreach value $values {
+        lappend windowed [expr {($value - $mean) * 0.5 * (1 - cos(2 * $pi * $index / $count))}]
+        incr index
+    }
+    set bins [fft $windowed]
+    set rows {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        set r [lindex $bins [expr {2 * $bin}]]
+        set i [lindex $bins [expr {2 * $bin + 1}]]
+        lappend rows [list [expr {$bin / ($count * $step)}] [expr {4.0 * hypot($r, $i) / $count}]]
+    }
+    return $rows
+}
+
+# Largest tones of a spectrum: local peaks, largest first.
+proc model::tones {rows count} {
+    set peaks {}
+    for {set index 1} {$index < [llength $rows] - 1} {incr index} {
+        set value [lindex $rows $index 1]
+        if {$value > [lindex $rows [expr {$index - 1}] 1] && $value >= [lindex $rows [expr {$index + 1}] 1]} {
+            lappend peaks [lindex $rows $index]
+        }
+    }
+    if {![llength $peaks]} {error "spectrum has no peak"}
+    return [lrange [lsort -real -decreasing -index 1 $peaks] 0 [expr {$count - 1}]]
+}
+
+# Samples of values at a uniform step from start, count of them.
+proc model::resample {times values start step count} {
+    set samples {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend samples [interpolate $times $values [expr {$start + $index * $step}]]
+    }
+    return $samples
+}
+
+# Lowest and highest value, and the mean, of each window {from to}.
+proc model::windows {times values windows} {
+    set result {}
+    foreach window $windows {
+        lassign $window from to
+        set low [minimum $times $values $from $to]
+        set negated {}
+        foreach value $values {lappend negated [expr {-$value}]}
+        set high [expr {-[minimum $times $negated $from $to]}]
+        lappend result [list $low $high [average $times $values $from $to]]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Long records
+# ----------------------------------------------------------------------------
+
+proc model::plot {data png title columns ylabel {xrange ""}} {
+    set script "set terminal pngcairo size 900,420 font ',10'
+set output '$png'
+set title \"$title\"
+set xlabel 'time (us)'
+set ylabel '$ylabel'
+set grid
+set key off
+"
+    if {$xrange ne ""} {append script "set xrange \[$xrange\]\n"}
+    append script "plot '$data' using (\$1*1e6):$columns with lines lw 1\n"
+    exec gnuplot << $script
+}
+
+# Table rows of a parameter file written by write_parameters
+proc model::parameter_rows {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {\.(\w+)\s+\(([^)]+)\)} $line -> name value]} {
+            lappend rows [format "| %s | %.4g |" $name $value]
+        }
+    }
+    if {![llength $rows]} {error "no parameters in $path"}
+    return [join $rows \n]
+}
+
+# Runs the load, supply and ripple records with the parameters in folder,
+# and writes the record page and its plots.
+proc model::records {folder page plots run} {
+    variable root
+    set svh [file join $folder gyre_model_params.svh]
+    if {![file readable $svh]} {error "no model parameters in $folder"}
+    file mkdir $plots
+
+    # load sequence: 0.1, 3.4 and 10 mA, 100 us each, ten cycles
+    set data [run_model $folder load 1.8 3060 20 record_load]
+    set load [read_data $data 1000]
+    set times [column $load time]
+    set vout [column $load vout]
+    set load_rows {}
+    foreach {name level from} {0.1 0.1e-3 0 3.4 3.4e-3 100e-6 10 10e-3 200e-6} {
+        set worst_low ""
+        set worst_high ""
+        set means {}
+        for {set cycle 1} {$cycle < 10} {incr cycle} {
+            set start [expr {60e-6 + $cycle * 300e-6 + $from}]
+            lassign [lindex [windows $times $vout [list [list $start [expr {$start + 100e-6}]]]] 0] low high mean
+            if {$worst_low eq "" || $low < $worst_low} {set worst_low $low}
+            if {$worst_high eq "" || $high > $worst_high} {set worst_high $high}
+            lassign [lindex [windows $times $vout [list [list [expr {$start + 50e-6}] [expr {$start + 100e-6}]]]] 0] - - settled
+            lappend means $settled
+        }
+        lappend load_rows [list $name [expr {1e3 * ($worst_low - 1.2)}] [expr {1e3 * ($worst_high - 1.2)}] \
+                               [expr {1e3 * ([tcl::mathfunc::min {*}$means] - 1.2)}] [expr {1e3 * ([tcl::mathfunc::max {*}$means] - 1.2)}]]
+    }
+    plot $data [file join $plots model_load.png] "Model, load sequence 0.1, 3.4 and 10 mA at tt (make model-records)" \
+        2 "VOUT (V)" "600:1500"
+
+    # supply sequence
+    set data [run_model $folder supply 1.8 2800 20 record_supply]
+    set supply [read_data $data 1000]
+    set times [column $supply time]
+    set vout [column $supply vout]
+    set supply_rows {}
+    foreach {name from to} {
+        "1.8 to 1.9 V step, 1 us edge"  100e-6 300e-6
+        "1.9 to 1.8 V step, 1 us edge"  300e-6 400e-6
+        "1.8 to 1.7 V step, 1 us edge"  400e-6 500e-6
+        "1.7 to 1.8 V step, 1 us edge"  500e-6 550e-6
+        "1.8 to 1.62 V step, 1 us edge" 550e-6 600e-6
+        "ramp 1.62 to 1.98 V over 2 ms" 620e-6 2600e-6
+    } {
+        set before [average $times $vout [expr {$from - 20e-6}] $from]
+        lassign [lindex [windows $times $vout [list [list $from $to]]] 0] low high
+        lappend supply_rows [list $name [expr {1e3 * ($low - $before)}] [expr {1e3 * ($high - $before)}]]
+    }
+    plot $data [file join $plots model_supply.png] "Model, supply steps and ramp at 3.4 mA, tt (make model-records)" \
+        2 "VOUT (V)"
+
+    # ripple spectrum at 3.4 mA, 16384 samples of 50 ns after 200 us
+    set data [run_model $folder ripple 1.8 1030 10 record_ripple]
+    set ripple [read_data $data 1000]
+    set samples [resample [column $ripple time] [column $ripple vout] 200e-6 50e-9 16384]
+    set rows [spectrum $samples 50e-9]
+    set handle [open [file join $folder ripple_spectrum.dat] w]
+    puts $handle "frequency amplitude"
+    foreach row $rows {puts $handle [join $row " "]}
+    close $handle
+    set peak_to_peak [expr {1e3 * ([tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples])}]
+    set tones [tones $rows 5]
+    exec gnuplot << "set terminal pngcairo size 900,420 font ',10'
+set output '[file join $plots model_ripple.png]'
+set title 'Model, VOUT spectrum at 3.4 mA, tt (make model-records)'
+set xlabel 'frequency (MHz)'
+set ylabel 'amplitude (mV)'
+set logscale y
+set xrange \[0:3\]
+set grid
+set key off
+plot '[file join $folder ripple_spectrum.dat]' using (\$1*1e-6):(\$2*1e3) every ::1 with lines lw 1
+"
+
+    # record page
+    set handle [open $page w]
+    puts $handle "# GYRE real-number model records
+
+Written by \`make model-runs\` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the model (\`rtl/gyre_model.sv\`, \`benches/model/gyre_model_tb.sv\`) with the tt parameters of $run. Every figure on this page comes from the model, not from a transistor simulation.
+
+## 1. Model
+
+The model integrates the regulator's equations at a fixed 1 ns step around the controller \`rtl/gyre_ctrl.sv\` itself. The OTA drives the pass gate with I_tail tanh(gm (VREF - VOUT) / I_tail) against its output resistance, the gate capacitance and the lag branch. The pass current follows I_s ln(1 + exp((VSG - V_t) / S))^2 up to the current limit. Each array unit is a current source with its output resistance, less the on-level kick of units that turn on. The sense voltage and the tap each pass a first-order filter, and the comparator decides at the falling clock edge with its offset. The output node carries 10 nF with 20 mOhm in series. The table below gives the parameters of this run in SI units (A, V, Ohm, F, s), characterised at tt by the model bench from the block decks in \`benches/model/\`. The release clamp trip (1.05 and 1.04 of VREF) and the discharge resistance are design values, not characterised.
+
+| Parameter | Value |
+|---|---|
+[parameter_rows $svh]
+
+## 2. Load sequence
+
+The load cycles through 0.1, 3.4 and 10 mA, 100 us at each level with 100 ns edges, ten times at 1.8 V. The table below gives, for each level, the extremes of VOUT against 1.2 V over the nine last cycles and the range of the mean over the second half of each level (\`doc/plots/model_load.png\`).
+
+| Level (mA) | Lowest (mV) | Highest (mV) | Settled mean, least (mV) | Settled mean, greatest (mV) |
+|---|---|---|---|---|"
+    foreach row $load_rows {
+        lassign $row name low high least greatest
+        puts $handle [format "| %s | %.2f | %.2f | %.2f | %.2f |" $name $low $high $least $greatest]
+    }
+    puts $handle "
+## 3. Supply sequence
+
+At 3.4 mA the supply steps by 100 mV with 1 us edges around 1.8 V and then ramps from 1.62 to 1.98 V over 2 ms. The table below gives the excursion of VOUT against its mean over the 20 us before each event (\`doc/plots/model_supply.png\`).
+
+| Event | Lowest (mV) | Highest (mV) |
+|---|---|---|"
+    foreach row $supply_rows {
+        lassign $row name low high
+        puts $handle [format "| %s | %.2f | %.2f |" $name $low $high]
+    }
+    puts $handle "
+The model holds the pass device's current against its VSG alone, with no output conductance, so its supply rejection comes from the units' output resistance and the loop. It is an upper bound on rejection, not a line-regulation figure.
+
+## 4. Ripple spectrum
+
+VOUT at 3.4 mA and 1.8 V is sampled every 50 ns for 819 us after 200 us, Hann windowed, and transformed (\`doc/plots/model_ripple.png\`). The peak-to-peak ripple over the window is [format %.2f $peak_to_peak] mV. The largest tones are listed below.
+
+| Frequency (kHz) | Amplitude (mV) |
+|---|---|"
+    foreach tone $tones {
+        puts $handle [format "| %.1f | %.3f |" [expr {1e-3 * [lindex $tone 0]}] [expr {1e3 * [lindex $tone 1]}]]
+    }
+    puts $handle "
+The model settles into a dither whose fundamental is the largest tone above. The transistor circuit dithers over three codes at tt and ff_hot (10.77 mV of ripple at tt in the \`steady\` bench of the clean-clone CI run, aux_ldo and bias extracted), because a unit that turns on kicks \`vgon\` and the sense settles late. The model's first-order kick does not reproduce that dither, so its ripple is lower and does not stand in for the \`ripple\` row."
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Output noise estimate
+# ----------------------------------------------------------------------------
+
+# Runs benches/model/aux_noise.sp in folder and writes the noise section.
+proc model::noise {folder page} {
+    variable root
+    file mkdir $folder
+    set deck [file join $folder aux_noise.sp]
+    set handle [open $deck w]
+    puts $handle [flatten [file join $root benches model aux_noise.sp]]
+    close $handle
+    set here [pwd]
+    cd $folder
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] .spiceinit
+    spice aux_noise.sp $folder aux_noise.log
+    set spectrum [read_data noise_spectrum.dat 10]
+    set total [lindex [column [read_data noise_total.dat 1] onoise_total] 0]
+    cd $here
+
+    set frequencies [column $spectrum frequency]
+    set densities [column $spectrum density]
+    set at_100k [interpolate $frequencies $densities 100e3]
+    set at_10k [interpolate $frequencies $densities 10e3]
+    set handle [open $page w]
+    puts $handle "## 5. Output noise estimate
+
+ngspice has no periodic noise analysis, so the output noise is estimated with \`.noise\` on the auxiliary loop at its working point (\`benches/model/aux_noise.sp\`, \`make model-noise\`, schematic netlists at tt): the auxiliary LDO with its bias and comparator load, 3.4 mA of load of which the array's 2.8 mA is its DC current, and the 10 nF output capacitor with 20 mOhm. The clocked comparator and the dither make no noise in this analysis, and the reference source is taken as noiseless behind its 300 Ohm. The table below gives the estimate.
+
+| Figure | Value |
+|---|---|
+| Integrated output noise, 10 Hz to 1 MHz | [format %.1f [expr {1e6 * $total}]] uV rms |
+| Density at 100 kHz | [format %.1f [expr {1e9 * $at_100k}]] nV/sqrt(Hz) |
+| Density at 10 kHz | [format %.1f [expr {1e9 * $at_10k}]] nV/sqrt(Hz) |
+
+These are estimates from \`.noise\` of a schematic simulation, not measurements of the clocked circuit."
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+
+# Values within 1e-9 of zero are rounding residue of a midpoint and print as 0.
+proc model::figure {name value} {
+    if {abs($value) < 1e-9} {set value 0.0}
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc model::bench {} {
+    variable root
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {error "$name is not set"}
+    }
+    set folder $::env(SIGNOFF_DIR)
+    file mkdir $folder
+    cd $folder
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] .spiceinit
+
+    set parameters [characterise $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    write_parameters $parameters [file join $folder gyre_model_params.svh]
+
+    # transistor load step, whole circuit with the controller in d_cosim
+    complete [file join $root benches model load_step.sp] load_step.sp \
+        $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
+    spice load_step.sp $folder load_step.log
+    set circuit [read_data load_step.dat 100]
+    set circuit_mv [expr {1e3 * [undershoot [column $circuit time] [column $circuit v(vout)] 55e-6 70e-6]}]
+
+    # model through the same step
+    set data [read_data [run_model $folder step $::env(SIGNOFF_VDD) 70 5] 100]
+    set model_mv [expr {1e3 * [undershoot [column $data time] [column $data vout] 55e-6 70e-6]}]
+
+    puts "transistor undershoot [format %.3f $circuit_mv] mV (load_step.sp in this folder)"
+    figure undershoot_error_mv      [expr {abs($model_mv - $circuit_mv)}]
+    figure model_undershoot_mv      $model_mv
+    figure model_ota_gm_us          [expr {1e6 * [dict get $parameters OTA_GM]}]
+    figure model_ota_gain           [dict get $parameters _a0]
+    figure model_gate_c_pf          [expr {1e12 * [dict get $parameters GATE_C]}]
+    figure model_pass_gm_ms         [expr {1e3 * [dict get $parameters _gm_pass]}]
+    figure model_pass_limit_ma      [expr {1e3 * [dict get $parameters PASS_LIMIT]}]
+    figure model_tail_ua            [expr {1e6 * [dict get $parameters OTA_TAIL]}]
+    figure model_unit_ua            [expr {1e6 * [dict get $parameters UNIT_I]}]
+    figure model_unit_r_kohm        [expr {1e-3 * [dict get $parameters UNIT_R]}]
+    figure model_comparator_offset_mv [expr {1e3 * [dict get $parameters COMP_OFFSET]}]
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            bench   {model::bench}
+            records {model::records {*}[lrange $argv 1 end]}
+            noise   {model::noise {*}[lrange $argv 1 end]}
+            default {error "usage: model.tcl bench | records FOLDER PAGE PLOTS RUN | noise FOLDER PAGE"}
+        }
+    } message]} {
+        puts stderr "model.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,2 @@
+* included
+r1 a b 1k

@@ -1,0 +1,1 @@
+// no parameters here

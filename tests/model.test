@@ -1,0 +1,325 @@
+# ============================================================================
+# model.test              tests of the model's measurements and fits
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts model.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Gate impedance of ro || Cg || (Rlag + 1/(j w Clag)) at log-spaced frequencies
+proc gate_impedance {ro gate_c lag_r lag_c} {
+    set frequencies {}
+    set z_re {}
+    set z_im {}
+    for {set index 0} {$index <= 140} {incr index} {
+        set frequency [expr {10 * pow(10, $index / 20.0)}]
+        set omega [expr {2 * acos(-1) * $frequency}]
+        set branch_re $lag_r
+        set branch_im [expr {-1.0 / ($omega * $lag_c)}]
+        set magnitude [expr {$branch_re ** 2 + $branch_im ** 2}]
+        set g [expr {1.0 / $ro + $branch_re / $magnitude}]
+        set b [expr {$omega * $gate_c - $branch_im / $magnitude}]
+        set magnitude [expr {$g * $g + $b * $b}]
+        lappend frequencies $frequency
+        lappend z_re [expr {$g / $magnitude}]
+        lappend z_im [expr {-$b / $magnitude}]
+    }
+    return [list $frequencies $z_re $z_im]
+}
+
+# Clocked decisions over a ramp: decision at each rising edge k us belongs to
+# the input at (k - 0.5) us, and is high above the given threshold.
+proc ramp_decisions {threshold {flip ""}} {
+    set times {}
+    set differences {}
+    set decisions {}
+    for {set step 0} {$step <= 3300} {incr step} {
+        set time [expr {$step * 1e-8}]
+        set difference [expr {-3e-3 + 6e-3 * $time / 33e-6}]
+        set edge [expr {int(floor($time / 1e-6 - 0.5)) }]
+        set input [expr {-3e-3 + 6e-3 * ($edge + 0.5) * 1e-6 / 33e-6}]
+        set decision [expr {$edge >= 0 && $input > $threshold}]
+        if {$edge == $flip} {set decision [expr {!$decision}]}
+        lappend times $time
+        lappend differences $difference
+        lappend decisions $decision
+    }
+    return [list $times $differences $decisions]
+}
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+test read-columns {columns by name} -body {
+    set data [model::read_data [file join $cases model_wave.dat] 4]
+    list [model::column $data vout] [llength [model::column $data time]]
+} -result {{1.2 1.2 1.19 1.2} 4}
+
+test read-missing {a missing file fails} -body {
+    model::read_data [file join $cases model_none.dat]
+} -returnCodes error -match glob -result {no data file*}
+
+test read-garbled {a garbled value fails} -body {
+    model::read_data [file join $cases model_garbled.dat]
+} -returnCodes error -match glob -result {unreadable value '1.2x'*}
+
+test read-cut {a cut row fails} -body {
+    model::read_data [file join $cases model_cut.dat]
+} -returnCodes error -match glob -result {row of 1 values*}
+
+test read-headless {a file without names fails} -body {
+    model::read_data [file join $cases model_headless.dat]
+} -returnCodes error -match glob -result {no header*}
+
+test read-short {too few rows fail} -body {
+    model::read_data [file join $cases model_wave.dat] 10
+} -returnCodes error -match glob -result {4 rows*}
+
+test read-no-column {an absent column fails} -body {
+    model::column [model::read_data [file join $cases model_wave.dat]] v(vout)
+} -returnCodes error -result {no column v(vout)}
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+test interpolate-middle {a value between samples} -body {
+    near [model::interpolate {0 1 3} {0 10 -10} 2] 0 1e-12
+} -result 1
+
+test interpolate-outside {a point outside the data fails} -body {
+    model::interpolate {0 1 3} {0 10 -10} 4
+} -returnCodes error -match glob -result {*outside the data}
+
+# A ramp from 0 to 2 on uneven steps averages 1 over its whole length.
+test average-uneven {time average on uneven steps} -body {
+    near [model::average {0 0.5 1.5 2} {0 0.5 1.5 2} 0 2] 1.0 1e-12
+} -result 1
+
+test average-window {an empty window fails} -body {
+    model::average {0 1 2} {0 1 2} 1 1
+} -returnCodes error -match glob -result {window*}
+
+# Two dips of 10 and 30 mV, in both orders: the deeper one is taken.
+test undershoot-deeper-second {deeper dip second} -body {
+    set times  {0 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6}
+    set values {1.2 1.2 1.2 1.19 1.2 1.17 1.2}
+    near [model::undershoot $times $values 5e-6 9e-6] 0.03 1e-12
+} -result 1
+
+test undershoot-deeper-first {deeper dip first} -body {
+    set times  {0 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6}
+    set values {1.2 1.2 1.2 1.17 1.2 1.19 1.2}
+    near [model::undershoot $times $values 5e-6 9e-6] 0.03 1e-12
+} -result 1
+
+# An output that only rises from 1.19 V reads negative.
+test undershoot-sign {a rise reads negative} -body {
+    set times  {0 4e-6 5e-6 6e-6 7e-6}
+    set values {1.19 1.19 1.21 1.25 1.22}
+    expr {[model::undershoot $times $values 5e-6 7e-6] < 0}
+} -result 1
+
+test undershoot-file {10 mV dip of the case file} -body {
+    set data [model::read_data [file join $cases model_wave.dat]]
+    near [model::undershoot [model::column $data time] [model::column $data vout] 5e-6 7e-6] 0.01 1e-12
+} -result 1
+
+test undershoot-short {a window before the data fails} -body {
+    model::undershoot {0 1e-6 2e-6} {1.2 1.2 1.19} 1e-6 2e-6
+} -returnCodes error -match glob -result {window*}
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+test linear-fit {slope and intercept} -body {
+    lassign [model::linear_fit {1 2 3} {-1 -3 -5}] slope intercept
+    list [near $slope -2 1e-12] [near $intercept 1 1e-12]
+} -result {1 1}
+
+test linear-fit-one-point {one abscissa fails} -body {
+    model::linear_fit {1 1} {2 3}
+} -returnCodes error -match glob -result {linear fit on one abscissa}
+
+test inversion-fit {the law is recovered from its own points} -body {
+    set vsgs {}
+    set currents {}
+    for {set index 0} {$index < 30} {incr index} {
+        set vsg [expr {0.8 + 0.01 * $index}]
+        lappend vsgs $vsg
+        lappend currents [model::inversion_current 2e-3 0.85 0.08 $vsg]
+    }
+    lassign [model::inversion_fit $vsgs $currents] is vt slope
+    list [near $is 2e-3 1e-4] [near $vt 0.85 0.002] [near $slope 0.08 0.002]
+} -result {1 1 1}
+
+test inversion-gm {slope of the law at a point} -body {
+    set step 1e-6
+    set numeric [expr {([model::inversion_current 2e-3 0.85 0.08 [expr {0.9 + $step}]] -
+                         [model::inversion_current 2e-3 0.85 0.08 [expr {0.9 - $step}]]) / (2 * $step)}]
+    near [model::inversion_gm 2e-3 0.85 0.08 0.9] $numeric [expr {1e-6 * $numeric}]
+} -result 1
+
+test inversion-fit-negative {a negative current fails} -body {
+    model::inversion_fit {0.8 0.9 1.0} {1e-4 -1e-4 1e-3}
+} -returnCodes error -match glob -result {pass fit needs positive currents}
+
+test gate-network {network values are recovered} -body {
+    lassign [gate_impedance 400e3 1e-12 60e3 40e-12] frequencies z_re z_im
+    lassign [model::gate_network $frequencies $z_re $z_im 50e3 10e6] ro gate_c lag_r lag_c
+    list [near $ro 400e3 1e3] [near $gate_c 1e-12 0.02e-12] [near $lag_r 60e3 1e3] [near $lag_c 40e-12 1e-12]
+} -result {1 1 1 1}
+
+test gate-network-inductive {an impedance that does not fit fails} -body {
+    lassign [gate_impedance 400e3 1e-12 60e3 40e-12] frequencies z_re z_im
+    set flipped {}
+    foreach value $z_im {lappend flipped [expr {-$value}]}
+    model::gate_network $frequencies $z_re $flipped 50e3 10e6
+} -returnCodes error -match glob -result {*does not fit}
+
+# 1 / (1 + j w tau) with tau = 50 ns
+test time-constant {first-order time constant} -body {
+    set omega [expr {2 * acos(-1) * 1e6}]
+    set x [expr {$omega * 50e-9}]
+    near [model::time_constant [expr {1 / (1 + $x * $x)}] [expr {-$x / (1 + $x * $x)}] 1e6] 50e-9 1e-12
+} -result 1
+
+test time-constant-turned {a response past its turn fails} -body {
+    model::time_constant -0.1 -0.5 1e6
+} -returnCodes error -match glob -result {*turned over*}
+
+# ----------------------------------------------------------------------------
+# Comparator and array
+# ----------------------------------------------------------------------------
+
+test threshold-positive {a threshold 1 mV above zero} -body {
+    lassign [ramp_decisions 1e-3] times differences decisions
+    near [model::threshold $times $differences $decisions 1e-6] 1e-3 0.11e-3
+} -result 1
+
+test threshold-negative {a threshold 1 mV below zero} -body {
+    lassign [ramp_decisions -1e-3] times differences decisions
+    near [model::threshold $times $differences $decisions 1e-6] -1e-3 0.11e-3
+} -result 1
+
+# One wrong decision high below the threshold, or low above it: the
+# midpoint of the highest low and the lowest high stays within the band.
+test threshold-flip-low {a stray high below the threshold} -body {
+    lassign [ramp_decisions 0.0 12] times differences decisions
+    set value [model::threshold $times $differences $decisions 1e-6]
+    expr {$value > -1e-3 && $value < 0.2e-3}
+} -result 1
+
+test threshold-flip-high {a stray low above the threshold} -body {
+    lassign [ramp_decisions 0.0 20] times differences decisions
+    set value [model::threshold $times $differences $decisions 1e-6]
+    expr {$value > -0.2e-3 && $value < 1e-3}
+} -result 1
+
+test threshold-never {a ramp that never crosses fails} -body {
+    lassign [ramp_decisions 5e-3] times differences decisions
+    model::threshold $times $differences $decisions 1e-6
+} -returnCodes error -match glob -result {*never crossed*}
+
+# Deficit of 150 uA over 15 units, decaying with 100 ns: 10 uA a unit.
+test kick-exponential {kick and its time constant} -body {
+    set times {}
+    set currents {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        if {$time < 1e-6} {
+            set current 3.6e-3
+        } else {
+            set current [expr {3.84e-3 - 150e-6 * exp(-($time - 1e-6) / 100e-9)}]
+        }
+        lappend times $time
+        lappend currents $current
+    }
+    lassign [model::kick $times $currents 1e-6 15] per_unit tau
+    list [near $per_unit [expr {150e-6 * exp(-0.05) / 15}] 0.1e-6] [near $tau 100e-9 2e-9]
+} -result {1 1}
+
+test kick-none {no deficit, no kick} -body {
+    lindex [model::kick {0 1e-6 1.001e-6 3e-6} {1e-3 1e-3 1.2e-3 1.2e-3} 1e-6 4] 0
+} -result 0.0
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+test flatten-include {includes inlined and the root set} -body {
+    set text [model::flatten [file join $cases model_deck.sp]]
+    list [string match "*r1 a b 1k*" $text] [string match "*x1 a b $model::root/build/x*" $text]
+} -result {1 1}
+
+test flatten-missing {a missing include fails} -body {
+    model::flatten [file join $cases model_none.sp]
+} -returnCodes error -match glob -result {no SPICE file*}
+
+test probe-cell {pass gate brought out as the last port} -body {
+    set cell [model::probe_cell [file join $cases model_cells.spice]]
+    list [lindex [split $cell \n] 0] [string match "*.ends" $cell] [string match "*bias*" $cell]
+} -result {{.subckt aux_ldo_probe vref fb vout vsense vtap tail casc assist_en vin vss pass_gate} 1 0}
+
+test probe-cell-absent {a netlist without aux_ldo fails} -body {
+    model::probe_cell [file join $cases model_include.spice]
+} -returnCodes error -match glob -result {no aux_ldo*}
+
+# ----------------------------------------------------------------------------
+# Spectrum and records
+# ----------------------------------------------------------------------------
+
+# A 2 mV sine at bin 64 of 1024 samples of 50 ns: 1.25 MHz, read as 2 mV
+test spectrum-sine {amplitude and frequency of a sine} -body {
+    set samples {}
+    for {set index 0} {$index < 1024} {incr index} {
+        lappend samples [expr {1.2 + 2e-3 * sin(2 * acos(-1) * 64 * $index / 1024.0)}]
+    }
+    lassign [lindex [model::tones [model::spectrum $samples 50e-9] 1] 0] frequency amplitude
+    list [near $frequency 1.25e6 1] [near $amplitude 2e-3 0.02e-3]
+} -result {1 1}
+
+# Tones of 1 and 3 mV at bins 40 and 100, in both orders: the larger first.
+foreach {name small large} {larger-high 40 100 larger-low 100 40} {
+    test tones-$name "the larger tone first, $name" -body {
+        set samples {}
+        for {set index 0} {$index < 1024} {incr index} {
+            set phase [expr {2 * acos(-1) * $index / 1024.0}]
+            lappend samples [expr {1e-3 * sin($small * $phase) + 3e-3 * sin($large * $phase)}]
+        }
+        set tones [model::tones [model::spectrum $samples 1e-6] 2]
+        list [expr {round([lindex $tones 0 0] * 1024e-6)}] [expr {round([lindex $tones 1 0] * 1024e-6)}] \
+            [near [lindex $tones 0 1] 3e-3 0.03e-3]
+    } -result [list $large $small 1]
+}
+
+test fft-length {a length that is no power of two fails} -body {
+    model::fft {1 2 3}
+} -returnCodes error -match glob -result {FFT length 3*}
+
+test tones-flat {a flat spectrum has no tone} -body {
+    model::tones {{0 1} {1 1} {2 1}} 3
+} -returnCodes error -result {spectrum has no peak}
+
+test windows-extremes {lowest, highest and mean of a window} -body {
+    lassign [lindex [model::windows {0 1 2 3 4} {1.2 1.1 1.3 1.2 1.2} {{0 4}}] 0] low high mean
+    list $low $high [near $mean 1.2 1e-12]
+} -result {1.1 1.3 1}
+
+test parameter-rows {rows of a parameter file} -body {
+    model::parameter_rows [file join $cases model_params.svh]
+} -result "| OTA_GM | 0.0001383 |\n| OTA_RO | 3.769e+05 |"
+
+test parameter-rows-empty {a file without parameters fails} -body {
+    model::parameter_rows [file join $cases model_params_empty.svh]
+} -returnCodes error -match glob -result {no parameters*}
+
+cleanupTests
