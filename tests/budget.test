@@ -1,0 +1,150 @@
+# ============================================================================
+# budget.test             tests of the quiescent budget table
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts budget.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc case {corner} {
+    return $corner=[file join $::cases budget_$corner.log]
+}
+
+# A top level of two blocks, and copies of it with meters
+set top {
+.subckt gyre vin vss vout
+xone vin vss mid one
+xtwo mid vout vin vss two
+vaux mid vout 0
+.ends gyre
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+test figures-known {printed figures, not the meas lines around them} -body {
+    set found [budget::figures [file join $cases budget_tt.log] {bias_ua iq_ua vref_ua}]
+    list [dict get $found bias_ua] [dict get $found iq_ua] [dict get $found vref_ua]
+} -result {2.032448 43.375 2.999007}
+
+test figures-missing-log {a missing log fails} -body {
+    budget::figures [file join $cases no_such_run.log] {bias_ua}
+} -returnCodes error -match glob -result {no log*}
+
+test figures-garbled {a nan value fails} -body {
+    budget::figures [file join $cases budget_garbled.log] {bias_ua clamp_ua}
+} -returnCodes error -match glob -result {unreadable value 'nan' for clamp_ua*}
+
+test figures-cut {a run stopped before its last figures fails} -body {
+    budget::figures [file join $cases budget_cut.log] {bias_ua sum_ua}
+} -returnCodes error -match glob -result {sum_ua not printed*}
+
+test figures-twice {a figure printed twice fails} -body {
+    set log [makeFile "bias_ua = 2.0\nbias_ua = 2.1" twice.log [temporaryDirectory]]
+    budget::figures $log {bias_ua}
+} -cleanup {
+    removeFile twice.log [temporaryDirectory]
+} -returnCodes error -match glob -result {bias_ua printed twice*}
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+test table-known {rows at the three corners} -body {
+    set lines [split [budget::table [list [case tt] [case ss_cold] [case ff_hot]]] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 12] \
+        [lindex $lines 15] [lindex $lines 16]
+} -result [list 17 \
+    {| Block | tt | ss_cold | ff_hot |} \
+    {| `bias` (`xbias`), from VIN | 2.032 | 1.581 | 2.689 |} \
+    {| Sum of the blocks | 38.084 | 31.545 | 65.206 |} \
+    {| Supply less load, as `steady` computes it (`iq_ua`) | 43.375 | 31.727 | 63.599 |} \
+    {| Into the `vref` pin | 2.999 | 2.734 | 3.350 |}]
+
+test table-corner-order {columns follow the corners, not the arguments} -body {
+    lindex [split [budget::table [list [case ff_hot] [case tt] [case ss_cold]]] \n] 2
+} -result {| `bias` (`xbias`), from VIN | 2.032 | 1.581 | 2.689 |}
+
+test table-missing-corner {a corner without a run fails} -body {
+    budget::table [list [case tt] [case ss_cold]]
+} -returnCodes error -result {no run at ff_hot}
+
+test table-unknown-corner {a corner outside the three fails} -body {
+    budget::table [list [case tt] [case ss_cold] [case ff_hot] ss_hot=[file join $cases budget_tt.log]]
+} -returnCodes error -result {unknown corner ss_hot}
+
+test table-garbled {one garbled run fails the table} -body {
+    budget::table [list tt=[file join $cases budget_garbled.log] [case ss_cold] [case ff_hot]]
+} -returnCodes error -match glob -result {unreadable value*}
+
+# ----------------------------------------------------------------------------
+# Metered copy
+# ----------------------------------------------------------------------------
+
+test wiring-repository {the deck's copy wires the blocks as spice/gyre.spice} -body {
+    budget::wiring [file join $root spice gyre.spice] [file join $root benches extra budget.sp]
+} -result {}
+
+test wiring-meters {meters on either side of a block agree with the top} -body {
+    set copy [makeFile "$top
+.subckt gyre_metered vin vss vout
+vin_one vin in_one 0
+vin_two vin in_two 0
+xone in_one vss mid one
+xtwo mid vout in_two
++ vss two
+vaux mid vout 0
+.ends gyre_metered" copy.sp [temporaryDirectory]]
+    budget::wiring $copy $copy
+} -cleanup {
+    removeFile copy.sp [temporaryDirectory]
+} -result {}
+
+test wiring-moved-pin {a pin on another net is found} -body {
+    set copy [makeFile "$top
+.subckt gyre_metered vin vss vout
+vin_one vin in_one 0
+xone in_one vss mid one
+xtwo mid vout vss vss two
+vaux mid vout 0
+.ends gyre_metered" copy.sp [temporaryDirectory]]
+    budget::wiring $copy $copy
+} -cleanup {
+    removeFile copy.sp [temporaryDirectory]
+} -result {{missing from gyre_metered: xtwo vout vout vin vss two} {not in gyre: xtwo vout vout vss vss two}}
+
+test wiring-short {a meter across two nets is found} -body {
+    set copy [makeFile "$top
+.subckt gyre_metered vin vss vout
+vshort vin vout 0
+xone vin vss mid one
+xtwo mid vout vin vss two
+vaux mid vout 0
+.ends gyre_metered" copy.sp [temporaryDirectory]]
+    llength [budget::wiring $copy $copy]
+} -cleanup {
+    removeFile copy.sp [temporaryDirectory]
+} -result 4
+
+test wiring-no-copy {a deck without the copy fails} -body {
+    set copy [makeFile $top copy.sp [temporaryDirectory]]
+    budget::wiring $copy $copy
+} -cleanup {
+    removeFile copy.sp [temporaryDirectory]
+} -returnCodes error -match glob -result {no subcircuit gyre_metered*}
+
+test wiring-command {the command fails on a difference} -body {
+    set copy [makeFile "$top
+.subckt gyre_metered vin vss vout
+xone vin vss mid one
+.ends gyre_metered" copy.sp [temporaryDirectory]]
+    budget::main [list wiring $copy $copy]
+} -cleanup {
+    removeFile copy.sp [temporaryDirectory]
+} -returnCodes error -match glob -result {metered copy differs:*xtwo*}
+
+cleanupTests
