@@ -153,3 +153,79 @@ crossings: build
 	  echo; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; echo "|---|---|---|---|---|---|---|---|"; \
 	  cat build/crossings/rows.md; echo; echo "Figures printed by each run, as signoff sim printed them:"; echo; \
 	  echo '```'; cat build/crossings/figures.txt; echo '```'; } >doc/runs/crossings.md
+
+# ----------------------------------------------------------------------------
+# Controller through OpenROAD-flow-scripts
+# ----------------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RUN  := build/flow/run
+FLOW_GDS  := $(FLOW_RUN)/results/sky130hd/gyre_ctrl/base/6_final.gds
+
+.PHONY: flow flow-plot
+
+flow: $(FLOW_GDS)
+
+# The log is written first and printed after, so a failed run keeps its exit.
+$(FLOW_GDS): rtl/gyre_ctrl.sv flow/config.mk flow/gyre_ctrl.sdc flow/flow.tcl
+	@mkdir -p build/flow
+	FLOW_HOME=$(FLOW_HOME) tclsh flow/flow.tcl $(FLOW_RUN) >build/flow/run.log 2>&1; \
+	    status=$$?; cat build/flow/run.log; exit $$status
+
+flow-plot: doc/plots/gyre_ctrl_layout.png
+
+doc/plots/gyre_ctrl_layout.png: $(FLOW_GDS) layout/plot.rb
+	klayout -b -r layout/plot.rb -rd gds=$< -rd png=$@ -rd width=600 \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# ----------------------------------------------------------------------------
+# Real-number model: long records and the output noise estimate
+# ----------------------------------------------------------------------------
+
+MODEL_CONFIG ?= signoff/gyre.toml
+MODEL_RUNS   := build/model-runs
+MODEL_TT     := $(MODEL_RUNS)/tt/spec/model/tt
+
+.PHONY: model-runs model-records model-noise
+
+# Both parts are written to build first, so one can be rerun alone.
+model-runs: model-records model-noise
+	{ cat $(MODEL_RUNS)/records.md; echo; cat $(MODEL_RUNS)/noise.md; } >doc/runs/model.md
+
+# tt parameters from the model bench, then the load, supply and ripple records
+model-records: build
+	@mkdir -p $(MODEL_RUNS)
+	signoff sim $(MODEL_CONFIG) model --corner tt --out $(MODEL_RUNS)/tt >$(MODEL_RUNS)/tt.log 2>&1; \
+	    status=$$?; cat $(MODEL_RUNS)/tt.log; exit $$status
+	tclsh scripts/model.tcl records $(MODEL_TT) $(MODEL_RUNS)/records.md doc/plots \
+	    "\`signoff sim $(MODEL_CONFIG) model --corner tt\` run on $$(date -u +%Y-%m-%d) (aux_ldo and bias extracted)"
+
+model-noise: netlists
+	tclsh scripts/model.tcl noise $(MODEL_RUNS)/noise $(MODEL_RUNS)/noise.md
+
+# ----------------------------------------------------------------------------
+# Quiescent budget by block, recorded in doc/runs/budget.md
+# ----------------------------------------------------------------------------
+
+BUDGET_RUNS    := build/budget
+BUDGET_CORNERS := tt ss_cold ff_hot
+BUDGET_LOGS    := $(foreach corner,$(BUDGET_CORNERS),$(corner)=$(BUDGET_RUNS)/$(corner)/spec/budget/$(corner)/run.log)
+
+.PHONY: budget
+
+# The deck meters a copy of the top level, so the copy is checked first.
+budget: build
+	@mkdir -p $(BUDGET_RUNS) doc/runs
+	tclsh scripts/budget.tcl wiring spice/gyre.spice benches/extra/budget.sp
+	@for corner in $(BUDGET_CORNERS); do \
+	    echo "== budget at $$corner"; \
+	    signoff sim benches/extra/budget.toml budget --corner $$corner --out $(BUDGET_RUNS)/$$corner \
+	        >$(BUDGET_RUNS)/$$corner.log 2>&1 || { cat $(BUDGET_RUNS)/$$corner.log; exit 1; }; \
+	    tail -n 2 $(BUDGET_RUNS)/$$corner.log; \
+	done
+	tclsh scripts/budget.tcl table $(BUDGET_RUNS)/table.md $(BUDGET_LOGS)
+	{ echo "Written by \`make budget\` on $$(date -u +%Y-%m-%d) from \`signoff sim benches/extra/budget.toml budget\` at tt, ss_cold and ff_hot, aux_ldo and bias extracted and the other blocks schematic."; \
+	  echo; echo "The table below gives the mean current of each block of GYRE at 3.4 mA from 45 to 60 us (\`benches/extra/budget.sp\`, the \`steady\` board and load), in uA. Each block is metered by 0 V sources in a copy of the top level that \`scripts/budget.tcl\` checks against \`spice/gyre.spice\`, and the auxiliary LDO and the power array are counted less the current that they deliver to VOUT."; \
+	  echo; cat $(BUDGET_RUNS)/table.md; \
+	  echo; echo "The sum of the blocks and the controller's current add up to \`iq_ua\`. The controller's current is the flow bench's power at 1 MHz (10.58 uW at 1.8 V, tt_025C_1v80), scaled with the rail, as in \`steady\`. The charge that the two board capacitors gained over the window comes from the output ripple, because the window does not end at the phase of the dither at which it began, and \`iq_ua\` leaves it out as \`steady\` does."; \
+	} >doc/runs/budget.md

@@ -27,8 +27,13 @@ rcode0 code_in_0 vss 1k
 * resistive load of iload at 1.2 V
 rload vout vss {1.2/iload}
 
+* gyre_ctrl runs in d_cosim and draws nothing from vin, so its supply current
+* stands here: 10.58 uW at 1.8 V in the flow bench's typical session under a
+* one-unit dither at 1 MHz, as a current that scales with the rail
+ictrl vin vss {10.58u / 1.8 * vdd / 1.8}
+
 .control
-save v(vout) @rload[i] i(v.xboard.vsupply) i(v.xdut.vaux) code_out_5
+save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.resr[i] @c.xboard.cdecouple[i] i(v.xdut.vaux) code_out_5
 + code_out_4 code_out_3 code_out_2 code_out_1 code_out_0 xdut.therm_0 xdut.therm_1 xdut.therm_2
 + xdut.therm_3 xdut.therm_4 xdut.therm_5 xdut.therm_6 xdut.therm_7 xdut.therm_8 xdut.therm_9
 + xdut.therm_10 xdut.therm_11 xdut.therm_12 xdut.therm_13 xdut.therm_14 xdut.therm_15 xdut.therm_16
@@ -44,13 +49,16 @@ meas tran vout_mean_v avg v(vout) from=45u to=60u
 meas tran vout_pp     pp  v(vout) from=45u to=60u
 meas tran iin_mean    avg i(v.xboard.vsupply) from=45u to=60u
 meas tran iload_mean  avg @rload[i] from=45u to=60u
+meas tran icout_mean  avg @r.xboard.resr[i] from=45u to=60u
+meas tran icdec_mean  avg @c.xboard.cdecouple[i] from=45u to=60u
 meas tran aux_min     min i(v.xdut.vaux) from=45u to=60u
 meas tran aux_mean    avg i(v.xdut.vaux) from=45u to=60u
 let ripple_mv = vout_pp * 1e3
-let iin = -iin_mean
+* The dither leaves both capacitors a few mV apart at the window's ends, so the
+* charge they took is removed from the supply current.
+let iin = -iin_mean - icout_mean - icdec_mean
 let efficiency_pct = 100 * iload_mean / iin
-* the controller, about 1 uA from the flow's power report, is not simulated
-let iq_ua = (iin - iload_mean) * 1e6 + 1
+let iq_ua = (iin - iload_mean) * 1e6
 let aux_min_ma = abs(aux_min) * 1e3
 let aux_mean_ma = abs(aux_mean) * 1e3
 print ripple_mv efficiency_pct iq_ua aux_min_ma aux_mean_ma

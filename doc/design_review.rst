@@ -51,8 +51,8 @@ yet met, ``signoff/pending`` lists it with its figure.
      - serious
      - Lower code of the dither pair after two reversals in a row, or the
        code after two clocks asking past an end. ``en`` low clears it.
-     - ``code_out_changes`` printed by ``steady``. The logic bench is not
-       built yet.
+     - ``code_out_changes`` printed by ``steady``, and ``logic`` (row
+       ``logic_bench``: loads at each of the three rules).
    * - R5
      - A bias stuck at zero reads ready at 0 us against its own final
        current.
@@ -89,7 +89,8 @@ yet met, ``signoff/pending`` lists it with its figure.
      - minor
      - ``test`` is taken at the rising edge of ``en``. Test mode ends only
        with ``en`` low.
-     - ``gyre_ctrl`` (``rtl/gyre_ctrl.sv``). The logic bench is not built yet.
+     - ``logic`` (row ``logic_bench``: ``test`` sampled at the rising edge
+       of ``en``, forced code with the assist off).
    * - M3
      - Budget figures stated twice with different values.
      - minor
@@ -117,8 +118,9 @@ yet met, ``signoff/pending`` lists it with its figure.
      - The d_cosim bridges draw no current, so the controller is missing from
        ``iq_ua``.
      - minor
-     - 1 uA added to ``iq_ua`` as a labelled estimate.
-     - ``steady`` (row ``quiescent``).
+     - The flow bench's power of the routed controller at 1 MHz stands in
+       ``steady`` as a current source from ``vin`` (case D1).
+     - ``steady`` (rows ``quiescent`` and ``efficiency``), ``flow``.
    * - A1
      - The replica loop of R2 is itself a feedback amplifier.
      - serious
@@ -161,8 +163,8 @@ Two further cases were found by reading the plan and the specification.
        within a span of two units and then loads the lowest code, unless
        ``code_out`` already lies in that span. The sense filter is kept at
        about 100 ns.
-     - ``gyre_ctrl``, and ``code_out_changes`` of ``steady``. The logic bench
-       sequence is not built yet.
+     - ``gyre_ctrl``, ``code_out_changes`` of ``steady``, and ``logic`` (row
+       ``logic_bench``: the four-clock dither over three codes).
 
 3. Review of the first landing
 ==============================
@@ -280,3 +282,53 @@ table of results and in ``doc/runs/``, each with its run.
        state of ``en`` and ``test``), ``por_start`` (project rows
        ``por_release`` and ``por_ready``) and ``power_up`` (project row
        ``power_up``: 20 us VIN ramp with ``en`` strapped high).
+
+4. Review of the model, the controller's flow and the planted faults
+====================================================================
+
+Taking the controller through the stock flow and characterising the model
+changed the figures below. Each fix is in the design or its benches, and the
+notes in ``doc/notes/`` give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The controller's supply current was an estimate of 1 uA. The flow's
+       default activity gave 14.52 uW at 1.8 V (8.07 uA), which would have
+       brought the quiescent figure at tt to 50.05 uA.
+     - serious
+     - Clock tree of clkbuf_2 and clkbuf_4 only. Activity from a gate-level
+       Icarus run of the routed netlist under a one-unit dither at 1 MHz:
+       10.58 uW (5.88 uA at 1.8 V, tt_025C_1v80). ``steady`` carries it as
+       a current source that scales with the rail.
+     - ``flow`` (``power_uw``, ``current_ua``), ``steady`` (rows
+       ``quiescent`` and ``efficiency``).
+   * - D2
+     - ``iq_ua`` counted the charge that the 10 nF output capacitor took
+       over the 15 us window: 4.30 uA at tt, and -2.1 to 3.8 uA over the
+       six mismatch samples, one of which read 50.42 uA.
+     - serious
+     - The mean currents of the output and decoupling capacitors over the
+       window are taken from the supply current. At tt the quiescent
+       current reads 43.96 uA and the efficiency 98.72 %.
+     - ``steady`` (rows ``quiescent`` and ``efficiency``).
+   * - D3
+     - A comparator input device at half width moved the model's
+       comparator offset to 50 mV but left ``model_undershoot`` at 1.67 mV,
+       because the model is characterised from the same netlists as the
+       transistor step that it is compared with.
+     - minor
+     - The planted circuit fault halves the unit current device instead.
+       The model's unit current falls from 257.2 to 128.6 uA at tt, and
+       ``spare_units`` fails. The comparator threshold is checked on the
+       tester through the settled ``code_out`` (datasheet, tester
+       procedure).
+     - planted fault ``model_circuit_slip``.
+
