@@ -325,10 +325,10 @@ notes in ``doc/notes/`` give the runs.
        because the model is characterised from the same netlists as the
        transistor step that it is compared with.
      - minor
-     - The planted circuit fault halves the unit current device instead.
-       The model's unit current falls from 257.2 to 128.6 uA at tt, and
-       ``spare_units`` fails. The comparator threshold is checked on the
-       tester through the settled ``code_out`` (datasheet, tester
-       procedure).
+     - The planted circuit fault draws the unit current device four times
+       too wide instead. The model's unit current rises from 257.2 to
+       1028.6 uA at tt, and ``test_mode`` fails at 0.142 mV. The comparator
+       is checked on the tester through the settled ``code_out``
+       (datasheet, tester procedure).
      - planted fault ``model_circuit_slip``.
 

@@ -10,4 +10,6 @@ The first planted circuit fault for the model drew the comparator's input device
 
 ## 3. Fix
 
-The planted fault `model_circuit_slip` halves the unit current device of `power_unit` (25 fingers instead of 50). The model bench reads `model_unit_ua` as 128.58 uA instead of 257.2 uA at tt, and `full_load` at 1.62 V runs the array to code 63 with no spare unit, so the row `spare_units` fails (both runs on the patched copy at tt, aux_ldo and bias extracted). The comparator threshold is left to the tester procedure of the datasheet.
+The planted fault `model_circuit_slip` draws the unit current device of `power_unit` with 200 fingers instead of 50. The model bench reads `model_unit_ua` as 1028.6 uA instead of 257.2 uA at tt, and the smallest rise between forced codes in `test_mode` falls to 0.142 mV against the 0.2 mV row, so `test_mode` fails (both runs on the patched copy at tt, aux_ldo and bias extracted). The comparator threshold is left to the tester procedure of the datasheet.
+
+A first choice halved the unit instead (25 fingers). It moved `model_unit_ua` to 128.58 uA and failed `spare_units`, with no spare unit at 10 mA and 1.62 V, but the fault check then simulated `full_load` at six points, and the clean-clone `.ci/run` took 1912 s with 335 s in the faults, above its 30-minute aim. `test_mode` is a single run at tt.
