@@ -27,10 +27,8 @@ rcode0 code_in_0 vss 1k
 * resistive load of iload at 1.2 V
 rload vout vss {1.2/iload}
 
-* gyre_ctrl runs in d_cosim and draws nothing from vin, so its supply current
-* stands here: 10.58 uW at 1.8 V in the flow bench's typical session under a
-* one-unit dither at 1 MHz, as a current that scales with the rail
-ictrl vin vss {10.58u / 1.8 * vdd / 1.8}
+* supply current of gyre_ctrl, from the flow bench
+xctrl_supply vin vss controller_supply
 
 .control
 save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.resr[i] @c.xboard.cdecouple[i] i(v.xdut.vaux) code_out_5

@@ -103,10 +103,9 @@ rcode0 code_in_0 vss 1k
 * resistive load of iload at 1.2 V
 rload vout vss {1.2/iload}
 
-* gyre_ctrl draws nothing in d_cosim, so its current from the flow bench
-* stands here as in steady, behind a meter of its own
+* supply current of gyre_ctrl, from the flow bench, behind a meter of its own
 vin_ctrl vin in_ctrl 0
-ictrl in_ctrl vss {10.58u / 1.8 * vdd / 1.8}
+xctrl_supply in_ctrl vss controller_supply
 
 .control
 save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.rref[i]
