@@ -22,7 +22,7 @@ GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail
 
 ## 1. Results
 
-Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 113ed78 (the commit after it changes documents only), whose last line read SIGNOFF PASS for `gyre`, `aux_ldo` and `bias`. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). `power_unit`, `array_bias`, `comparator`, `release_clamp`, `output_discharge` and `power_on_reset` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load`, `disabled_output`, `por_release`, `por_ready` and `power_up` are rows of the project's own. The source column says what was simulated: the extracted layout of `aux_ldo` and `bias` with the other blocks as schematics, the real-number model, or the controller's RTL and its routed netlist.
+Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 4bed184 (the commit after it changes documents only), whose last line read SIGNOFF PASS for `gyre`, `aux_ldo` and `bias`. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). `power_unit`, `array_bias`, `comparator`, `release_clamp`, `output_discharge` and `power_on_reset` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load`, `disabled_output`, `por_release`, `por_ready` and `power_up` are rows of the project's own. The source column says what was simulated: the extracted layout of `aux_ldo` and `bias` with the other blocks as schematics, the real-number model, or the controller's RTL and its routed netlist.
 
 | Row | Bench | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The long runs outside CI are recorded in `doc/runs/`, failures included: `mismat
 | Spare units, mean - 3 sigma at least 4 | `full_load`, ss_cold and 85 C, 30 samples | 10.0 (mean 21.1, sigma 3.7) | met |
 | Ripple at most 10 mV (design target) | `steady`, tt, ss_cold, ff_hot | up to 10.90, 10.48 and 15.85 mV (greatest sample 10.31, 11.24 and 13.41 mV) | missed |
 
-The whole `.ci/run` above took 1762 s on 8 cores, within the 30 minutes aimed at by less than a minute (`doc/notes/gyre-ci-time.md`).
+The whole `.ci/run` above took 1749 s on 8 cores, within the 30 minutes aimed at by less than a minute (`doc/notes/gyre-ci-time.md`).
 
 ## 2. Use
 

@@ -32,4 +32,4 @@ With these changes the clean-clone `.ci/run` of commit c4c4912 took 1105 s on 8 
 
 ## 4. Model, flow and faults
 
-The model bench at three corners, the flow bench and a second planted fault in `signoff/gyre.toml` brought the clean-clone `.ci/run` to 1912 s, 1523 s of it in the `spec` check and 335 s in the faults, because the first circuit fault failed `spare_units` and so simulated `full_load` at six points. The circuit fault now fails `test_mode`, a single run at tt, and the project's longest rows come first among its own. The clean-clone `.ci/run` of commit 113ed78 then took 1762 s, with 1590 s in the `spec` check and 126 s in the faults. The spec check is bound by the sum of its runs (about 11,250 s of ngspice time on 8 cores in the run of 1912 s), so its time moves by about a minute from run to run, and the margin to 30 minutes is under a minute.
+The model bench at three corners, the flow bench and a second planted fault in `signoff/gyre.toml` brought the clean-clone `.ci/run` to 1912 s, 1523 s of it in the `spec` check and 335 s in the faults, because the first circuit fault failed `spare_units` and so simulated `full_load` at six points. The circuit fault now fails `test_mode`, a single run at tt, and the project's longest rows come first among its own. The clean-clone `.ci/run` of commit 113ed78 then took 1762 s, with 1590 s in the `spec` check and 126 s in the faults, and that of commit 4bed184 took 1749 s, with 1590 s and 114 s. The spec check is bound by the sum of its runs (about 11,250 s of ngspice time on 8 cores in the run of 1912 s), so its time moves by about a minute from run to run, and the margin to 30 minutes is under a minute.
