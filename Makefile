@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := power_unit array_bias aux_ldo comparator bias release_clamp output_discharge power_on_reset
+CELLS    := power_unit array_bias aux_ldo comparator bias release_clamp undershoot_clamp output_discharge power_on_reset
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/ctrl/gyre_ctrl_cosim.so
 LAYOUTS  := bias aux_ldo
@@ -100,7 +100,8 @@ NETLISTS_FROM  := --schematic
 MISMATCH_RUNS  := steady:tt steady:ss_cold steady:ff_hot full_load:ss_cold:temp=85
 CROSSINGS      := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ss_passives_low ff_passives_high
 CROSSING_BENCH := bias_start bias_loop loop_ac aux_ldo_dc aux_ldo_loop power_unit_dc array_bias_loop \
-                  comparator_decide release_clamp_dc output_discharge_dc output_discharge_leak
+                  comparator_decide release_clamp_dc undershoot_clamp_dc output_discharge_dc \
+                  output_discharge_leak por_start
 # benches that probe devices by name, which an extraction renumbers
 SCHEMATIC_ONLY := aux_ldo_dc
 
@@ -192,7 +193,7 @@ MODEL_TT     := $(MODEL_RUNS)/tt/spec/model/tt
 model-runs: model-records model-noise
 	{ cat $(MODEL_RUNS)/records.md; echo; cat $(MODEL_RUNS)/noise.md; } >doc/runs/model.md
 
-# tt parameters from the model bench, then the load, supply and ripple records
+# tt parameters from the model bench, then the load, wake, supply and ripple records
 model-records: build
 	@mkdir -p $(MODEL_RUNS)
 	signoff sim $(MODEL_CONFIG) model --corner tt --out $(MODEL_RUNS)/tt >$(MODEL_RUNS)/tt.log 2>&1; \
@@ -227,5 +228,76 @@ budget: build
 	{ echo "Written by \`make budget\` on $$(date -u +%Y-%m-%d) from \`signoff sim benches/extra/budget.toml budget\` at tt, ss_cold and ff_hot, aux_ldo and bias extracted and the other blocks schematic."; \
 	  echo; echo "The table below gives the mean current of each block of GYRE at 3.4 mA from 45 to 60 us (\`benches/extra/budget.sp\`, the \`steady\` board and load), in uA. Each block is metered by 0 V sources in a copy of the top level that \`scripts/budget.tcl\` checks against \`spice/gyre.spice\`, and the auxiliary LDO and the power array are counted less the current that they deliver to VOUT."; \
 	  echo; cat $(BUDGET_RUNS)/table.md; \
-	  echo; echo "The sum of the blocks and the controller's current add up to \`iq_ua\`. The controller's current is the flow bench's power at 1 MHz (10.58 uW at 1.8 V, tt_025C_1v80), scaled with the rail, as in \`steady\`. The charge that the two board capacitors gained over the window comes from the output ripple, because the window does not end at the phase of the dither at which it began, and \`iq_ua\` leaves it out as \`steady\` does."; \
+	  echo; echo "The sum of the blocks and the controller's current add up to \`iq_ua\`. The controller's current is the flow bench's power at 1 MHz (9.593 uW at 1.8 V, tt_025C_1v80), scaled with the rail, as in \`steady\`. The charge that the two board capacitors gained over the window comes from the output ripple, because the window does not end at the phase of the dither at which it began, and \`iq_ua\` leaves it out as \`steady\` does."; \
 	} >doc/runs/budget.md
+
+# ----------------------------------------------------------------------------
+# Load sweep at tt, recorded in doc/runs/load_sweep.md
+# ----------------------------------------------------------------------------
+
+LOAD_RUNS := build/load_sweep
+LOADS     := 0.1m 0.2m 0.4m 0.7m 1m 1.5m 2m 2.6m 3.4m 4.5m 6m 10m
+EMPTY     :=
+COMMA     := ,
+LOAD_LIST := $(subst $(EMPTY) $(EMPTY),$(COMMA),$(strip $(LOADS)))
+
+.PHONY: load-sweep
+
+# A failed run stays in the record with its reason, so the table is written
+# before the exit of signoff sim is passed on.
+load-sweep: build
+	@mkdir -p build doc/runs doc/plots
+	signoff sim benches/extra/load_sweep.toml load_sweep --corner tt --samples 0 --at iload=$(LOAD_LIST) \
+	    -j 4 --out $(LOAD_RUNS) >$(LOAD_RUNS).log 2>&1; status=$$?; cat $(LOAD_RUNS).log; \
+	    tclsh scripts/load_sweep.tcl $(LOAD_RUNS) doc/runs/load_sweep.md doc/plots/load_sweep.png $(LOADS) || exit 1; \
+	    exit $$status
+
+# ----------------------------------------------------------------------------
+# Mode changes, recorded in doc/runs/transitions.md
+# ----------------------------------------------------------------------------
+
+TRANSITION_RUNS := build/transitions
+TRANSITIONS     := wake:tt:iwake=0.99m,1.69m,9.99m wake:ss_cold:iwake=0.99m,1.69m,9.99m \
+                   wake:ff_hot:iwake=0.99m,1.69m,9.99m sleep_entry:tt sleep_entry:ss_cold \
+                   sleep_entry:ff_hot enable_pulse:tt:tlow=200n,3u
+
+.PHONY: transitions
+
+# Each run's figures as signoff sim printed them; a run that prints none
+# stays in the record with its exit status.
+transitions: build
+	@mkdir -p $(TRANSITION_RUNS) doc/runs
+	@rm -f $(TRANSITION_RUNS)/figures.txt
+	@for run in $(TRANSITIONS); do ( \
+	    set -- $$(echo $$run | tr ':' ' '); \
+	    folder=$(TRANSITION_RUNS)/$$1_$$2; \
+	    signoff sim benches/extra/transitions.toml $$1 --corner $$2 --samples 0 $${3:+--at $$3} \
+	        --out $$folder >$$folder.log 2>&1; status=$$?; \
+	    figures=$$(grep -E "^$$1 $$2" $$folder.log); \
+	    [ -n "$$figures" ] || figures="$$1 $$2: no figure printed (exit $$status)"; \
+	    echo "$$figures" >>$(TRANSITION_RUNS)/figures.txt; echo "$$figures" ) & \
+	done; wait
+	{ echo "Written by \`make transitions\` on $$(date -u +%Y-%m-%d), one nominal run a case, \`signoff sim benches/extra/transitions.toml\` with the netlists that signoff/gyre.toml gives (aux_ldo and bias extracted, the other blocks schematic)."; \
+	  echo; echo "Figures printed by each run, as signoff sim printed them:"; echo; \
+	  echo '```'; sort $(TRANSITION_RUNS)/figures.txt; echo '```'; } >doc/runs/transitions.md
+
+# ----------------------------------------------------------------------------
+# Wake under mismatch, recorded in doc/runs/wake_mismatch.md
+# ----------------------------------------------------------------------------
+
+WAKE_SAMPLES := 10
+WAKE_RUNS    := build/wake_mismatch
+
+.PHONY: wake-mismatch
+
+# The undershoot clamp's trip level moves the wake figure nearly one for one,
+# and ff_hot, where the sleep level sits highest, has the least margin.
+wake-mismatch: build
+	@mkdir -p $(WAKE_RUNS) doc/runs
+	signoff sim signoff/gyre.toml wake --corner ff_hot --samples $(WAKE_SAMPLES) -j 4 \
+	    --out $(WAKE_RUNS)/ff_hot >$(WAKE_RUNS)/ff_hot.log 2>&1 || echo "$(WAKE_RUNS)/ff_hot: signoff sim exited non-zero"
+	tail -n 3 $(WAKE_RUNS)/ff_hot.log
+	tclsh scripts/mismatch.tcl $(WAKE_RUNS)/table.md \
+	    $(WAKE_RUNS)/ff_hot:wake.undershoot_mv::60 $(WAKE_RUNS)/ff_hot:wake.sleep_error_mv::20
+	{ echo "Written by \`make wake-mismatch\` (scripts/mismatch.tcl) on $$(date -u +%Y-%m-%d), $(WAKE_SAMPLES) fixed-seed samples of \`wake\` at ff_hot, netlists as signoff/gyre.toml gives them (aux_ldo and bias extracted)."; \
+	  echo; cat $(WAKE_RUNS)/table.md; } >doc/runs/wake_mismatch.md

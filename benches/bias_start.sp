@@ -3,7 +3,7 @@ GYRE bias start-up from a supply ramp and from dead states
 * bias_start.sp           bias ready time into its real loads
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/bias.spice
 
 .param vdd=1.8

@@ -9,5 +9,6 @@
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/release_clamp.spice
+.include ../build/netlist/undershoot_clamp.spice
 .include ../build/netlist/output_discharge.spice
 .include ../build/netlist/power_on_reset.spice

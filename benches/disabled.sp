@@ -3,13 +3,13 @@ GYRE output with en low
 * disabled.sp             output held off into 10 uA while en is low
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include ../spice/gyre.spice
 .include board.spice
 
 .param vdd=1.8 vstep=0 test=0 tclock=1u iload=10u
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear klu
 
 * circuit, en low throughout
 xboard vin vss vout vref clk en test board enable=0
@@ -32,17 +32,17 @@ rload vout vss {1.2/iload}
 * ----------------------------------------------------------------------------
 
 * Leakage charges the 10 nF against the load's own 1.2 ms time constant, so
-* the final value is taken as VOUT plus the slope of the last 30 us times
+* the final value is taken as VOUT plus the slope of the last 15 us times
 * 1.2 ms. The windows start after the reference ramp, which changes the
 * leakage while it rises.
 .control
 save v(vout)
-tran 100n 100u 0 20n
-meas tran vout_max   max v(vout) from=50u to=100u
-meas tran vout_early avg v(vout) from=60u to=70u
-meas tran vout_late  avg v(vout) from=90u to=100u
+tran 100n 70u 0 20n
+meas tran vout_max   max v(vout) from=45u to=70u
+meas tran vout_early avg v(vout) from=50u to=55u
+meas tran vout_late  avg v(vout) from=65u to=70u
 let drift_mv = (vout_late - vout_early) * 1e3
-let final_v = vout_late + (vout_late - vout_early) / 30e-6 * 1.2e-3
+let final_v = vout_late + (vout_late - vout_early) / 15e-6 * 1.2e-3
 let vout_off_v = (vout_max gt final_v) * vout_max + (vout_max le final_v) * final_v
 let vout_end_v = vout_late
 print vout_end_v drift_mv final_v vout_off_v

@@ -3,13 +3,13 @@ GYRE output at light load, array code at 0
 * light_load.sp           output error at 0.1 mA
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include ../spice/gyre.spice
 .include board.spice
 
 .param vdd=1.8 vstep=0 test=0 tclock=1u iload=0.1m
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear klu
 
 * circuit
 xboard vin vss vout vref clk en test board

@@ -3,7 +3,7 @@ GYRE auxiliary loop gain by double injection
 * loop_ac.sp              auxiliary loop phase margin at a load
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include ../spice/power_array.spice
 .include therm_sources.spice
@@ -42,7 +42,7 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
 + therm_33 therm_34 therm_35 therm_36 therm_37 therm_38 therm_39 therm_40
 + therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47 therm_48
 + therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55 therm_56
-+ therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow vgon vout vin vss
++ therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow vss vgon vout vin vss
 + power_array
 xtherm therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8
 + therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15 therm_16

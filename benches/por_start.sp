@@ -3,7 +3,7 @@ GYRE power-on reset from slow and fast supply ramps
 * por_start.sp            power-on reset threshold and release
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/power_on_reset.spice
 
 .param vdd=1.8

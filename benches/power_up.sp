@@ -3,12 +3,12 @@ GYRE power-up with en already high
 * power_up.sp             VIN ramp with en and the clock on the rail
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include ../spice/gyre.spice
 
 .param vdd=1.8 tclock=1u iload=3.4m
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear klu
 
 * rail: 20 us ramp from 1 us, 0.2 ohm and 100 nF on the board
 vsupply vsupply vss pwl(0 0 1u 0 21u {vdd})

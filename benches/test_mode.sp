@@ -3,14 +3,14 @@ GYRE test mode into 350 ohm
 * test_mode.sp            output at every forced code
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.spice
 .include ../spice/gyre.spice
 .include board.spice
 
 .param vdd=1.8 vstep=0 test=1 tclock=40u dwell=40u lead=55u
 * the control block repeats the dwell of 40 us and the read at 10 us as numbers
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear klu
 
 * circuit
 xboard vin vss vout vref clk en test board

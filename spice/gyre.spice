@@ -42,11 +42,16 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + therm_32 therm_33 therm_34 therm_35 therm_36 therm_37 therm_38 therm_39
 + therm_40 therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47
 + therm_48 therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55
-+ therm_56 therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow vgon
-+ vout vin vss power_array
++ therm_56 therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow lift
++ vgon vout vin vss power_array
 
 * release clamp: every unit off while VOUT is 5% high
 xclamp vout vref tail_clamp assist_en allow vin vss release_clamp
+
+* undershoot clamp: units 1 to 8 on while VOUT is about 15 mV low and the
+* code is 0, so a wake from sleep is carried before the auxiliary LDO has
+* moved its pass gate
+xlift vout vref assist_en therm_0 lift vin vss undershoot_clamp
 
 * output held at ground while en is low
 xdischarge en vout vin vss output_discharge

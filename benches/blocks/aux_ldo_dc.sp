@@ -3,7 +3,7 @@ GYRE auxiliary LDO regulation, sense levels and branch currents
 * aux_ldo_dc.sp           output error against load, quiescent branches
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/aux_ldo.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/comparator.spice

@@ -3,7 +3,7 @@ GYRE auxiliary LDO loop gain by double injection
 * aux_ldo_loop.sp         loop gain, crossover and margin at three loads
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/aux_ldo.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/comparator.spice

@@ -3,7 +3,7 @@ GYRE auxiliary LDO load steps around 0.6 mA
 * aux_ldo_step.sp         unit step, 1.7 mA step and its release
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/aux_ldo.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/comparator.spice

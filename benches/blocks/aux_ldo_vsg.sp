@@ -3,7 +3,7 @@ GYRE auxiliary LDO load stack against pass device
 * aux_ldo_vsg.sp          pfet_01v8 VSG against length, stack against pass
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .options num_threads=1
 .param vdd=1.8
 .param junction=0.29

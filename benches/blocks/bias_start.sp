@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * bias_start.sp : time to the working tail_aux current
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/bias.spice
 .options num_threads=1
 .param vdd=1.8

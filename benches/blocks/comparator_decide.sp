@@ -3,7 +3,7 @@ GYRE comparator decisions through the auxiliary LDO sense and tap networks
 * comparator_decide.sp    decisions, kickback and supply current at 1 MHz
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/comparator.spice
 .options num_threads=1
 .param vdd=1.8

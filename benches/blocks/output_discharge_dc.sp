@@ -3,7 +3,7 @@ GYRE output_discharge bench
 * output_discharge_dc.sp  sink strength, off current and discharge time
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/output_discharge.spice
 .options num_threads=1
 .param vdd=1.8

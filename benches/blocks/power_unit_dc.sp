@@ -3,7 +3,7 @@ GYRE power_unit DC bench
 * power_unit_dc.sp  unit current against the replica, on and off
 *-------------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/power_unit.spice
 .include ../../build/netlist/array_bias.spice
 .include ../../build/netlist/bias.spice
@@ -41,8 +41,8 @@ ron_lo   drive_lo on_lo 2k
 
 vmeas_on   vout drain_on  0
 vmeas_off  vout drain_off 0
-xon   on_hi allow vgon drain_on  vin 0 power_unit
-xoff  on_lo allow vgon drain_off vin 0 power_unit
+xon   on_hi allow 0 vgon drain_on  vin 0 power_unit
+xoff  on_lo allow 0 vgon drain_off vin 0 power_unit
 *-------------------------------------------------------------------------------
 * operating points at 1.98 V, 1.8 V and 1.62 V
 *-------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * release_clamp_speed.sp : trip and release delay into 250 fF
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/release_clamp.spice
 .options num_threads=1
 .param vdd=1.8

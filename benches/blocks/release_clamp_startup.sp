@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * release_clamp_startup.sp : VOUT tracking VREF, with and without a 0.6 V floor
 * ------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/release_clamp.spice
 .options num_threads=1
 .param vdd=1.8

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The power_unit cell is one saturated PMOS current cell of the array, with its own gate driver. The cell MU (pfet_01v8, source and body at `vin`, drain at `vout`) is 50 copies of the 2 um, L 0.18 um replica finger in `array_bias`. It therefore carries 50 times the replica current, 0.26 mA at tt, when its gate sits at the on-level rail `vgon`. The driver is a NAND of `on` and `allow` between `vin` and `vgon`. MP or MPA pulls the gate to `vin` when either input is low, and the series pair MN and MNA connects the gate to `vgon` when both are high.
+The power_unit cell is one saturated PMOS current cell of the array, with its own gate driver. The cell MU (pfet_01v8, source and body at `vin`, drain at `vout`) is 50 copies of the 2 um, L 0.18 um replica finger in `array_bias`. It therefore carries 50 times the replica current, 0.26 mA at tt, when its gate sits at the on-level rail `vgon`. The driver is a NAND of (`on` OR `lift`) and `allow` between `vin` and `vgon`. MPA, or MP in series with MPL, pulls the gate to `vin` when `allow` is low or both `on` and `lift` are low, and MN or MNL in series with MNA connects the gate to `vgon` otherwise. Only units 1 to 8 have `lift` wired to the undershoot clamp, and the others tie it to `vss` and keep the devices for matching.
 
 The cell has the following ports, in netlist order.
 
@@ -10,18 +10,19 @@ The cell has the following ports, in netlist order.
 |---|---|---|
 | `on` | input | code bit, logic level, high turns the unit on |
 | `allow` | input | release clamp output, low turns the unit off |
+| `lift` | input | undershoot clamp output, high turns the unit on whatever `on` is |
 | `vgon` | input | on-level gate rail from `array_bias` |
 | `vout` | inout | unit drain, 1.2 V |
 | `vin` | inout | supply, 1.62 to 1.98 V |
-| `vss` | inout | ground, body of MN and MNA |
+| `vss` | inout | ground, body of MN, MNL and MNA |
 
 The devices and the reasons for their sizes are listed below.
 
 | Device | Type | W / L (um) | Reason |
 |---|---|---|---|
 | MU | pfet_01v8 | 2 / 0.18, mult 50 | exactly 50 replica fingers (note on the unit-to-replica ratio), L 0.18 for off current (note on off-state leakage) |
-| MP, MPA | pfet_01v8 | 1 / 0.35 | about 1 ns pull-up, and 2 pA off current at ff_hot (note on driver leakage) |
-| MN, MNA | nfet_01v8_lvt | 4 / 0.15, nf 1 | pass `vgon` with VGS equal to the unit VSG and VSB equal to `vgon` |
+| MP, MPA, MPL | pfet_01v8 | 1 / 0.35 | about 1 ns pull-up (2 ns through MP and MPL in series), and 2 pA off current at ff_hot (note on driver leakage) |
+| MN, MNL, MNA | nfet_01v8_lvt | 4 / 0.15, nf 1 | pass `vgon` with VGS equal to the unit VSG and VSB equal to `vgon` |
 | Cw_gate | wire load | 8 fF | gate route along 50 fingers |
 
 MN and MNA are LVT devices because their VGS is only the unit's VSG while their body sits at `vss`.
