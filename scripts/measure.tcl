@@ -179,6 +179,143 @@ proc measure::min_step {rows} {
 }
 
 # ----------------------------------------------------------------------------
+# Sleep level
+# ----------------------------------------------------------------------------
+
+# Output at a time inside the rows, linear between samples.
+proc measure::value_at {rows time} {
+    set previous ""
+    foreach row $rows {
+        lassign $row t v
+        if {$t >= $time} {
+            if {$previous eq "" || $t == $time} {return $v}
+            lassign $previous t0 v0
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous $row
+    }
+    return [lindex $rows end 1]
+}
+
+# Samples within [from, to], with the output interpolated onto both ends.
+proc measure::clip {rows from to} {
+    set kept [list [list $from [value_at $rows $from]]]
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time > $from && $time < $to} {lappend kept $row}
+    }
+    lappend kept [list $to [value_at $rows $to]]
+    return $kept
+}
+
+# Time average of the piecewise-linear output over [from, to].
+proc measure::mean {rows from to} {
+    set area 0.0
+    set previous ""
+    foreach row [clip $rows $from $to] {
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            lassign $row t1 v1
+            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        }
+        set previous $row
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Settled level of a first-order approach seen over [from, to], from the
+# means V1, V2 and V3 of its thirds: their ratio r = (V3 - V2) / (V2 - V1)
+# gives the time constant, which is held to at most tau, because the output
+# cannot approach its final value more slowly than the load's RC. Returns the
+# final value, the time constant used (0 where the output is taken as
+# settled at V3), the larger of the worst |VOUT - nominal| in the window and
+# |final - nominal|, and the case that set the final value.
+proc measure::sleep {rows from to tau {nominal 1.2}} {
+    # Below 5 uV between the first two thirds the ratio is set by the clock
+    # ripple left in the means, so the output is taken as settled at V3. At
+    # tau = 1.2 ms over a 60 us window that leaves out at most 0.3 mV.
+    set floor 5e-6
+
+    if {$tau <= 0} {error "the time constant must be positive, not $tau"}
+    if {$to <= $from} {error "empty window $from to $to"}
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    set slack [expr {1e-6 * ($to - $from)}]
+    if {$from < $first - $slack || $to > $last + $slack} {
+        error "window $from to $to lies outside the data, $first to $last"
+    }
+    set inside 0
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time >= $from && $time <= $to} {incr inside}
+    }
+    if {$inside == 0} {error "no sample between $from and $to"}
+
+    set worst 0.0
+    foreach row [clip $rows $from $to] {
+        set deviation [expr {abs([lindex $row 1] - $nominal)}]
+        if {$deviation > $worst} {set worst $deviation}
+    }
+
+    set third [expr {($to - $from) / 3.0}]
+    set v1 [mean $rows $from [expr {$from + $third}]]
+    set v2 [mean $rows [expr {$from + $third}] [expr {$from + 2 * $third}]]
+    set v3 [mean $rows [expr {$from + 2 * $third}] $to]
+    set rise [expr {$v2 - $v1}]
+    set late [expr {$v3 - $v2}]
+
+    if {abs($rise) < $floor} {
+        return [list $v3 0.0 [expr {max($worst, abs($v3 - $nominal))}] settled]
+    }
+    set ratio [expr {$late / $rise}]
+    if {$ratio <= 0} {
+        return [list $v3 0.0 [expr {max($worst, abs($v3 - $nominal))}] ringing]
+    }
+
+    # A ratio of 1 or more is a drift that does not slow within the window,
+    # so it is carried on with tau as the slowest approach there can be.
+    set used $tau
+    if {$ratio < 1} {
+        set fitted [expr {-$third / log($ratio)}]
+        if {$fitted < $tau} {set used $fitted}
+    }
+    set step [expr {exp(-$third / $used)}]
+    set final [expr {$v3 + $late * $step / (1 - $step)}]
+    return [list $final $used [expr {max($worst, abs($final - $nominal))}] approach]
+}
+
+# Time below level on one linear segment
+proc measure::below {t0 v0 t1 v1 level} {
+    if {$v0 < $level && $v1 < $level} {return [expr {$t1 - $t0}]}
+    if {$v0 >= $level && $v1 >= $level} {return 0.0}
+    set crossing [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+    if {$v0 < $level} {return [expr {$crossing - $t0}]}
+    return [expr {$t1 - $crossing}]
+}
+
+# Total time within [from, to] that the piecewise-linear output spends
+# outside the band [low, high]
+proc measure::outside {rows from to low high} {
+    if {$low >= $high} {error "empty band $low to $high"}
+    if {$to <= $from} {error "empty window $from to $to"}
+    if {$from < [lindex $rows 0 0] || $to > [lindex $rows end 0]} {
+        error "window $from to $to lies outside the data"
+    }
+    set total 0.0
+    set previous ""
+    foreach row [clip $rows $from $to] {
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            lassign $row t1 v1
+            set total [expr {$total + [below $t0 $v0 $t1 $v1 $low]
+                             + [below $t0 [expr {-$v0}] $t1 [expr {-$v1}] [expr {-$high}]]}]
+        }
+        set previous $row
+    }
+    return $total
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -236,8 +373,38 @@ proc measure::main {argv} {
             if {$step eq ""} {error "fewer than two codes in $path"}
             puts [format "min_step_mv = %.5f" [expr {$step * 1e3}]]
         }
+        sleep {
+            if {[llength $rest] != 3} {error "usage: measure.tcl sleep FILE FROM TO TAU"}
+            foreach word $rest {
+                if {![string is double -strict $word]} {error "'$word' is not a number"}
+            }
+            lassign $rest from to tau
+            lassign [sleep [read_table $path 2] $from $to $tau] final used figure reason
+            if {$reason ne "approach"} {
+                puts "note: the output is $reason within the window, so its final value is the mean of the last third"
+            }
+            puts [format "sleep_final_v = %.6f" $final]
+            puts [format "sleep_tau_us = %.3f" [expr {$used * 1e6}]]
+            puts [format "sleep_error_mv = %.4f" [expr {$figure * 1e3}]]
+        }
+        outside {
+            if {[llength $rest] != 4} {error "usage: measure.tcl outside FILE FROM TO LOW HIGH"}
+            foreach word $rest {
+                if {![string is double -strict $word]} {error "'$word' is not a number"}
+            }
+            lassign $rest from to low high
+            set rows [read_table $path 2]
+            set time [outside $rows $from $to $low $high]
+            puts [format "outside_us = %.4f" [expr {$time * 1e6}]]
+            set entry [settle [clip $rows $from $to] $low $high]
+            if {$entry eq ""} {
+                puts "note: the output ends outside $low to $high V, so no last entry"
+            } else {
+                puts [format "last_entry_us = %.4f" [expr {($entry - $from) * 1e6}]]
+            }
+        }
         default {
-            error "unknown command '$command': settle, ready, margin, codes or min_step"
+            error "unknown command '$command': settle, ready, margin, codes, min_step, sleep or outside"
         }
     }
 }

@@ -190,4 +190,190 @@ test ready-slowest {the slower of two runs is the figure} -body {
     removeFile slow.dat [temporaryDirectory]
 } -output "ready_us = 4.9000\nready_us = 4.9000\n" -result {{} {}}
 
+# ----------------------------------------------------------------------------
+# Sleep level
+# ----------------------------------------------------------------------------
+
+# First-order approach from start to final volts, sampled every step seconds
+proc approach {start final tau duration step} {
+    set rows {}
+    for {set index 0} {$index * $step <= $duration * (1 + 1e-9)} {incr index} {
+        set time [expr {$index * $step}]
+        lappend rows [list $time [expr {$final + ($start - $final) * exp(-$time / $tau)}]]
+    }
+    return $rows
+}
+
+# Piecewise-linear output through the given {time volts} corners
+proc corners {points step} {
+    set rows {}
+    set previous ""
+    foreach point $points {
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            lassign $point t1 v1
+            for {set time $t0} {$time < $t1 - $step / 2} {set time [expr {$time + $step}]} {
+                lappend rows [list $time [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]]
+            }
+        }
+        set previous $point
+    }
+    lappend rows $previous
+    return $rows
+}
+
+proc sleep_file {name from to {tau 1.2e-3}} {
+    measure::main [list sleep [file join $::cases $name] $from $to $tau]
+}
+
+test sleep-drift {drift toward 1.215 V with the load's time constant} -body {
+    lassign [measure::sleep [measure::read_table [file join $cases sleep_drift.dat] 2] 0 60e-6 1.2e-3] \
+        final used figure reason
+    list [near $final 1.215 0.5e-3] [near $used 1.2e-3 0.05e-3] [near $figure 15e-3 0.5e-3] $reason
+} -result {1 1 1 approach}
+
+test sleep-fall {a downward drift settles below the nominal} -body {
+    lassign [measure::sleep [measure::read_table [file join $cases sleep_fall.dat] 2] 0 60e-6 1.2e-3] \
+        final used figure
+    list [near $final 1.185 0.5e-3] [near $figure 15e-3 0.5e-3]
+} -result {1 1}
+
+# 1.26 V at 60 us, back toward 1.201 V with 15 us: at 100 us the output is
+# 1 + 59 exp(-40/15) = 5.0995 mV high, and the projection of its slope over
+# 1.2 ms would lie hundreds of millivolts low.
+test sleep-recovery {a recovering output reads its worst error in the window} -body {
+    lassign [measure::sleep [measure::read_table [file join $cases sleep_recovery.dat] 2] 100e-6 160e-6 1.2e-3] \
+        final used figure reason
+    list [near $final 1.201 0.05e-3] [near $used 15e-6 0.3e-6] [near $figure 5.0995e-3 1e-7] $reason
+} -result {1 1 1 approach}
+
+test sleep-flat {a settled output with ripple is its mean} -body {
+    sleep_file sleep_flat.dat 0 60e-6
+} -output "note: the output is settled within the window, so its final value is the mean of the last third
+sleep_final_v = 1.203500
+sleep_tau_us = 0.000
+sleep_error_mv = 3.5500
+"
+
+test sleep-faster-of-two {the faster of the fitted time constant and tau, either way} -body {
+    set slow [approach 1.203 1.215 5e-3 60e-6 1e-6]
+    set fast [approach 1.203 1.215 1.2e-3 60e-6 1e-6]
+    list [format %.0f [expr {[lindex [measure::sleep $slow 0 60e-6 1.2e-3] 1] * 1e6}]] \
+         [format %.0f [expr {[lindex [measure::sleep $fast 0 60e-6 2.4e-3] 1] * 1e6}]]
+} -result {1200 1200}
+
+# A straight drift gives a ratio of exactly 1, and is carried on with tau
+test sleep-straight-drift {a drift that does not slow is carried on with tau} -body {
+    set rows [corners {{0 1.200} {60e-6 1.206}} 1e-6]
+    lassign [measure::sleep $rows 0 60e-6 1.2e-3] final used
+    set step [expr {exp(-20.0 / 1200)}]
+    list [near $final [expr {1.205 + 2e-3 * $step / (1 - $step)}] 1e-7] [near $used 1.2e-3 1e-12]
+} -result {1 1}
+
+test sleep-ringing-either-order {the worst of a dip and a peak, in both orders} -body {
+    set low_first  [corners {{0 1.2} {10e-6 1.192} {20e-6 1.2} {30e-6 1.205} {40e-6 1.2} {60e-6 1.2}} 0.5e-6]
+    set high_first [corners {{0 1.2} {10e-6 1.208} {20e-6 1.2} {30e-6 1.195} {40e-6 1.2} {60e-6 1.2}} 0.5e-6]
+    set results {}
+    foreach rows [list $low_first $high_first] {
+        lassign [measure::sleep $rows 0 60e-6 1.2e-3] final used figure reason
+        lappend results [format %.3f [expr {$figure * 1e3}]] $reason
+    }
+    set results
+} -result {8.000 ringing 8.000 ringing}
+
+# 3 uV a third is below the floor, where the output is taken as settled
+test sleep-noise-floor {a drift of a few microvolts is not projected} -body {
+    set rows [corners {{0 1.2030} {60e-6 1.2030090}} 1e-6]
+    lassign [measure::sleep $rows 0 60e-6 1.2e-3] final used figure reason
+    list [near $final 1.2030075 1e-9] $used $reason
+} -result {1 0.0 settled}
+
+test sleep-missing {a missing file fails} -body {
+    sleep_file no_such_file.dat 0 60e-6
+} -returnCodes error -match glob -result {no data file*}
+
+test sleep-garbled {a garbled line fails} -body {
+    sleep_file sleep_garbled.dat 0 3e-6
+} -returnCodes error -match glob -result {unreadable value '1.2O3200000'*}
+
+test sleep-empty-window {a window of no length fails} -body {
+    sleep_file sleep_drift.dat 40e-6 40e-6
+} -returnCodes error -match glob -result {empty window*}
+
+test sleep-window-outside {a window beyond the data fails} -body {
+    sleep_file sleep_drift.dat 30e-6 90e-6
+} -returnCodes error -match glob -result {window * lies outside the data*}
+
+test sleep-tau {a zero or negative time constant fails} -body {
+    list [catch {sleep_file sleep_drift.dat 0 60e-6 0} zero] $zero \
+         [catch {sleep_file sleep_drift.dat 0 60e-6 -1.2e-3} negative] $negative
+} -result {1 {the time constant must be positive, not 0} 1 {the time constant must be positive, not -1.2e-3}}
+
+test sleep-exit {the command exits non-zero on a missing file} -body {
+    set script [file join [file dirname $cases] .. scripts measure.tcl]
+    list [catch {exec [info nameofexecutable] $script sleep [file join $cases no_such_file.dat] 0 60e-6 1.2e-3} message] \
+        [string match {*no data file*} $message]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Time outside a band
+# ----------------------------------------------------------------------------
+
+# A wake dip: 1.2 V until 1 us, a straight fall to 1.14 V at 2 us, a straight
+# rise back to 1.2 V at 4 us. Below 1.164 V from 1.6 us to 2.8 us, 1.2 us.
+set dip {{0 1.2} {1e-6 1.2} {2e-6 1.14} {4e-6 1.2} {6e-6 1.2}}
+
+test outside-dip {a dip below the band, interpolated at both crossings} -body {
+    format %.4f [expr {[measure::outside $dip 0 6e-6 1.164 1.236] * 1e6}]
+} -result 1.2000
+
+test outside-peak {a peak above the band counts as well, the mirror of the dip} -body {
+    set peak {}
+    foreach row $dip {lappend peak [list [lindex $row 0] [expr {2.4 - [lindex $row 1]}]]}
+    format %.4f [expr {[measure::outside $peak 0 6e-6 1.164 1.236] * 1e6}]
+} -result 1.2000
+
+test outside-both {a dip then a peak add up, in either order} -body {
+    set rows {{0 1.2} {1e-6 1.14} {2e-6 1.2} {3e-6 1.26} {4e-6 1.2}}
+    set mirrored {{0 1.2} {1e-6 1.26} {2e-6 1.2} {3e-6 1.14} {4e-6 1.2}}
+    list [format %.4f [expr {[measure::outside $rows 0 4e-6 1.164 1.236] * 1e6}]] \
+         [format %.4f [expr {[measure::outside $mirrored 0 4e-6 1.164 1.236] * 1e6}]]
+} -result {1.6000 1.6000}
+
+test outside-window {only the window counts} -body {
+    format %.4f [expr {[measure::outside $dip 1.8e-6 6e-6 1.164 1.236] * 1e6}]
+} -result 1.0000
+
+test outside-inside {an output inside the band reads zero} -body {
+    measure::outside {{0 1.2} {1e-6 1.19} {2e-6 1.21}} 0 2e-6 1.164 1.236
+} -result 0.0
+
+test outside-command {the command prints the time outside and the last entry} -body {
+    set path [file join [tcltest::temporaryDirectory] outside_dip.dat]
+    set handle [open $path w]
+    puts $handle "time v(vout)"
+    foreach row $dip {puts $handle [join $row " "]}
+    close $handle
+    set output [exec [info nameofexecutable] [file join [file dirname $cases] .. scripts measure.tcl] \
+        outside $path 1e-6 6e-6 1.164 1.236]
+    file delete $path
+    set output
+} -result "outside_us = 1.2000\nlast_entry_us = 1.8000"
+
+test outside-band {an empty band fails} -body {
+    measure::outside $dip 0 6e-6 1.236 1.164
+} -returnCodes error -match glob -result {empty band*}
+
+test outside-beyond {a window beyond the data fails} -body {
+    measure::outside $dip 0 9e-6 1.164 1.236
+} -returnCodes error -match glob -result {window * lies outside the data}
+
+test outside-missing {a missing file fails} -body {
+    measure::main [list outside [file join $cases no_such_file.dat] 0 6e-6 1.164 1.236]
+} -returnCodes error -match glob -result {no data file*}
+
+test outside-garbled {a garbled file fails} -body {
+    measure::main [list outside [file join $cases sleep_garbled.dat] 0 3e-6 1.164 1.236]
+} -returnCodes error -match glob -result {unreadable value*}
+
 cleanupTests
