@@ -60,21 +60,46 @@ module gyre_ctrl (
   // Settled-code tracking
   // A one-unit dither reverses at every step, so two reversals in a row mark
   // it. A loop whose sense settles slowly dithers over three codes in four
-  // clocks without two reversals in a row, so eight clocks within a span of
-  // two units mark it as well.
-  logic       last_up, last_reversed, have_step;
-  logic [1:0] limit_count;
-  logic [5:0] span_low, span_high;
-  logic [2:0] span_count;
-  logic       step_up, reversed;
-  logic [5:0] low_next, high_next;
-  logic       span_broken;
+  // clocks without two reversals in a row, so a window of the last eight
+  // codes marks it as well. The code moves by at most one a clock, so the
+  // window spans four codes or more exactly when it holds all four values of
+  // code[1:0], and two bits a code are enough to find its lowest code.
+  logic            last_up, last_reversed, have_step;
+  logic [1:0]      limit_count;
+  logic [5:0][1:0] history;
+  logic            step_up, reversed;
+  logic [3:0]      recent_set, older_set;
+  logic [1:0]      recent_start, older_start, above_lowest;
+  logic            span_held, lowest_held;
+  logic [5:0]      lowest;
 
-  assign step_up     = more;
-  assign reversed    = have_step && !at_limit && (step_up != last_up);
-  assign low_next    = (code_next < span_low)  ? code_next : span_low;
-  assign high_next   = (code_next > span_high) ? code_next : span_high;
-  assign span_broken = (high_next - low_next) > 6'd2;
+  // values of code[1:0] present among four codes
+  function automatic logic [3:0] residues(input logic [3:0][1:0] codes);
+    residues = '0;
+    for (int index = 0; index < 4; index++) residues[codes[index]] = 1'b1;
+  endfunction
+
+  // the value of code[1:0] at the lowest code of a span of at most three
+  function automatic logic [1:0] span_start(input logic [3:0] present);
+    span_start = '0;
+    for (int value = 0; value < 4; value++)
+      if (present[value] && !present[(value + 3) % 4]) span_start = 2'(value);
+  endfunction
+
+  assign step_up  = more;
+  assign reversed = have_step && !at_limit && (step_up != last_up);
+
+  // The window holds code_next, code and the six codes before it, in two
+  // halves. Its lowest code must be reached in both halves, so a code passed
+  // once on the way into the span is not loaded.
+  assign recent_set   = residues({code_next[1:0], code[1:0], history[0], history[1]});
+  assign older_set    = residues({history[2], history[3], history[4], history[5]});
+  assign recent_start = span_start(recent_set);
+  assign older_start  = span_start(older_set);
+  assign span_held    = (recent_set | older_set) != 4'hf;
+  assign lowest_held  = recent_start == older_start;
+  assign above_lowest = code_next[1:0] - recent_start;
+  assign lowest       = code_next - {4'd0, above_lowest};
 
   always_ff @(posedge clk or negedge running)
     if (!running) begin
@@ -85,11 +110,10 @@ module gyre_ctrl (
       last_reversed <= 1'b0;
       have_step     <= 1'b0;
       limit_count   <= '0;
-      span_low      <= '0;
-      span_high     <= '0;
-      span_count    <= '0;
+      history       <= '0;
     end else begin
-      code <= code_next;
+      code    <= code_next;
+      history <= {history[4:0], code[1:0]};
 
       for (int unit = 0; unit < 63; unit++)
         therm[unit] <= (code_next > unit[5:0]);
@@ -108,25 +132,17 @@ module gyre_ctrl (
         if (at_limit && limit_count != 2'd2) limit_count <= limit_count + 2'd1;
         else if (!at_limit)                  limit_count <= '0;
 
-        // three-code window
-        if (span_broken) begin
-          span_low   <= code_next;
-          span_high  <= code_next;
-          span_count <= '0;
-        end else begin
-          span_low  <= low_next;
-          span_high <= high_next;
-          if (span_count != 3'd7) span_count <= span_count + 3'd1;
-        end
-
         // settled code
-        if (at_limit && limit_count == 2'd1)
+        // Once the code has stayed within three codes for eight clocks, the
+        // window alone sets code_out, so the quicker rules cannot move it
+        // while the code dithers.
+        if (span_held) begin
+          if (lowest_held) code_out <= lowest;
+        end else if (at_limit && limit_count == 2'd1) begin
           code_out <= code;
-        else if (reversed && last_reversed)
+        end else if (reversed && last_reversed) begin
           code_out <= (code_next < code) ? code_next : code;
-        else if (!span_broken && span_count == 3'd7 &&
-                 (code_out < low_next || code_out > high_next))
-          code_out <= low_next;
+        end
       end
     end
 

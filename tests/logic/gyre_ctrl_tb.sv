@@ -88,6 +88,8 @@ module gyre_ctrl_tb;
   // --------------------------------------------------------------------------
 
   task automatic one_unit_dither;
+    logic moved;
+
     restart(1'b0);
     climb(20);
     check_code("dither_up.climb", 20);
@@ -97,12 +99,14 @@ module gyre_ctrl_tb;
     check_out("dither_up.one_reversal_holds", 0);
     step(1'b1);
     check_out("dither_up.lower_code_after_two_reversals", 19);
-    repeat (5) begin
-      step(1'b0);
-      step(1'b1);
+    moved = 1'b0;
+    for (int clock = 0; clock < 16; clock++) begin
+      step(clock % 2 == 1);
+      if (code_out !== 6'd19) moved = 1'b1;
     end
     check_code("dither_up.code_dithers", 20);
-    check_out("dither_up.code_out_holds", 19);
+    check("dither_up.code_out_holds", !moved && code_out === 6'd19,
+          $sformatf("code_out %0d, moved %b", code_out, moved));
 
     // second reversal downward, so the lower code is the next one
     restart(1'b0);
@@ -124,24 +128,35 @@ module gyre_ctrl_tb;
   // Four-clock dither over three codes
   // --------------------------------------------------------------------------
 
+  // Runs the dither for the given clocks and reports whether code_out left
+  // the expected code.
+  task automatic dither_holds(input int clocks, input int phase, input int expected,
+                              output logic moved);
+    logic pattern [4] = '{1'b1, 1'b1, 1'b0, 1'b0};
+    moved = 1'b0;
+    for (int clock = 0; clock < clocks; clock++) begin
+      step(pattern[(clock + phase) % 4]);
+      if (code_out !== expected[5:0]) moved = 1'b1;
+    end
+  endtask
+
   task automatic three_code_dither;
     logic pattern [4] = '{1'b1, 1'b1, 1'b0, 1'b0};
+    logic mixed [8]   = '{1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
     logic moved;
+    int   changes;
+    logic [5:0] previous;
 
-    // From reset the span restarts as the code reaches 12, so the eighth
-    // clock of the dither is the first that may load code_out.
+    // The climb ends at 12, so the seventh clock of the dither is the eighth
+    // within 12 to 14.
     restart(1'b0);
     climb(12);
-    for (int clock = 0; clock < 7; clock++) step(pattern[clock % 4]);
-    check_out("three_code_up.none_before_eight_clocks", 0);
-    step(pattern[3]);
-    check_code("three_code_up.code_at_lowest", 12);
+    for (int clock = 0; clock < 6; clock++) step(pattern[clock % 4]);
+    check_out("three_code_up.none_after_seven_clocks", 0);
+    step(pattern[2]);
+    check_code("three_code_up.code_above_lowest", 13);
     check_out("three_code_up.lowest_after_eight_clocks", 12);
-    moved = 1'b0;
-    for (int clock = 0; clock < 16; clock++) begin
-      step(pattern[clock % 4]);
-      if (code_out !== 6'd12) moved = 1'b1;
-    end
+    dither_holds(16, 3, 12, moved);
     check("three_code_up.code_out_holds", !moved, "code_out moved during the dither");
 
     // entered from above, ending on the highest code
@@ -152,7 +167,63 @@ module gyre_ctrl_tb;
     check_code("three_code_down.code_at_highest", 16);
     check_out("three_code_down.lowest_within_twelve_clocks", 14);
 
-    // four codes never make a span of two
+    // 9, 10, 11, 10 after a one-unit dither at 11 and 12 has loaded 11,
+    // which lies inside the span but is not its lowest code
+    restart(1'b0);
+    climb(12);
+    step(1'b0);
+    step(1'b1);
+    check_out("span_9_to_11.loaded_11_first", 11);
+    descend(3);
+    dither_holds(8, 0, 9, moved);
+    check_code("span_9_to_11.code_dithers", 9);
+    check_out("span_9_to_11.lowest_code", 9);
+    dither_holds(24, 0, 9, moved);
+    check("span_9_to_11.code_out_holds", !moved && code_out === 6'd9,
+          $sformatf("code_out %0d, moved %b", code_out, moved));
+
+    // 10, 11, 12, 11 after a one-unit dither at 12 and 13 has loaded 12
+    restart(1'b0);
+    climb(13);
+    step(1'b0);
+    step(1'b1);
+    check_out("span_10_to_12.loaded_12_first", 12);
+    descend(3);
+    dither_holds(8, 0, 10, moved);
+    check_out("span_10_to_12.lowest_code", 10);
+    dither_holds(24, 0, 10, moved);
+    check("span_10_to_12.code_out_holds", !moved && code_out === 6'd10,
+          $sformatf("code_out %0d, moved %b", code_out, moved));
+
+    // a load change moves the dither from 10 to 12 up to 22 to 24, and
+    // code_out follows in one load once the new dither has settled
+    climb(12);
+    changes  = 0;
+    previous = code_out;
+    for (int clock = 0; clock < 24; clock++) begin
+      step(pattern[clock % 4]);
+      if (code_out !== previous) changes++;
+      previous = code_out;
+    end
+    check_out("span_22_to_24.lowest_code", 22);
+    check("span_22_to_24.one_load", changes == 1,
+          $sformatf("code_out changed %0d times", changes));
+
+    // 9 to 11 with two reversals in a row inside each period. The first of
+    // them may load 10 before the span has held for eight clocks, but none
+    // may reload it after.
+    restart(1'b0);
+    climb(9);
+    moved = 1'b0;
+    for (int clock = 0; clock < 48; clock++) begin
+      step(mixed[clock % 8]);
+      if (clock >= 8 && code_out !== 6'd9) moved = 1'b1;
+    end
+    check_code("span_9_to_11_mixed.code_dithers", 9);
+    check("span_9_to_11_mixed.lowest_code_holds", !moved && code_out === 6'd9,
+          $sformatf("code_out %0d, moved %b", code_out, moved));
+
+    // four codes never make a span of three
     restart(1'b0);
     climb(12);
     moved = 1'b0;
@@ -171,6 +242,8 @@ module gyre_ctrl_tb;
   // --------------------------------------------------------------------------
 
   task automatic saturation;
+    logic moved;
+
     restart(1'b0);
     climb(63);
     check_code("saturate_top.reaches_63", 63);
@@ -182,6 +255,16 @@ module gyre_ctrl_tb;
     climb(8);
     check_code("saturate_top.stays_at_63", 63);
     check_out("saturate_top.code_out_stays", 63);
+
+    // 62 and three clocks at 63, two of them asking past the end: the span
+    // sets code_out, and the end rule does not reload 63
+    moved = 1'b0;
+    for (int clock = 0; clock < 32; clock++) begin
+      step(clock % 4 != 0);
+      if (clock >= 16 && code_out !== 6'd62) moved = 1'b1;
+    end
+    check("saturate_top.end_dither_holds_62", !moved && code_out === 6'd62,
+          $sformatf("code_out %0d, moved %b", code_out, moved));
 
     restart(1'b0);
     climb(6);
