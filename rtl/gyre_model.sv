@@ -42,6 +42,12 @@ module gyre_model #(
   parameter real CLAMP_RELEASE = 1.04,   // of vref
   parameter real DISCHARGE_R   = 2e3,    // Ohm, en low
 
+  // undershoot clamp, levels of vout less vref
+  parameter real LIFT_TRIP     = -15.7e-3, // V, lift rises below it
+  parameter real LIFT_RELEASE  = -5.4e-3,  // V, lift falls above it
+  parameter real LIFT_DELAY    = 27e-9,    // s, trip level to lift
+  parameter int  LIFT_UNITS    = 12,       // lowest units of the code
+
   // board and integration
   parameter real COUT        = 10e-9,
   parameter real ESR         = 20e-3,
@@ -63,10 +69,12 @@ module gyre_model #(
   // Controller, the design itself
   // --------------------------------------------------------------------------
 
+  logic        decide;
   logic        more;
   logic [62:0] therm;
   logic        assist_en;
   logic        allow;
+  logic        lift;
 
   gyre_ctrl ctrl (
     .clk       (clk),
@@ -95,10 +103,15 @@ module gyre_model #(
   real i_ota    = 0.0;
   int  units_on = 0;
 
+  // undershoot clamp comparator, and the time its input has differed from it
+  logic trip      = 1'b0;
+  real  trip_wait = 0.0;
+
   initial begin
-    vout  = 0.0;
-    allow = 1'b1;
-    more  = 1'b0;
+    vout   = 0.0;
+    allow  = 1'b1;
+    lift   = 1'b0;
+    decide = 1'b0;
   end
 
   // --------------------------------------------------------------------------
@@ -120,17 +133,25 @@ module gyre_model #(
     for (int unit = 0; unit < 63; unit++) count_on += bits[unit];
   endfunction
 
-  // units asked for by the thermometer code
-  int code_units = 0;
+  // units asked for by the code, and with the lowest ones lifted on as well
+  localparam logic [62:0] LIFT_MASK = (63'd1 << LIFT_UNITS) - 63'd1;
 
-  always @(therm) code_units = count_on(therm);
+  int code_units   = 0;
+  int lifted_units = LIFT_UNITS;
+
+  always @(therm) begin
+    code_units   = count_on(therm);
+    lifted_units = count_on(therm | LIFT_MASK);
+  end
 
   // --------------------------------------------------------------------------
   // Comparator, decided at the falling edge and held in its SR latch
   // --------------------------------------------------------------------------
 
   always @(negedge clk)
-    more <= (vsense - vtap - COMP_OFFSET) > 0.0;
+    decide <= (vsense - vtap - COMP_OFFSET) > 0.0;
+
+  assign more = decide;
 
   // --------------------------------------------------------------------------
   // Analog time step
@@ -164,8 +185,20 @@ module gyre_model #(
     else if (vout > CLAMP_TRIP * vref)   allow = 1'b0;
     else if (vout < CLAMP_RELEASE * vref) allow = 1'b1;
 
-    // array: unit steps, less the on-level kick of units turned on
-    units_next = allow ? code_units : 0;
+    // undershoot clamp: the comparator follows after the delay rounded to
+    // whole steps, with the release level while lift is high, and lift is
+    // its output gated by the assist and a code of 0
+    begin : undershoot_clamp
+      logic below;
+      below = lift ? (vout - vref <= LIFT_RELEASE) : (vout - vref < LIFT_TRIP);
+      trip_wait = (below == trip) ? 0.0 : trip_wait + DT;
+      if (trip_wait > LIFT_DELAY - 0.5 * DT) trip = below;
+      lift = trip && assist_en && !therm[0];
+    end
+
+    // array: the code's units and the lifted ones unless the release clamp
+    // turns every unit off, less the on-level kick of units turned on
+    units_next = !allow ? 0 : lift ? lifted_units : code_units;
     if (units_next > units_on)
       kick += (units_next - units_on) * units_on * ARRAY_KICK;
     units_on = units_next;

@@ -281,6 +281,84 @@ proc model::kick {times currents edge units_on} {
 }
 
 # ----------------------------------------------------------------------------
+# Undershoot clamp
+# ----------------------------------------------------------------------------
+
+# First time from start at which values cross level, rising (direction 1)
+# or falling (-1), interpolated between samples. Empty if they never do.
+proc model::crossing {times values level direction start} {
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time < $start} continue
+        set after [expr {$direction * ($value - $level)}]
+        if {$previous_time ne "" && $before < 0 && $after >= 0} {
+            return [expr {$previous_time + ($time - $previous_time) * $before / double($before - $after)}]
+        }
+        set previous_time $time
+        set before $after
+    }
+    return ""
+}
+
+# Trip and release levels and the delay of the undershoot clamp, from rows
+# of VOUT less VREF (error) and lift over VIN (decision). Before fall_time
+# the slow triangle gives the levels at the crossings of lift through half
+# the rail. After it the fast fall gives the delay, from the trip level to
+# lift at half the rail. Returns {trip release delay} in V, V and s.
+proc model::clamp_levels {path fall_time} {
+    set data      [read_data $path 10]
+    set times     [column $data time]
+    set errors    [column $data error]
+    set decisions [column $data decision]
+    set start     [lindex $times 0]
+    if {[lindex $decisions 0] >= 0.5} {error "lift high at the start of $path"}
+    if {$fall_time >= [lindex $times end] || [interpolate $times $decisions $fall_time] >= 0.5} {
+        error "lift not low before the fall in $path"
+    }
+
+    # levels on the triangle
+    set rise [crossing $times $decisions 0.5 1 $start]
+    if {$rise eq "" || $rise >= $fall_time} {error "lift never rose on the ramp in $path"}
+    set fall [crossing $times $decisions 0.5 -1 $rise]
+    if {$fall eq "" || $fall >= $fall_time} {error "lift never fell on the ramp in $path"}
+    set trip    [interpolate $times $errors $rise]
+    set release [interpolate $times $errors $fall]
+    if {$trip >= 0 || $release <= $trip} {
+        error "trip at [format %.4g $trip] V and release at [format %.4g $release] V of VREF in $path"
+    }
+
+    # delay on the fall
+    set crossed [crossing $times $errors $trip -1 $fall_time]
+    set lifted  [crossing $times $decisions 0.5 1 $fall_time]
+    if {$crossed eq "" || $lifted eq ""} {error "no trip on the fall in $path"}
+    if {$lifted < $crossed} {error "lift rose above the trip level on the fall in $path"}
+    return [list $trip $release [expr {$lifted - $crossed}]]
+}
+
+# Units of the array netlist whose lift port is on lift. The model turns
+# them on from the bottom of the code, so they must be its lowest units.
+proc model::lifted_units {path} {
+    if {![file readable $path]} {error "no array netlist $path"}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set units {}
+    foreach line [split $text \n] {
+        if {[regexp {^xunit_(\d+)\s+(\S+)\s+\S+\s+(\S+)\s} $line -> unit on lift] && $lift eq "lift"} {
+            if {$on ne "therm_$unit"} {error "unit $unit on lift is switched by $on in $path"}
+            lappend units $unit
+        }
+    }
+    if {![llength $units]} {error "no unit on lift in $path"}
+    set expected 0
+    foreach unit [lsort -integer $units] {
+        if {$unit != $expected} {error "unit $unit on lift is not among the lowest in $path"}
+        incr expected
+    }
+    return [llength $units]
+}
+
+# ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
@@ -368,7 +446,7 @@ proc model::characterise {folder header netlist} {
     puts $handle [probe_cell $netlist]
     close $handle
 
-    foreach name {aux_open aux_limit array_step comparator_offset} {
+    foreach name {aux_open aux_limit array_step comparator_offset undershoot_clamp} {
         complete [file join $decks $name.sp] [file join $folder $name.sp] $header $netlist \
             [expr {[string match aux_* $name] ? ".include $probe" : ""}]
         spice $name.sp $folder $name.log
@@ -443,6 +521,10 @@ proc model::characterise {folder header netlist} {
     set offset [threshold [column $comparator time] [column $comparator difference] \
                     [column $comparator decision] 1e-6]
 
+    # undershoot clamp, the deck's fast fall at 270 us, and the units it lifts
+    lassign [clamp_levels undershoot_clamp.dat 270e-6] lift_trip lift_release lift_delay
+    set lift_units [lifted_units [file join $root spice power_array.spice]]
+
     return [dict create \
         OTA_GM $gm OTA_RO $ro OTA_TAIL $tail OTA_OFFSET 0.0 VSG_REST $rest \
         GATE_C $gate_c LAG_R $lag_r LAG_C $lag_c \
@@ -450,6 +532,7 @@ proc model::characterise {folder header netlist} {
         SENSE_R $sense_r SENSE_V0 $sense_v0 SENSE_TAU $sense_tau \
         TAP_RATIO $tap_ratio TAP_TAU $tap_tau COMP_OFFSET $offset \
         UNIT_I $unit_i UNIT_R $unit_r UNIT_VSD $unit_vsd ARRAY_KICK $array_kick KICK_TAU $kick_tau \
+        LIFT_TRIP $lift_trip LIFT_RELEASE $lift_release LIFT_DELAY $lift_delay LIFT_UNITS $lift_units \
         _gm_pass $gm_pass _a0 $a0 _vtap $vtap0]
 }
 
@@ -457,7 +540,11 @@ proc model::write_parameters {parameters path} {
     set items {}
     dict for {name value} $parameters {
         if {[string match _* $name]} continue
-        lappend items [format "  .%-12s (%.6e)" $name $value]
+        if {[string is integer -strict $value]} {
+            lappend items [format "  .%-12s (%d)" $name $value]
+        } else {
+            lappend items [format "  .%-12s (%.6e)" $name $value]
+        }
     }
     set handle [open $path w]
     puts $handle [join $items ",\n"]
@@ -610,6 +697,26 @@ set key off
     exec gnuplot << $script
 }
 
+# Undershoot of a wake at wake_time against the 5 us before it, the highest
+# VOUT against 1.2 V, the time lift is high and the number of its rises, up
+# to end_time. Returns them in mV, mV, us and a count. A lift still high at
+# end_time would cut the time short, so it fails.
+proc model::wake {data wake_time end_time} {
+    set times [column $data time]
+    set vout  [column $data vout]
+    set lift  [column $data lift]
+    if {[interpolate $times $lift $end_time] != 0} {error "lift still high at the end of the wake"}
+    lassign [lindex [windows $times $vout [list [list $wake_time $end_time]]] 0] - highest
+    set lift_time [expr {[average $times $lift $wake_time $end_time] * ($end_time - $wake_time)}]
+    set rises 0
+    set time $wake_time
+    while {[set time [crossing $times $lift 0.5 1 $time]] ne "" && $time <= $end_time} {
+        incr rises
+    }
+    return [list [expr {1e3 * [undershoot $times $vout $wake_time $end_time]}] \
+                 [expr {1e3 * ($highest - 1.2)}] [expr {1e6 * $lift_time}] $rises]
+}
+
 # Table rows of a parameter file written by write_parameters
 proc model::parameter_rows {path} {
     set handle [open $path r]
@@ -656,6 +763,17 @@ proc model::records {folder page plots run} {
     }
     plot $data [file join $plots model_load.png] "Model, load sequence 0.1, 3.4 and 10 mA at tt (make model-records)" \
         2 "VOUT (V)" "600:1500"
+
+    # wake: 10 uA sleep from 60 us, 3.4 mA at 160 us
+    set data [run_model $folder wake 1.8 200 2 record_wake]
+    lassign [wake [read_data $data 1000] 160e-6 200e-6] wake_mv wake_peak_mv lift_us lift_rises
+    puts [format "wake undershoot %.2f mV, lift high %.2f us, rising edges of lift %d (model, tt)" $wake_mv $lift_us $lift_rises]
+    set pulsing ""
+    if {$lift_rises > 1} {
+        set pulsing "The release of \`lift\` removes more current than the clamp's hysteresis spans, so VOUT falls back past the trip level and \`lift\` pulses again while the code is still 0. "
+    }
+    plot $data [file join $plots model_wake.png] "Model, wake from 10 uA to 3.4 mA at tt (make model-records)" \
+        2 "VOUT (V)" "150:200"
 
     # supply sequence
     set data [run_model $folder supply 1.8 2800 20 record_supply]
@@ -709,7 +827,7 @@ Written by \`make model-runs\` on [clock format [clock seconds] -format %Y-%m-%d
 
 ## 1. Model
 
-The model integrates the regulator's equations at a fixed 1 ns step around the controller \`rtl/gyre_ctrl.sv\` itself. The OTA drives the pass gate with I_tail tanh(gm (VREF - VOUT) / I_tail) against its output resistance, the gate capacitance and the lag branch. The pass current follows I_s ln(1 + exp((VSG - V_t) / S))^2 up to the current limit. Each array unit is a current source with its output resistance, less the on-level kick of units that turn on. The sense voltage and the tap each pass a first-order filter, and the comparator decides at the falling clock edge with its offset. The output node carries 10 nF with 20 mOhm in series. The table below gives the parameters of this run in SI units (A, V, Ohm, F, s), characterised at tt by the model bench from the block decks in \`benches/model/\`. The release clamp trip (1.05 and 1.04 of VREF) and the discharge resistance are design values, not characterised.
+The model integrates the regulator's equations at a fixed 1 ns step around the controller \`rtl/gyre_ctrl.sv\` itself. The OTA drives the pass gate with I_tail tanh(gm (VREF - VOUT) / I_tail) against its output resistance, the gate capacitance and the lag branch. The pass current follows I_s ln(1 + exp((VSG - V_t) / S))^2 up to the current limit. Each array unit is a current source with its output resistance, less the on-level kick of units that turn on. The undershoot clamp compares VOUT less VREF with its trip and release levels and raises \`lift\` after its delay while \`assist_en\` is high and the code is 0. \`lift\` turns the lowest LIFT_UNITS units of the array on together with the code's units. The sense voltage and the tap each pass a first-order filter, and the comparator decides at the falling clock edge with its offset. The output node carries 10 nF with 20 mOhm in series. The table below gives the parameters of this run in SI units (A, V, Ohm, F, s), characterised at tt by the model bench from the block decks in \`benches/model/\`. The release clamp trip (1.05 and 1.04 of VREF) and the discharge resistance are design values, not characterised. The undershoot clamp's levels (LIFT_TRIP and LIFT_RELEASE, VOUT less VREF) and its delay on a fall of 0.34 mV/ns (LIFT_DELAY) come from \`benches/model/undershoot_clamp.sp\`, and LIFT_UNITS is counted in \`spice/power_array.spice\`.
 
 | Parameter | Value |
 |---|---|
@@ -725,8 +843,21 @@ The load cycles through 0.1, 3.4 and 10 mA, 100 us at each level with 100 ns edg
         lassign $row name low high least greatest
         puts $handle [format "| %s | %.2f | %.2f | %.2f | %.2f |" $name $low $high $least $greatest]
     }
+    puts $handle [format "
+## 3. Wake from sleep
+
+The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns edge, at 1.8 V, as in the \`wake\` bench (\`doc/plots/model_wake.png\`). The table below gives the undershoot against the mean of the 5 us before the wake, the highest VOUT against 1.2 V, and the time that \`lift\` is high with the number of its pulses, each from 160 to 200 us.
+
+| Figure | Value |
+|---|---|
+| Undershoot | %.2f mV |
+| Highest VOUT | %.2f mV |
+| \`lift\` high | %.2f us |
+| \`lift\` pulses | %d |
+
+%sThe model's array takes the on-level kick only of units turned on beside units already on, so the units that \`lift\` turns on from sleep take none. The transistor figure of the \`wake\` bench is in the datasheet." $wake_mv $wake_peak_mv $lift_us $lift_rises $pulsing]
     puts $handle "
-## 3. Supply sequence
+## 4. Supply sequence
 
 At 3.4 mA the supply steps by 100 mV with 1 us edges around 1.8 V and then ramps from 1.62 to 1.98 V over 2 ms. The table below gives the excursion of VOUT against its mean over the 20 us before each event (\`doc/plots/model_supply.png\`).
 
@@ -739,7 +870,7 @@ At 3.4 mA the supply steps by 100 mV with 1 us edges around 1.8 V and then ramps
     puts $handle "
 The model holds the pass device's current against its VSG alone, with no output conductance, so its supply rejection comes from the units' output resistance and the loop. It is an upper bound on rejection, not a line-regulation figure.
 
-## 4. Ripple spectrum
+## 5. Ripple spectrum
 
 VOUT at 3.4 mA and 1.8 V is sampled every 50 ns for 819 us after 200 us, Hann windowed, and transformed (\`doc/plots/model_ripple.png\`). The peak-to-peak ripple over the window is [format %.2f $peak_to_peak] mV. The largest tones are listed below.
 
@@ -778,7 +909,7 @@ proc model::noise {folder page} {
     set at_100k [interpolate $frequencies $densities 100e3]
     set at_10k [interpolate $frequencies $densities 10e3]
     set handle [open $page w]
-    puts $handle "## 5. Output noise estimate
+    puts $handle "## 6. Output noise estimate
 
 ngspice has no periodic noise analysis, so the output noise is estimated with \`.noise\` on the auxiliary loop at its working point (\`benches/model/aux_noise.sp\`, \`make model-noise\`, schematic netlists at tt): the auxiliary LDO with its bias and comparator load, 3.4 mA of load of which the array's 2.8 mA is its DC current, and the 10 nF output capacitor with 20 mOhm. The clocked comparator and the dither make no noise in this analysis, and the reference source is taken as noiseless behind its 300 Ohm. The table below gives the estimate.
 
@@ -838,6 +969,10 @@ proc model::bench {} {
     figure model_unit_ua            [expr {1e6 * [dict get $parameters UNIT_I]}]
     figure model_unit_r_kohm        [expr {1e-3 * [dict get $parameters UNIT_R]}]
     figure model_comparator_offset_mv [expr {1e3 * [dict get $parameters COMP_OFFSET]}]
+    figure model_lift_trip_mv       [expr {1e3 * [dict get $parameters LIFT_TRIP]}]
+    figure model_lift_release_mv    [expr {1e3 * [dict get $parameters LIFT_RELEASE]}]
+    figure model_lift_delay_ns      [expr {1e9 * [dict get $parameters LIFT_DELAY]}]
+    figure model_lift_units         [dict get $parameters LIFT_UNITS]
 }
 
 if {[info script] eq $::argv0} {

@@ -252,6 +252,97 @@ test kick-none {no deficit, no kick} -body {
 } -result 0.0
 
 # ----------------------------------------------------------------------------
+# Undershoot clamp
+# ----------------------------------------------------------------------------
+
+test crossing-rising {a rising crossing between samples} -body {
+    near [model::crossing {0 1 2 3} {0 0 4 4} 1 1 0] 1.25 1e-12
+} -result 1
+
+test crossing-falling {a falling crossing after the start, not before it} -body {
+    near [model::crossing {0 1 2 3 4} {2 0 2 2 0} 1 -1 1.5] 3.5 1e-12
+} -result 1
+
+test crossing-none {no crossing in that direction} -body {
+    model::crossing {0 1 2} {0 1 2} 1 -1 0
+} -result {}
+
+# Trip at 15 mV and release at 5 mV below VREF on the triangle, then a fall
+# that crosses the trip level at 131.05 us and raises lift at 131.075 us.
+test clamp-levels {trip, release and delay of the case file} -body {
+    lassign [model::clamp_levels [file join $cases model_clamp.dat] 130e-6] trip release delay
+    list [near $trip -15e-3 1e-9] [near $release -5e-3 1e-9] [near $delay 25e-9 1e-12]
+} -result {1 1 1}
+
+test clamp-levels-missing {a missing file fails} -body {
+    model::clamp_levels [file join $cases model_clamp_none.dat] 130e-6
+} -returnCodes error -match glob -result {no data file*}
+
+test clamp-levels-garbled {a garbled decision fails} -body {
+    model::clamp_levels [file join $cases model_clamp_garbled.dat] 130e-6
+} -returnCodes error -match glob -result {unreadable value 'O'*}
+
+test clamp-levels-inverted {a lift of the wrong polarity fails} -body {
+    model::clamp_levels [file join $cases model_clamp_inverted.dat] 130e-6
+} -returnCodes error -match glob -result {lift high at the start*}
+
+test clamp-levels-flipped {VREF less VOUT in place of VOUT less VREF fails} -body {
+    model::clamp_levels [file join $cases model_clamp_flipped.dat] 130e-6
+} -returnCodes error -match glob -result {trip at 0.015 V and release at 0.005 V*}
+
+test clamp-levels-held {a lift that never releases fails} -body {
+    model::clamp_levels [file join $cases model_clamp_held.dat] 130e-6
+} -returnCodes error -match glob -result {lift not low before the fall*}
+
+test clamp-levels-early {a lift ahead of the trip level on the fall fails} -body {
+    model::clamp_levels [file join $cases model_clamp_early.dat] 130e-6
+} -returnCodes error -match glob -result {lift rose above the trip level*}
+
+test lifted-units {the lowest two units on lift} -body {
+    model::lifted_units [file join $cases model_array.spice]
+} -result 2
+
+test lifted-units-gap {a lifted unit above an unlifted one fails} -body {
+    model::lifted_units [file join $cases model_array_gap.spice]
+} -returnCodes error -match glob -result {unit 2 on lift is not among the lowest*}
+
+test lifted-units-none {a netlist without lifted units fails} -body {
+    model::lifted_units [file join $cases model_cells.spice]
+} -returnCodes error -match glob -result {no unit on lift*}
+
+test lifted-units-missing {a missing netlist fails} -body {
+    model::lifted_units [file join $cases model_array_none.spice]
+} -returnCodes error -match glob -result {no array netlist*}
+
+# A wake at 10 us: VOUT dips 30 mV below its 1.2 V and rings 5 mV above it,
+# and lift crosses half its swing at 10.25 and 12.25 us.
+proc wake_record {last_lift} {
+    dict create \
+        time {0 5e-6 10e-6 10.5e-6 11e-6 12e-6 12.5e-6 14e-6 20e-6} \
+        vout {1.2 1.2 1.2 1.18 1.17 1.19 1.205 1.2 1.2} \
+        lift [list 0 0 0 1 1 1 0 0 $last_lift]
+}
+
+test wake-figures {undershoot, peak, lift time and pulses} -body {
+    lassign [model::wake [wake_record 0] 10e-6 20e-6] undershoot peak lift rises
+    list [near $undershoot 30 1e-9] [near $peak 5 1e-9] [near $lift 2.0 1e-9] $rises
+} -result {1 1 1 1}
+
+# Two pulses of 0.5 us from 11 and 13 us, each edge over 0.1 us
+test wake-pulses {two lift pulses counted and timed} -body {
+    set record [dict create \
+        time {0 5e-6 10e-6 11e-6 11.1e-6 11.5e-6 11.6e-6 13e-6 13.1e-6 13.5e-6 13.6e-6 20e-6} \
+        vout {1.2 1.2 1.2 1.18 1.18 1.19 1.19 1.18 1.18 1.19 1.19 1.2} \
+        lift {0 0 0 0 1 1 0 0 1 1 0 0}]
+    lassign [model::wake $record 10e-6 20e-6] undershoot peak lift rises
+    list [near $lift 1.0 1e-9] $rises
+} -result {1 2}
+
+test wake-lift-held {a lift still high at the end fails} -body {
+    model::wake [wake_record 1] 10e-6 20e-6
+} -returnCodes error -match glob -result {lift still high*}
+
+# ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 

@@ -7,7 +7,7 @@ GYRE output noise estimate of the auxiliary loop at 3.4 mA
 * at the working point, 2.8 mA of the 3.4 mA, so the auxiliary LDO carries
 * 0.6 mA as in the dither. The clocked parts are silent in .noise, so the
 * figure is an estimate of the continuous-time loop alone.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/aux_ldo.spice
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/comparator.spice

@@ -1,5 +1,5 @@
 // ============================================================================
-// gyre_model_tb.sv        load, supply and step sequences for gyre_model
+// gyre_model_tb.sv        load, supply, wake and step sequences for gyre_model
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -17,7 +17,7 @@ module gyre_model_tb;
   real   every_ns = 10.0;
 
   // record kinds, decoded once because Icarus mis-compares strings in a case
-  localparam int STEP = 0, LOAD = 1, SUPPLY = 2, STEADY = 3;
+  localparam int STEP = 0, LOAD = 1, SUPPLY = 2, WAKE = 3, STEADY = 4;
   int kind = STEADY;
 
   initial begin
@@ -25,6 +25,7 @@ module gyre_model_tb;
     if (record == "step")   kind = STEP;
     if (record == "load")   kind = LOAD;
     if (record == "supply") kind = SUPPLY;
+    if (record == "wake")   kind = WAKE;
     void'($value$plusargs("data=%s", data));
     void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("stop_us=%f", stop_us));
@@ -36,8 +37,8 @@ module gyre_model_tb;
   // --------------------------------------------------------------------------
 
   logic       clk   = 1'b0;
-  logic       por_n = 1'b0;
-  logic       en    = 1'b0;
+  logic       por_n;          // both set 1 ps in, so that the reset is an
+  logic       en;             // edge that the controller's flops see
   logic [5:0] code_out;
   real        vin   = 0.0;
   real        vref  = 0.0;
@@ -66,8 +67,10 @@ module gyre_model_tb;
   always #500 clk = ~clk;
 
   initial begin
-    vin = vdd;
-    #500  por_n = 1'b1;
+    vin   = vdd;
+    #0.001   por_n = 1'b0;
+             en    = 1'b0;
+    #499.999 por_n = 1'b1;
     #501  en    = 1'b1;
   end
 
@@ -130,6 +133,13 @@ module gyre_model_tb;
                   + 0.36 * ramp(now_us, 600.0, 2000.0);
       end
 
+      // 10 uA resistive and 90 uA more until 60 us, sleep, then 3.39 mA
+      // more at 160 us, with 100 ns edges
+      WAKE: begin
+        load_a = vout / (1.2 / 10e-6) + 90e-6 * (1.0 - ramp(now_us, 60.0, 0.1))
+               + 3.39e-3 * ramp(now_us, 160.0, 0.1);
+      end
+
       // 3.4 mA steady
       default: load_a = 3.4e-3;
     endcase
@@ -150,11 +160,11 @@ module gyre_model_tb;
       $display("cannot open %s", data);
       $fatal(1);
     end
-    $fdisplay(handle, "time vout code iload vin");
+    $fdisplay(handle, "time vout code iload vin lift");
     forever begin
       #(every_ns);
-      $fdisplay(handle, "%.9e %.9e %0d %.9e %.6f", $realtime * 1e-9, vout,
-                dut.units_on, iload, vin);
+      $fdisplay(handle, "%.9e %.9e %0d %.9e %.6f %0d", $realtime * 1e-9, vout,
+                dut.units_on, iload, vin, dut.lift);
       if ($realtime >= stop_us * 1000.0) begin
         $fclose(handle);
         $finish;

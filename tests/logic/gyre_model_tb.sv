@@ -79,7 +79,7 @@ module gyre_model_tb;
   initial begin
     int   lowest, highest, code, last, reversals, held;
     real  vout_low, vout_high;
-    logic unknown;
+    logic unknown, lift_then;
 
     wait (en === 1'b1);
     repeat (SETTLE) @(posedge clk);
@@ -112,6 +112,28 @@ module gyre_model_tb;
           $sformatf("code %0d to %0d, %0d changes in %0d clocks", lowest, highest, reversals, WINDOW));
     check("model.code_out_lower_code", held == lowest,
           $sformatf("code_out %0d, lower code %0d", held, lowest));
+
+    // undershoot clamp: VREF 30 mV up puts VOUT below the trip level. The
+    // comparator follows after its delay, and lift stays low above code 0.
+    vref = VREF + 30e-3;
+    #15 lift_then = dut.trip;
+    #25 check("model.lift_delay", lift_then === 1'b0 && dut.trip === 1'b1,
+              $sformatf("comparator %b after 15 ns and %b after 40 ns", lift_then, dut.trip));
+    check("model.lift_code_gate", dut.lift === 1'b0,
+          $sformatf("lift %b at code %0d", dut.lift, array_code()));
+
+    // at code 0 lift follows the comparator and holds the lowest units on
+    force dut.therm = 63'd0;
+    #2 check("model.lift_floor", dut.lift === 1'b1 && dut.units_on == dut.LIFT_UNITS,
+             $sformatf("lift %b, %0d units on at code 0", dut.lift, dut.units_on));
+    vref = VREF - 30e-3;
+    #100 check("model.lift_release", dut.lift === 1'b0, "lift high 100 ns after VOUT rose above VREF");
+    vref = VREF + 30e-3;
+    #100 lift_then = dut.lift;
+    en = 1'b0;
+    #2 check("model.lift_assist", lift_then === 1'b1 && dut.lift === 1'b0,
+             $sformatf("lift %b before en fell and %b 2 ns after", lift_then, dut.lift));
+    release dut.therm;
 
     $display("END gyre_model_tb checks %0d failed %0d", checks, failed);
     $finish;
