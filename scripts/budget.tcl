@@ -6,7 +6,8 @@
 namespace eval budget {
     variable corners {tt ss_cold ff_hot}
 
-    # Table rows: label and figure, in the order of the top level
+    # Table rows: label and the figures that add up to it, in the order of
+    # the top level
     variable rows {
         {{`bias` (`xbias`), from VIN}                                      bias_ua}
         {{`aux_ldo` (`xaux`), from VIN less its output to VOUT}            aux_own_ua}
@@ -16,13 +17,16 @@ namespace eval budget {
         {{`power_array` (`xarray`), from VIN less its output to VOUT}      array_own_ua}
         {{`release_clamp` (`xclamp`), from VIN}                            clamp_ua}
         {{`release_clamp` (`xclamp`), from VOUT}                           clamp_vout_ua}
+        {{`undershoot_clamp` (`xlift`), from VIN}                          lift_ua}
+        {{`undershoot_clamp` (`xlift`), from VOUT}                         lift_vout_ua}
         {{`output_discharge` (`xdischarge`), from VIN}                     discharge_ua}
         {{`output_discharge` (`xdischarge`), from VOUT}                    discharge_vout_ua}
         {{Sum of the blocks}                                               sum_ua}
         {{`gyre_ctrl` (`xctrl`), from the flow bench's power}              controller_ua}
         {{Board capacitors, charge gained over the window, left out}       capacitors_ua}
         {{Supply less load, as `steady` computes it (`iq_ua`)}             iq_ua}
-        {{Into the `vref` pin}                                             vref_ua}
+        {{Reference input current, into the `vref` pin}                    vref_ua}
+        {{Regulator consumption, `iq_ua` plus the reference input}         {iq_ua vref_ua}}
     }
 }
 
@@ -59,7 +63,7 @@ proc budget::figures {path names} {
 proc budget::table {pairs} {
     variable corners
     variable rows
-    set names [lmap row $rows {lindex $row 1}]
+    set names [lsort -unique [concat {*}[lmap row $rows {lindex $row 1}]]]
 
     set runs [dict create]
     foreach pair $pairs {
@@ -75,8 +79,13 @@ proc budget::table {pairs} {
     lappend lines "| Block | [join $corners { | }] |"
     lappend lines "|---[string repeat |--: [llength $corners]]|"
     foreach row $rows {
-        lassign $row label name
-        set cells [lmap corner $corners {format %.3f [dict get $runs $corner $name]}]
+        lassign $row label terms
+        set cells {}
+        foreach corner $corners {
+            set total 0.0
+            foreach name $terms {set total [expr {$total + [dict get $runs $corner $name]}]}
+            lappend cells [format %.3f $total]
+        }
         lappend lines "| $label | [join $cells { | }] |"
     }
     return [join $lines \n]

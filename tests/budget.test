@@ -6,11 +6,21 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts budget.tcl]
 
+# The budget_*.log cases are logs of the budget deck before the undershoot
+# clamp. Its lift_ua and lift_vout_ua lines were added to them by hand, so
+# their sum_ua lines leave it out.
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc case {corner} {
     return $corner=[file join $::cases budget_$corner.log]
+}
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # A top level of two blocks, and copies of it with meters
@@ -56,14 +66,39 @@ test figures-twice {a figure printed twice fails} -body {
 
 test table-known {rows at the three corners} -body {
     set lines [split [budget::table [list [case tt] [case ss_cold] [case ff_hot]]] \n]
-    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 12] \
-        [lindex $lines 15] [lindex $lines 16]
-} -result [list 17 \
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 10] \
+        [lindex $lines 14] [lindex $lines 17] [lindex $lines 18] [lindex $lines 19]
+} -result [list 20 \
     {| Block | tt | ss_cold | ff_hot |} \
     {| `bias` (`xbias`), from VIN | 2.032 | 1.581 | 2.689 |} \
+    {| `undershoot_clamp` (`xlift`), from VIN | 1.669 | 1.341 | 4.222 |} \
     {| Sum of the blocks | 38.084 | 31.545 | 65.206 |} \
     {| Supply less load, as `steady` computes it (`iq_ua`) | 43.375 | 31.727 | 63.599 |} \
-    {| Into the `vref` pin | 2.999 | 2.734 | 3.350 |}]
+    {| Reference input current, into the `vref` pin | 2.999 | 2.734 | 3.350 |} \
+    {| Regulator consumption, `iq_ua` plus the reference input | 46.374 | 34.461 | 66.949 |}]
+
+# iq_ua and vref_ua differ in each log, so a total that drops or repeats
+# either term, or takes them from another corner, reads differently
+test table-consumption {the total adds iq_ua and vref_ua of its own corner} -body {
+    set folder [temporaryDirectory]
+    set logs {}
+    foreach {corner iq vref} {tt 40.0 2.5 ss_cold 30.0 0.25 ff_hot 60.0 25.0} {
+        set text [string map [list 4.3375000000e+01 $iq 2.9990070000e+00 $vref] \
+            [read_text [file join $cases budget_tt.log]]]
+        lappend logs $corner=[makeFile $text consumption_$corner.log $folder]
+    }
+    lindex [split [budget::table $logs] \n] end
+} -cleanup {
+    foreach corner {tt ss_cold ff_hot} {removeFile consumption_$corner.log [temporaryDirectory]}
+} -result {| Regulator consumption, `iq_ua` plus the reference input | 42.500 | 30.250 | 85.000 |}
+
+test table-no-reference {a run without vref_ua fails the table} -body {
+    set text [regsub -line {^vref_ua = .*$} [read_text [file join $cases budget_tt.log]] {}]
+    set log [makeFile $text no_reference.log [temporaryDirectory]]
+    budget::table [list tt=$log [case ss_cold] [case ff_hot]]
+} -cleanup {
+    removeFile no_reference.log [temporaryDirectory]
+} -returnCodes error -match glob -result {vref_ua not printed*}
 
 test table-corner-order {columns follow the corners, not the arguments} -body {
     lindex [split [budget::table [list [case ff_hot] [case tt] [case ss_cold]]] \n] 2

@@ -3,7 +3,7 @@ GYRE quiescent budget by block at 3.4 mA
 * budget.sp               quiescent current by block at 3.4 mA
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells.spice
 .include ../../spice/power_array.spice
 .include ../../spice/gyre_ctrl.spice
@@ -34,11 +34,13 @@ vin_bias_array  vin in_bias_array  0
 vin_array       vin in_array       0
 vin_clamp       vin in_clamp       0
 vin_discharge   vin in_discharge   0
+vin_lift        vin in_lift        0
 
 * meters, current from vout into each block
 vout_array      vout out_array      0
 vout_clamp      vout out_clamp      0
 vout_discharge  vout out_discharge  0
+vout_lift       vout out_lift       0
 
 * bias and auxiliary LDO
 xbias in_bias vss tail_aux tail_rep casc tail_clamp bias
@@ -69,12 +71,13 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + therm_32 therm_33 therm_34 therm_35 therm_36 therm_37 therm_38 therm_39
 + therm_40 therm_41 therm_42 therm_43 therm_44 therm_45 therm_46 therm_47
 + therm_48 therm_49 therm_50 therm_51 therm_52 therm_53 therm_54 therm_55
-+ therm_56 therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow vgon
-+ out_array in_array vss power_array
++ therm_56 therm_57 therm_58 therm_59 therm_60 therm_61 therm_62 allow lift
++ vgon out_array in_array vss power_array
 
 * release clamp and output discharge
 xclamp out_clamp vref tail_clamp assist_en allow in_clamp vss release_clamp
 xdischarge en out_discharge in_discharge vss output_discharge
+xlift out_lift vref assist_en therm_0 lift in_lift vss undershoot_clamp
 
 * wire load estimates between blocks
 cw_vsense vsense vss 20f
@@ -113,7 +116,7 @@ save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.rref[i]
 + i(v.xdut.vin_bias) i(v.xdut.vin_aux) i(v.xdut.vin_por) i(v.xdut.vin_comp)
 + i(v.xdut.vin_bias_array) i(v.xdut.vin_array) i(v.xdut.vin_clamp)
 + i(v.xdut.vin_discharge) i(v.xdut.vout_array) i(v.xdut.vout_clamp)
-+ i(v.xdut.vout_discharge) i(vin_ctrl)
++ i(v.xdut.vout_discharge) i(v.xdut.vin_lift) i(v.xdut.vout_lift) i(vin_ctrl)
 tran 100n 60u 0 10n
 
 * supply and load, as steady reads them
@@ -129,10 +132,12 @@ meas tran bias_array_in  avg i(v.xdut.vin_bias_array) from=45u to=60u
 meas tran array_in       avg i(v.xdut.vin_array) from=45u to=60u
 meas tran clamp_in       avg i(v.xdut.vin_clamp) from=45u to=60u
 meas tran discharge_in   avg i(v.xdut.vin_discharge) from=45u to=60u
+meas tran lift_in        avg i(v.xdut.vin_lift) from=45u to=60u
 meas tran aux_out        avg i(v.xdut.vaux) from=45u to=60u
 meas tran array_out      avg i(v.xdut.vout_array) from=45u to=60u
 meas tran clamp_out      avg i(v.xdut.vout_clamp) from=45u to=60u
 meas tran discharge_out  avg i(v.xdut.vout_discharge) from=45u to=60u
+meas tran lift_out       avg i(v.xdut.vout_lift) from=45u to=60u
 meas tran ctrl_in        avg i(vin_ctrl) from=45u to=60u
 
 * board capacitors and reference
@@ -149,8 +154,9 @@ let bias_array_ua = bias_array_in * 1e6
 let array_ua      = array_in * 1e6
 let clamp_ua      = clamp_in * 1e6
 let discharge_ua  = discharge_in * 1e6
-let vin_total_ua  = bias_ua + aux_ua + por_ua + comp_ua + bias_array_ua + array_ua + clamp_ua + discharge_ua
-print bias_ua aux_ua por_ua comp_ua bias_array_ua array_ua clamp_ua discharge_ua vin_total_ua
+let lift_ua       = lift_in * 1e6
+let vin_total_ua  = bias_ua + aux_ua + por_ua + comp_ua + bias_array_ua + array_ua + clamp_ua + discharge_ua + lift_ua
+print bias_ua aux_ua por_ua comp_ua bias_array_ua array_ua clamp_ua discharge_ua lift_ua vin_total_ua
 
 * The vout meters count current into the block, so the array's output reads
 * negative. vaux sits after the cascode diode, whose 1 uA therefore counts
@@ -159,10 +165,11 @@ let aux_own_ua        = (aux_in - aux_out) * 1e6
 let array_own_ua      = (array_in + array_out) * 1e6
 let clamp_vout_ua     = clamp_out * 1e6
 let discharge_vout_ua = discharge_out * 1e6
-print aux_own_ua array_own_ua clamp_vout_ua discharge_vout_ua
+let lift_vout_ua      = lift_out * 1e6
+print aux_own_ua array_own_ua clamp_vout_ua discharge_vout_ua lift_vout_ua
 
 * quiescent sum, against the supply less the load
-let sum_ua        = bias_ua + aux_own_ua + por_ua + comp_ua + bias_array_ua + array_own_ua + clamp_ua + discharge_ua + clamp_vout_ua + discharge_vout_ua
+let sum_ua        = bias_ua + aux_own_ua + por_ua + comp_ua + bias_array_ua + array_own_ua + clamp_ua + discharge_ua + lift_ua + clamp_vout_ua + discharge_vout_ua + lift_vout_ua
 let capacitors_ua = (cdecouple_mean + cout_mean) * 1e6
 let controller_ua = ctrl_in * 1e6
 let iin           = -iin_mean - cdecouple_mean - cout_mean
