@@ -332,3 +332,187 @@ notes in ``doc/notes/`` give the runs.
        (datasheet, tester procedure).
      - planted fault ``model_circuit_slip``.
 
+
+5. Review of the corners-and-layout landing
+===========================================
+
+The landing with ``aux_ldo`` and ``bias`` drawn was run through mode changes
+and band-edge cases with their extraction. Every row held, and the cases
+below failed outside the rows or showed a figure that the documents stated
+wrongly. Figures of the fixes are in the README's table of results, which
+names its CI run, and in ``doc/runs/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L11
+     - 10 uA sleep load, then a 3.39 mA step with a 100 ns edge: VOUT fell
+       83.4 mV at tt, 78.8 mV at ss_cold and 72.7 mV at ff_hot, because the
+       auxiliary pass gate rested near its off state.
+     - serious
+     - ``undershoot_clamp``: units 1 to 8 on while the code is 0 and
+       VOUT is 13 to 19 mV low (``doc/notes/gyre-wake-undershoot.md``,
+       section 6 below). The 40 mV design target is not met
+       (``signoff/pending``).
+     - ``wake`` (project row ``wake_undershoot``, every corner, with the
+       time outside 1.2 V +/- 3 %), ``make wake-mismatch``
+       (``doc/runs/wake_mismatch.md``), and the wakes to 1, 1.7 and 10 mA
+       of ``make transitions`` (``doc/runs/transitions.md``).
+   * - L12
+     - ``en`` low for 3 us with VREF held at 1.2 V drew 72 mA through the
+       pass device and overshot to 1.2626 V; a 200 ns low pulse discharged
+       VOUT to 0.870 V.
+     - minor
+     - The datasheet states the enable conditions (VREF ramping after
+       ``en`` rises, the shortest ``en`` low time) with the figures of
+       the design as it now stands.
+     - ``enable_pulse`` of ``make transitions``, datasheet sections 3
+       and 9.
+   * - L13
+     - 3.4 mA to 10 uA at ss_cold: VOUT peaked at 1.2628 V and stayed above
+       1.236 V for 24.5 us.
+     - minor
+     - The undershoot clamp does not act on a release, so the release
+       clamp and the count-down set this case as before. Stated in the
+       datasheet with its run.
+     - ``sleep_entry`` of ``make transitions``, datasheet section 9.
+   * - L14
+     - The sleep figure projected the drift of its last 30 us over
+       1.2 ms and read 397.75 mV on a recovering output whose worst error
+       was 16.9 mV.
+     - minor
+     - ``measure.tcl sleep`` finds the settled level from three thirds of
+       the window, with a time constant no slower than the load's RC, and
+       takes the worst error in the window beside it. The sleep sequence
+       now runs inside ``wake``.
+     - ``tests/measure.test`` (drifting, recovering, settled, ringing,
+       missing and garbled inputs); row ``sleep_load``.
+   * - L15
+     - ``steady`` at ff_hot ran the code 9, 10, 11, 10 and ``code_out``
+       read 11.
+     - minor
+     - One rule in the RTL, the logic bench, the datasheet and the
+       tester procedure: after eight clocks within three codes whose
+       lowest code appears in both halves, ``code_out`` loads that lowest
+       code.
+     - ``logic`` (three-code dither cases 9 to 11 and 10 to 12), planted
+       fault ``logic_slip``.
+   * - L16
+     - ``iq_ua`` left out the tap's 3 uA drawn from VREF.
+     - minor
+     - The datasheet gives the reference input current beside the
+       quiescent current, and the budget by block adds both.
+     - ``make budget`` (``doc/runs/budget.md``), datasheet section 6.
+   * - L17
+     - The README's results table disagreed with CI, the ``aux_ldo`` page
+       listed a wire-load estimate on a drawn block, and the decks loaded
+       the kit from a fixed install path.
+     - minor
+     - README figures from the CI run that it names; the ``aux_ldo`` page
+       gives what the schematic and the extraction hold; every deck loads
+       ``$PDK_ROOT/sky130A``.
+     - README, ``doc/blocks/aux_ldo.md``, ``benches/``.
+   * - L18
+     - ``make crossings`` predated the VREF detector change and left out
+       the power-on reset.
+     - minor
+     - Rerun with ``por_start`` and the undershoot clamp's DC bench among
+       its benches.
+     - ``make crossings`` (``doc/runs/crossings.md``).
+
+6. Break-it review of the undershoot clamp
+==========================================
+
+Before it was built, the plan of the undershoot clamp (lift units 1 to 8
+or 12 whatever the code, and tell the controller to add units while
+lifted) was given, with the requirements, to a review whose only task was
+to break it with concrete cases. Its runs were nominal, with ``aux_ldo``
+and ``bias`` extracted, against the landed design as a base. The fix taken
+for W1 to W4, a clamp that acts only at code 0 and leaves the controller's
+decision alone, was then run through the same cases. The review's own decks
+are not part of the project, and each row names the bench or make target
+that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Power-up with ``en`` high, 10 uA, ss_cold: ``lift`` rose while VOUT
+       was still 0, the controller was told to add units while ``vgon``
+       held them off, the code ran from 0 to 21, and VOUT overshot to
+       1.2599 V with 16 trips of the release clamp (base 1.2136 V).
+     - serious
+     - The decision to the controller is the comparator's alone again,
+       and ``lift`` acts only at code 0. The same case then peaks at
+       1.2135 V with the code at most 2.
+     - ``power_up`` (project row), ``startup``.
+   * - W2
+     - Start-up into 1.7 mA at ss_cold: overshoot to 1.2603 V, then a limit
+       cycle of ``lift`` against the auxiliary LDO from 46 to 67 us, into
+       which the 1.7 to 3.4 mA step fell (59.13 mV in the model bench's
+       transistor step, and ``model_undershoot`` missed at 44.87 mV).
+     - serious
+     - That of W1. A lift whose eight units exceed the load carries VOUT
+       up and then leaves the auxiliary LDO to take their current at
+       once, so it re-fires; at code 0 the auxiliary LDO carries a wake
+       only until the first unit. The same start-up then stays below
+       1.2016 V with no lift after the ramp, and ``load_step`` at ss_cold
+       reads 15.47 mV.
+     - ``load_step`` (rows ``undershoot`` and ``undershoot_stretch``),
+       ``model`` (row ``model_undershoot``).
+   * - W3
+     - ``lift`` fires in normal operation: once on the 1.7 to 3.4 mA step
+       at tt, and the trip's highest mismatch sample at ss_cold lies
+       6.0 mV below VREF against dither lows of 7.2 mV.
+     - minor
+     - That of W1: above code 0 a trip does nothing.
+     - ``steady``, ``load_step``.
+   * - W4
+     - After a release from 3.4 to 1.7 mA at tt the clamp re-fired 29
+       times in 10 us and the code drained to 0, because the lifted
+       units hid the load from the sense copy; a wake to 1.7 mA re-fired
+       11 times.
+     - minor
+     - That of W1.
+     - ``make transitions`` (wakes to 1 and 1.7 mA at three corners).
+   * - W5
+     - A wake 10 us after a sleep entry, with VOUT still about 60 mV high
+       and the code counting down, falls 144.6 mV from that level (base
+       183.4 mV).
+     - minor
+     - Not fixed. The auxiliary LDO is off while VOUT is high, and the
+       clamp acts only once the code is back at 0. The datasheet states
+       the settling time after a sleep entry before which a wake is not
+       within the undershoot limit.
+     - ``sleep_entry`` of ``make transitions``, datasheet section 9.
+   * - W6
+     - Wake to 10 mA from sleep: about 101 to 106 mV, outside
+       1.2 V +/- 3 % for 1.4 to 1.9 us.
+     - minor
+     - Not fixed: eight units carry 2.1 mA, and the auxiliary LDO must
+       take the rest from its resting state. Stated in the datasheet with
+       its run.
+     - ``make transitions`` (``wake`` with ``iwake`` = 9.99 mA).
+   * - W7
+     - ``en`` pulsed low with VREF up: restart overshoot to 1.2816 V and
+       75 mA from the auxiliary LDO, the same as the base.
+     - minor
+     - That of L12 (enable conditions in the datasheet).
+     - ``enable_pulse`` of ``make transitions``.
+
+The review also found no case where ``lift`` fires in test mode or with
+``en`` low, and none where it and the release clamp act together. The
+clamp costs 3.2 uA from VIN at tt (5.6 uA at ff_hot) and 0.5 uA from VREF,
+more than the 1 uA that the plan assumed.

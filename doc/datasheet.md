@@ -4,7 +4,7 @@
 
 GYRE regulates a 1.62 to 1.98 V rail to 1.2 V at up to 10 mA in SKY130, from -20 to 85 C, into 10 nF with 20 mOhm of series resistance off-chip. It serves duty-cycled sensor and logic domains, which sleep at about 10 uA and wake to full load.
 
-A small auxiliary LDO holds the output against the reference at all times and answers load steps within its own loop. A 64-unit array of PMOS current cells carries the bulk of the load. A 1 MHz digital loop moves the array code only to keep the auxiliary LDO's own current near 0.6 mA, so the code steps reach the output through the auxiliary loop and not directly. A release clamp turns every unit off while the output is 5 % high, because the auxiliary LDO cannot sink current. The block diagram below shows the signal flow.
+A small auxiliary LDO holds the output against the reference at all times and answers load steps within its own loop. A 64-unit array of PMOS current cells carries the bulk of the load. A 1 MHz digital loop moves the array code only to keep the auxiliary LDO's own current near 0.6 mA, so the code steps reach the output through the auxiliary loop and not directly. A release clamp turns every unit off while the output is 5 % high, because the auxiliary LDO cannot sink current. Its mirror, the undershoot clamp, turns units 1 to 8 on while the output is about 15 mV low at code 0, so a wake from sleep is carried while the auxiliary LDO moves its pass gate out of its resting state. The block diagram below shows the signal flow.
 
 ```
             vin ───────────┬───────────────────────┬──────────────────┐
@@ -13,11 +13,11 @@ A small auxiliary LDO holds the output against the reference at all times and an
           │           (OTA, pass, sense)     │  (64 x power_unit)     (replica loop)
           │              │vsense  │vtap      │      ▲   ▲
           │              ▼        ▼          │      │   │ allow
-          │            comparator (StrongARM)│      │   │
+          │            comparator (StrongARM)│      │   │ lift
           │                 │ more           ├──────┴───┴──────────────────── vout
           │                 ▼                │               │
    clk ───┼────────────► gyre_ctrl ── therm[62:0] ─► array   release_clamp ◄─ vref
-   en, test, code_in ──►    │  assist_en ─► aux_ldo
+   en, test, code_in ──►    │  assist_en ─► aux_ldo          undershoot_clamp ◄─ vref, therm_0: lift
           │                 └─► code_out[5:0]
           └── bias (beta multiplier): OTA tails, cascode bias, clamp tail
    en ──────────► output_discharge: VOUT to ground while en is low, leakage sink
@@ -46,7 +46,7 @@ The top-level cell `gyre` (`spice/gyre.spice`) has the following pins.
 
 The mode is set by `en` and by `test` at the rising edge of `en`. The table below lists the modes.
 
-| Mode | Entered by | Array | Auxiliary LDO | Release clamp | `code_out` |
+| Mode | Entered by | Array | Auxiliary LDO | Release and undershoot clamps | `code_out` |
 |---|---|---|---|---|---|
 | Reset | VIN below the power-on reset threshold | code 0 | off | inactive | 0 |
 | Off | `en` low | code 0 | off | inactive, VOUT held at ground | 0 |
@@ -55,7 +55,19 @@ The mode is set by `en` and by `test` at the rising edge of `en`. The table belo
 
 The power-on reset holds the controller cleared until VIN passes about two NMOS thresholds (0.98 to 1.35 V over the corners), so a part powered up with `en` already high starts in normal mode, never in test mode.
 
-In normal mode the comparator decides at each falling clock edge whether the auxiliary current is above its target, and the controller adds or removes one unit at the next rising edge. `code_out` loads the lower code of a one-unit dither after two reversals in a row, the lowest code after eight clocks within a span of two codes, or the end code after two clocks of asking past 0 or 63. The code saturates at 0 and 63.
+In normal mode the comparator decides at each falling clock edge whether the auxiliary current is above its target, and the controller adds or removes one unit at the next rising edge. The code saturates at 0 and 63.
+
+The undershoot clamp compares VOUT with a tap of VREF. While the code is 0 and VOUT is below its trip level (13 to 19 mV low over the corners) it raises `lift`, which turns units 1 to 8 on, and it releases `lift` when VOUT is back within 3 to 8 mV of VREF or the code leaves 0. The clamp is meant for the wake from sleep, where the code rests at 0 and the auxiliary pass device is nearly off. Above code 0 the auxiliary LDO answers a step within its own loop. The release clamp's `allow` turns every unit off whatever `lift` asks, and `lift` is held low in test mode and while `en` is low.
+
+`code_out` gives the lowest code of the dither. At each rising edge it loads by the first rule below that applies, and holds otherwise.
+
+| Rule | Condition | `code_out` loads |
+|---|---|---|
+| Settled span | the last eight codes lie within three codes, and their lowest code is reached in both the first four and the last four | the lowest code |
+| One-unit dither | two reversals in a row | the lower code of the pair |
+| End | two clocks of asking past 0 or 63 | 0 or 63 |
+
+While the last eight codes lie within three codes, only the first rule can load `code_out`, so it stays still while the code dithers and follows a load change once the new dither has settled.
 
 `en` low clears the code and `code_out` at once, turns the auxiliary LDO off and connects an NMOS switch of about 230 Ohm from VOUT to ground. In every mode a mirror of one off pass-device finger sinks about six times the pass device's own leakage from VOUT, so leakage cannot lift a sleep load at ff_hot. Test mode is left only through `en` low, because the auxiliary LDO cannot sink and a high forced code would otherwise hold VOUT high.
 
@@ -83,7 +95,8 @@ The table below gives every row of the specification and the project's own rows.
 | Mean output voltage | 3.4 mA, untrimmed, 6 mismatch samples a corner | 1.18 to 1.22 V | 1.1972 to 1.2012 V | 1.2036 V (ff_hot) | extracted, `steady` |
 | Output ripple, peak to peak | 3.4 mA | at most 20 mV | 10.77 mV | 11.20 mV (ff_hot) | extracted, `steady` |
 | Current efficiency | 3.4 mA, controller included | at least 98.5 % | 98.72 % | stated at tt | extracted, `steady` |
-| Quiescent current | 3.4 mA, controller included | at most 50 uA | 43.96 uA | stated at tt (71.67 uA at ff_hot) | extracted, `steady` |
+| Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 43.96 uA | stated at tt (71.67 uA at ff_hot) | extracted, `steady` |
+| Reference input current | 3.4 mA, into `vref` | | 3.00 uA | 3.35 uA (ff_hot) | extracted, last `make budget` (section 6) |
 | Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 17.56 mV | 20.93 mV (ff_hot) | extracted, `load_step` |
 | Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 8.97 mV | 8.97 mV (tt) | extracted, `line_step` |
 | Mean output error at full load | 10 mA, 1.62 V, -20 and 85 C | at most 20 mV | 1.32 to 1.37 mV | 1.37 mV (ss_cold, -20 C) | extracted, `full_load` |
@@ -125,6 +138,7 @@ The table below splits the quiescent current at 3.4 mA and 1.8 V by block (`make
 | `power_array`, not delivered to VOUT | 0.05 | 0.05 | 0.04 |
 | Total, as `steady` computes it | 43.96 | 36.84 | 71.67 |
 | Reference input current into `vref` | 3.00 | 2.73 | 3.35 |
+| Regulator consumption, quiescent and reference input | 46.96 | 39.57 | 75.02 |
 
 The reference input current flows in the 400 kOhm tap string of `aux_ldo` and is not part of the quiescent figure, which counts VIN only. The quiescent row is stated at tt. At ff_hot the leakage sink of `output_discharge`, a mirror of one off pass-device finger that keeps leakage from lifting a sleep load, takes most of the rise.
 
@@ -144,7 +158,7 @@ A dead unit and a marginal comparator both show up as a wrong code in normal mod
 
 1. With `test` low, raise `en` with a 3.4 mA load and read `code_out` after 100 us (C1), and again 100 us later.
 2. Repeat at 1.62 V with a 10 mA load (C2).
-3. Each reading must lie inside its window below. The two reads of one load may differ by one or two codes, because a three-code dither reloads `code_out`.
+3. Each reading must lie inside its window below, and the two reads of one load must differ by at most one code. `code_out` holds the lowest code of a steady dither, so the one code allows only for a dither that moves between the reads.
 
 An offset V_os at the comparator moves the auxiliary target by V_os / 426 Ohm (the sense resistance of the model at tt, about 2.3 uA a millivolt). A dead unit moves C2 by at most one, which stays inside its window, and is found by 7.1. The table below gives the windows.
 
@@ -153,7 +167,7 @@ An offset V_os at the comparator moves the auxiliary target by V_os / 426 Ohm (t
 | C1 | 3.4 mA, at the rail | 10, 11, 11 | 8 to 14 over 18 samples, sigma 1.75 at tt | 5 to 16 |
 | C2 | 10 mA, 1.62 V, -20 and 85 C | 35 to 38, 39 to 42, 31 to 33 | sigma 3.7 units (30 samples, ss_cold, 85 C) | 20 to 53 |
 
-The nominal codes come from `steady` and `full_load` in the CI run, and the spreads from their mismatch samples there and from `make mismatch` (`doc/runs/mismatch.md`, schematic). Each window is the nominal range widened by three sigma. A comparator stuck high reads 63 at both loads and one stuck low reads 0. The comparator's own offset (3.4 mV sigma) moves the auxiliary target by about 8 uA, far inside the windows, so this test finds a comparator that is stuck or does not decide, not one a few millivolts off. A comparator that decides at random would let the code wander, and `code_out` would then lie outside its window or move by more than two codes between the two reads.
+The nominal codes come from `steady` and `full_load` in the CI run, and the spreads from their mismatch samples there and from `make mismatch` (`doc/runs/mismatch.md`, schematic). Each window is the nominal range widened by three sigma. Those runs predate the present `code_out` rule. Under the previous rule a three-code dither could leave `code_out` up to two codes above its lowest code, so the nominal codes and spreads may read up to two codes high. A comparator stuck high reads 63 at both loads and one stuck low reads 0. The comparator's own offset (3.4 mV sigma) moves the auxiliary target by about 8 uA, far inside the windows, so this test finds a comparator that is stuck or does not decide, not one a few millivolts off. A comparator that decides at random would let the code wander, and `code_out` would then lie outside its window or move by more than one code between the two reads.
 
 ## 8. Layout
 

@@ -48,7 +48,7 @@ The sizes below are those of the schematic.
 | `R11` to `R18` | res_high_po_0p69 | 0.69 / 105 | 400 kOhm tap string, 3 uA, 75 kOhm at `vtap` |
 | `C1`, `C2` | cap_mim_m3_1 | 17.3 / 17.3 | 0.6 pF, 45 ns on each comparator input |
 
-`Cw_pass_gate` (20 fF) is the wire load estimate of the pass gate.
+The schematic holds no wire-load estimate, because the cell is drawn (`layout/aux_ldo.tcl`) and `signoff` simulates its extraction (Magic, capacitance only, `layout/extract.tcl`) in the whole-circuit benches. The extraction carries 2253 fF of wiring capacitance, of which 104 fF lies on the pass gate (`make layout`, extracted layout).
 
 ## 4. Results
 
