@@ -4,6 +4,7 @@
 
 * signoff replaces these with its own copies of the listed cells.
 .include ../build/netlist/power_unit.spice
+.include ../build/netlist/power_unit_lift.spice
 .include ../build/netlist/array_bias.spice
 .include ../build/netlist/aux_ldo.spice
 .include ../build/netlist/comparator.spice

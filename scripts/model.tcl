@@ -335,8 +335,9 @@ proc model::clamp_levels {path fall_time} {
     return [list $trip $release [expr {$lifted - $crossed}]]
 }
 
-# Units of the array netlist whose lift port is on lift. The model turns
-# them on from the bottom of the code, so they must be its lowest units.
+# Units of the array netlist that are power_unit_lift cells, whose lift port
+# must be on lift. The model turns them on from the bottom of the code, so
+# they must be its lowest units.
 proc model::lifted_units {path} {
     if {![file readable $path]} {error "no array netlist $path"}
     set handle [open $path r]
@@ -344,7 +345,8 @@ proc model::lifted_units {path} {
     close $handle
     set units {}
     foreach line [split $text \n] {
-        if {[regexp {^xunit_(\d+)\s+(\S+)\s+\S+\s+(\S+)\s} $line -> unit on lift] && $lift eq "lift"} {
+        if {[regexp {^xunit_(\d+)\s+(\S+)\s+\S+\s+(\S+)\s.*\spower_unit_lift\s*$} $line -> unit on lift]} {
+            if {$lift ne "lift"} {error "unit $unit has its lift port on $lift in $path"}
             if {$on ne "therm_$unit"} {error "unit $unit on lift is switched by $on in $path"}
             lappend units $unit
         }

@@ -18,12 +18,15 @@ puts $out ".subckt power_array [join $therm] allow lift vgon vout vin vss"
 puts $out ""
 puts $out "* units 1 to 63, switched by the thermometer code, the first $lifted also by lift"
 for {set unit 0} {$unit < 63} {incr unit} {
-    set lift [expr {$unit < $lifted ? "lift" : "vss"}]
-    puts $out "xunit_$unit therm_$unit allow $lift vgon vout vin vss power_unit"
+    if {$unit < $lifted} {
+        puts $out "xunit_$unit therm_$unit allow lift vgon vout vin vss power_unit_lift"
+    } else {
+        puts $out "xunit_$unit therm_$unit allow vgon vout vin vss power_unit"
+    }
 }
 puts $out ""
 puts $out "* unit 64 stays off as the matched end of the row"
-puts $out "xunit_63 vss allow vss vgon vout vin vss power_unit"
+puts $out "xunit_63 vss allow vgon vout vin vss power_unit"
 puts $out ""
 puts $out "* wire load estimates along the 64-unit row"
 puts $out "cw_vgon  vgon  vss 0.15p"

@@ -306,6 +306,10 @@ test lifted-units-gap {a lifted unit above an unlifted one fails} -body {
     model::lifted_units [file join $cases model_array_gap.spice]
 } -returnCodes error -match glob -result {unit 2 on lift is not among the lowest*}
 
+test lifted-units-tied {a lift cell whose lift port is tied low fails} -body {
+    model::lifted_units [file join $cases model_array_tied.spice]
+} -returnCodes error -match glob -result {unit 1 has its lift port on vss*}
+
 test lifted-units-none {a netlist without lifted units fails} -body {
     model::lifted_units [file join $cases model_cells.spice]
 } -returnCodes error -match glob -result {no unit on lift*}

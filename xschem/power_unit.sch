@@ -9,7 +9,6 @@ power_unit.sch  array current cell and its gate driver
 ------------------------------------------------------------} -400 -350 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -150 0 0 {name=p1 lab=on}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=allow}
-C {ipin.sym} -400 -250 0 0 {name=p7 lab=lift}
 C {ipin.sym} -400 -100 0 0 {name=p2 lab=vgon}
 C {iopin.sym} -400 -50 0 0 {name=p3 lab=vout}
 C {iopin.sym} -400 0 0 0 {name=p4 lab=vin}
@@ -32,7 +31,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=vin}
-C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=pull}
+C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=gate}
 C {lab_pin.sym} -20 -100 0 0 {name=l7 lab=on}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=vin}
 T {pulls the gate to vin in about 1 ns
@@ -72,23 +71,3 @@ C {capa.sym} 300 300 0 0 {name=Cw_gate m=1 value=8f footprint=1206 device="ceram
 C {lab_pin.sym} 300 270 0 1 {name=l13 lab=gate}
 C {lab_pin.sym} 300 330 0 1 {name=l14 lab=vss}
 T {wire load estimate} 360 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MPL L=0.35 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -280 0 1 {name=l23 lab=pull}
-C {lab_pin.sym} 420 -220 0 1 {name=l24 lab=gate}
-C {lab_pin.sym} 380 -250 0 0 {name=l25 lab=lift}
-C {lab_pin.sym} 420 -250 0 1 {name=l26 lab=vin}
-T {in series with MP, so the undershoot lift holds the unit on
-sized as MP} 490 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MNL L=0.15 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 70 0 1 {name=l27 lab=gate}
-C {lab_pin.sym} 420 130 0 1 {name=l28 lab=stack}
-C {lab_pin.sym} 380 100 0 0 {name=l29 lab=lift}
-C {lab_pin.sym} 420 100 0 1 {name=l30 lab=vss}
-T {parallel to MN, sized as MN; every unit has it for matching,
-and lift is tied to vss above unit 8} 490 110 0 0 0.25 0.25 {}

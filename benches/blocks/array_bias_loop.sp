@@ -40,131 +40,131 @@ iinj   0    fb  dc 0 ac 0
 *-------------------------------------------------------------------------------
 von    drive 0 {vdd}
 ron1   drive on1 2k
-xu1   on1 allow 0 vgon vout vin 0 power_unit
+xu1   on1 allow vgon vout vin 0 power_unit
 ron2   drive on2 2k
-xu2   on2 allow 0 vgon vout vin 0 power_unit
+xu2   on2 allow vgon vout vin 0 power_unit
 ron3   drive on3 2k
-xu3   on3 allow 0 vgon vout vin 0 power_unit
+xu3   on3 allow vgon vout vin 0 power_unit
 ron4   drive on4 2k
-xu4   on4 allow 0 vgon vout vin 0 power_unit
+xu4   on4 allow vgon vout vin 0 power_unit
 ron5   drive on5 2k
-xu5   on5 allow 0 vgon vout vin 0 power_unit
+xu5   on5 allow vgon vout vin 0 power_unit
 ron6   drive on6 2k
-xu6   on6 allow 0 vgon vout vin 0 power_unit
+xu6   on6 allow vgon vout vin 0 power_unit
 ron7   drive on7 2k
-xu7   on7 allow 0 vgon vout vin 0 power_unit
+xu7   on7 allow vgon vout vin 0 power_unit
 ron8   drive on8 2k
-xu8   on8 allow 0 vgon vout vin 0 power_unit
+xu8   on8 allow vgon vout vin 0 power_unit
 ron9   drive on9 2k
-xu9   on9 allow 0 vgon vout vin 0 power_unit
+xu9   on9 allow vgon vout vin 0 power_unit
 ron10  drive on10 2k
-xu10  on10 allow 0 vgon vout vin 0 power_unit
+xu10  on10 allow vgon vout vin 0 power_unit
 ron11  drive on11 2k
-xu11  on11 allow 0 vgon vout vin 0 power_unit
+xu11  on11 allow vgon vout vin 0 power_unit
 ron12  drive on12 2k
-xu12  on12 allow 0 vgon vout vin 0 power_unit
+xu12  on12 allow vgon vout vin 0 power_unit
 ron13  drive on13 2k
-xu13  on13 allow 0 vgon vout vin 0 power_unit
+xu13  on13 allow vgon vout vin 0 power_unit
 ron14  drive on14 2k
-xu14  on14 allow 0 vgon vout vin 0 power_unit
+xu14  on14 allow vgon vout vin 0 power_unit
 ron15  drive on15 2k
-xu15  on15 allow 0 vgon vout vin 0 power_unit
+xu15  on15 allow vgon vout vin 0 power_unit
 ron16  drive on16 2k
-xu16  on16 allow 0 vgon vout vin 0 power_unit
+xu16  on16 allow vgon vout vin 0 power_unit
 ron17  drive on17 2k
-xu17  on17 allow 0 vgon vout vin 0 power_unit
+xu17  on17 allow vgon vout vin 0 power_unit
 ron18  drive on18 2k
-xu18  on18 allow 0 vgon vout vin 0 power_unit
+xu18  on18 allow vgon vout vin 0 power_unit
 ron19  drive on19 2k
-xu19  on19 allow 0 vgon vout vin 0 power_unit
+xu19  on19 allow vgon vout vin 0 power_unit
 ron20  drive on20 2k
-xu20  on20 allow 0 vgon vout vin 0 power_unit
+xu20  on20 allow vgon vout vin 0 power_unit
 ron21  drive on21 2k
-xu21  on21 allow 0 vgon vout vin 0 power_unit
+xu21  on21 allow vgon vout vin 0 power_unit
 ron22  drive on22 2k
-xu22  on22 allow 0 vgon vout vin 0 power_unit
+xu22  on22 allow vgon vout vin 0 power_unit
 ron23  drive on23 2k
-xu23  on23 allow 0 vgon vout vin 0 power_unit
+xu23  on23 allow vgon vout vin 0 power_unit
 ron24  drive on24 2k
-xu24  on24 allow 0 vgon vout vin 0 power_unit
+xu24  on24 allow vgon vout vin 0 power_unit
 ron25  drive on25 2k
-xu25  on25 allow 0 vgon vout vin 0 power_unit
+xu25  on25 allow vgon vout vin 0 power_unit
 ron26  drive on26 2k
-xu26  on26 allow 0 vgon vout vin 0 power_unit
+xu26  on26 allow vgon vout vin 0 power_unit
 ron27  drive on27 2k
-xu27  on27 allow 0 vgon vout vin 0 power_unit
+xu27  on27 allow vgon vout vin 0 power_unit
 ron28  drive on28 2k
-xu28  on28 allow 0 vgon vout vin 0 power_unit
+xu28  on28 allow vgon vout vin 0 power_unit
 ron29  drive on29 2k
-xu29  on29 allow 0 vgon vout vin 0 power_unit
+xu29  on29 allow vgon vout vin 0 power_unit
 ron30  drive on30 2k
-xu30  on30 allow 0 vgon vout vin 0 power_unit
+xu30  on30 allow vgon vout vin 0 power_unit
 ron31  drive on31 2k
-xu31  on31 allow 0 vgon vout vin 0 power_unit
+xu31  on31 allow vgon vout vin 0 power_unit
 ron32  drive on32 2k
-xu32  on32 allow 0 vgon vout vin 0 power_unit
+xu32  on32 allow vgon vout vin 0 power_unit
 ron33  drive on33 2k
-xu33  on33 allow 0 vgon vout vin 0 power_unit
+xu33  on33 allow vgon vout vin 0 power_unit
 ron34  drive on34 2k
-xu34  on34 allow 0 vgon vout vin 0 power_unit
+xu34  on34 allow vgon vout vin 0 power_unit
 ron35  drive on35 2k
-xu35  on35 allow 0 vgon vout vin 0 power_unit
+xu35  on35 allow vgon vout vin 0 power_unit
 ron36  drive on36 2k
-xu36  on36 allow 0 vgon vout vin 0 power_unit
+xu36  on36 allow vgon vout vin 0 power_unit
 ron37  drive on37 2k
-xu37  on37 allow 0 vgon vout vin 0 power_unit
+xu37  on37 allow vgon vout vin 0 power_unit
 ron38  drive on38 2k
-xu38  on38 allow 0 vgon vout vin 0 power_unit
+xu38  on38 allow vgon vout vin 0 power_unit
 ron39  drive on39 2k
-xu39  on39 allow 0 vgon vout vin 0 power_unit
+xu39  on39 allow vgon vout vin 0 power_unit
 ron40  drive on40 2k
-xu40  on40 allow 0 vgon vout vin 0 power_unit
+xu40  on40 allow vgon vout vin 0 power_unit
 ron41  drive on41 2k
-xu41  on41 allow 0 vgon vout vin 0 power_unit
+xu41  on41 allow vgon vout vin 0 power_unit
 ron42  drive on42 2k
-xu42  on42 allow 0 vgon vout vin 0 power_unit
+xu42  on42 allow vgon vout vin 0 power_unit
 ron43  drive on43 2k
-xu43  on43 allow 0 vgon vout vin 0 power_unit
+xu43  on43 allow vgon vout vin 0 power_unit
 ron44  drive on44 2k
-xu44  on44 allow 0 vgon vout vin 0 power_unit
+xu44  on44 allow vgon vout vin 0 power_unit
 ron45  drive on45 2k
-xu45  on45 allow 0 vgon vout vin 0 power_unit
+xu45  on45 allow vgon vout vin 0 power_unit
 ron46  drive on46 2k
-xu46  on46 allow 0 vgon vout vin 0 power_unit
+xu46  on46 allow vgon vout vin 0 power_unit
 ron47  drive on47 2k
-xu47  on47 allow 0 vgon vout vin 0 power_unit
+xu47  on47 allow vgon vout vin 0 power_unit
 ron48  drive on48 2k
-xu48  on48 allow 0 vgon vout vin 0 power_unit
+xu48  on48 allow vgon vout vin 0 power_unit
 ron49  drive on49 2k
-xu49  on49 allow 0 vgon vout vin 0 power_unit
+xu49  on49 allow vgon vout vin 0 power_unit
 ron50  drive on50 2k
-xu50  on50 allow 0 vgon vout vin 0 power_unit
+xu50  on50 allow vgon vout vin 0 power_unit
 ron51  drive on51 2k
-xu51  on51 allow 0 vgon vout vin 0 power_unit
+xu51  on51 allow vgon vout vin 0 power_unit
 ron52  drive on52 2k
-xu52  on52 allow 0 vgon vout vin 0 power_unit
+xu52  on52 allow vgon vout vin 0 power_unit
 ron53  drive on53 2k
-xu53  on53 allow 0 vgon vout vin 0 power_unit
+xu53  on53 allow vgon vout vin 0 power_unit
 ron54  drive on54 2k
-xu54  on54 allow 0 vgon vout vin 0 power_unit
+xu54  on54 allow vgon vout vin 0 power_unit
 ron55  drive on55 2k
-xu55  on55 allow 0 vgon vout vin 0 power_unit
+xu55  on55 allow vgon vout vin 0 power_unit
 ron56  drive on56 2k
-xu56  on56 allow 0 vgon vout vin 0 power_unit
+xu56  on56 allow vgon vout vin 0 power_unit
 ron57  drive on57 2k
-xu57  on57 allow 0 vgon vout vin 0 power_unit
+xu57  on57 allow vgon vout vin 0 power_unit
 ron58  drive on58 2k
-xu58  on58 allow 0 vgon vout vin 0 power_unit
+xu58  on58 allow vgon vout vin 0 power_unit
 ron59  drive on59 2k
-xu59  on59 allow 0 vgon vout vin 0 power_unit
+xu59  on59 allow vgon vout vin 0 power_unit
 ron60  drive on60 2k
-xu60  on60 allow 0 vgon vout vin 0 power_unit
+xu60  on60 allow vgon vout vin 0 power_unit
 ron61  drive on61 2k
-xu61  on61 allow 0 vgon vout vin 0 power_unit
+xu61  on61 allow vgon vout vin 0 power_unit
 ron62  drive on62 2k
-xu62  on62 allow 0 vgon vout vin 0 power_unit
+xu62  on62 allow vgon vout vin 0 power_unit
 ron63  drive on63 2k
-xu63  on63 allow 0 vgon vout vin 0 power_unit
+xu63  on63 allow vgon vout vin 0 power_unit
 *-------------------------------------------------------------------------------
 * voltage and current injection, every unit off and every unit on
 *-------------------------------------------------------------------------------

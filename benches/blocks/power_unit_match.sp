@@ -36,37 +36,37 @@ xbias vref vrep vrep vgon tail vin 0 array_bias
 von drive 0 {vdd}
 vmeas vout drain 0
 ron1   drive on1 2k
-xu1    on1 allow 0 vgon drain vin 0 power_unit
+xu1    on1 allow vgon drain vin 0 power_unit
 ron2   drive on2 2k
-xu2    on2 allow 0 vgon drain vin 0 power_unit
+xu2    on2 allow vgon drain vin 0 power_unit
 ron3   drive on3 2k
-xu3    on3 allow 0 vgon drain vin 0 power_unit
+xu3    on3 allow vgon drain vin 0 power_unit
 ron4   drive on4 2k
-xu4    on4 allow 0 vgon drain vin 0 power_unit
+xu4    on4 allow vgon drain vin 0 power_unit
 ron5   drive on5 2k
-xu5    on5 allow 0 vgon drain vin 0 power_unit
+xu5    on5 allow vgon drain vin 0 power_unit
 ron6   drive on6 2k
-xu6    on6 allow 0 vgon drain vin 0 power_unit
+xu6    on6 allow vgon drain vin 0 power_unit
 ron7   drive on7 2k
-xu7    on7 allow 0 vgon drain vin 0 power_unit
+xu7    on7 allow vgon drain vin 0 power_unit
 ron8   drive on8 2k
-xu8    on8 allow 0 vgon drain vin 0 power_unit
+xu8    on8 allow vgon drain vin 0 power_unit
 ron9   drive on9 2k
-xu9    on9 allow 0 vgon drain vin 0 power_unit
+xu9    on9 allow vgon drain vin 0 power_unit
 ron10  drive on10 2k
-xu10   on10 allow 0 vgon drain vin 0 power_unit
+xu10   on10 allow vgon drain vin 0 power_unit
 ron11  drive on11 2k
-xu11   on11 allow 0 vgon drain vin 0 power_unit
+xu11   on11 allow vgon drain vin 0 power_unit
 ron12  drive on12 2k
-xu12   on12 allow 0 vgon drain vin 0 power_unit
+xu12   on12 allow vgon drain vin 0 power_unit
 ron13  drive on13 2k
-xu13   on13 allow 0 vgon drain vin 0 power_unit
+xu13   on13 allow vgon drain vin 0 power_unit
 ron14  drive on14 2k
-xu14   on14 allow 0 vgon drain vin 0 power_unit
+xu14   on14 allow vgon drain vin 0 power_unit
 ron15  drive on15 2k
-xu15   on15 allow 0 vgon drain vin 0 power_unit
+xu15   on15 allow vgon drain vin 0 power_unit
 ron16  drive on16 2k
-xu16   on16 allow 0 vgon drain vin 0 power_unit
+xu16   on16 allow vgon drain vin 0 power_unit
 
 * ----------------------------------------------------------------------------
 * Draws

@@ -36,39 +36,39 @@ xbias_array vref vrep vrep vgon tail vin 0 array_bias
 vstep    step_src 0 pwl(0 0 1u 0 1.0003u {vdd})
 rstep    step_src on_step 2k
 vone     vout drain_step 0
-xstep    on_step allow 0 vgon drain_step vin 0 power_unit
+xstep    on_step allow vgon drain_step vin 0 power_unit
 vdrive   drive_src 0 {vdd}
 vrest    vout drain_rest 0
 ron1     drive_src on_1 2k
-xunit1   on_1 allow 0 vgon drain_rest vin 0 power_unit
+xunit1   on_1 allow vgon drain_rest vin 0 power_unit
 ron2     drive_src on_2 2k
-xunit2   on_2 allow 0 vgon drain_rest vin 0 power_unit
+xunit2   on_2 allow vgon drain_rest vin 0 power_unit
 ron3     drive_src on_3 2k
-xunit3   on_3 allow 0 vgon drain_rest vin 0 power_unit
+xunit3   on_3 allow vgon drain_rest vin 0 power_unit
 ron4     drive_src on_4 2k
-xunit4   on_4 allow 0 vgon drain_rest vin 0 power_unit
+xunit4   on_4 allow vgon drain_rest vin 0 power_unit
 ron5     drive_src on_5 2k
-xunit5   on_5 allow 0 vgon drain_rest vin 0 power_unit
+xunit5   on_5 allow vgon drain_rest vin 0 power_unit
 ron6     drive_src on_6 2k
-xunit6   on_6 allow 0 vgon drain_rest vin 0 power_unit
+xunit6   on_6 allow vgon drain_rest vin 0 power_unit
 ron7     drive_src on_7 2k
-xunit7   on_7 allow 0 vgon drain_rest vin 0 power_unit
+xunit7   on_7 allow vgon drain_rest vin 0 power_unit
 ron8     drive_src on_8 2k
-xunit8   on_8 allow 0 vgon drain_rest vin 0 power_unit
+xunit8   on_8 allow vgon drain_rest vin 0 power_unit
 ron9     drive_src on_9 2k
-xunit9   on_9 allow 0 vgon drain_rest vin 0 power_unit
+xunit9   on_9 allow vgon drain_rest vin 0 power_unit
 ron10    drive_src on_10 2k
-xunit10  on_10 allow 0 vgon drain_rest vin 0 power_unit
+xunit10  on_10 allow vgon drain_rest vin 0 power_unit
 ron11    drive_src on_11 2k
-xunit11  on_11 allow 0 vgon drain_rest vin 0 power_unit
+xunit11  on_11 allow vgon drain_rest vin 0 power_unit
 ron12    drive_src on_12 2k
-xunit12  on_12 allow 0 vgon drain_rest vin 0 power_unit
+xunit12  on_12 allow vgon drain_rest vin 0 power_unit
 ron13    drive_src on_13 2k
-xunit13  on_13 allow 0 vgon drain_rest vin 0 power_unit
+xunit13  on_13 allow vgon drain_rest vin 0 power_unit
 ron14    drive_src on_14 2k
-xunit14  on_14 allow 0 vgon drain_rest vin 0 power_unit
+xunit14  on_14 allow vgon drain_rest vin 0 power_unit
 ron15    drive_src on_15 2k
-xunit15  on_15 allow 0 vgon drain_rest vin 0 power_unit
+xunit15  on_15 allow vgon drain_rest vin 0 power_unit
 
 .control
 set wr_singlescale
