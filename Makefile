@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := power_unit array_bias aux_ldo comparator bias release_clamp undershoot_clamp output_discharge power_on_reset
+CELLS    := power_unit power_unit_lift array_bias aux_ldo comparator bias release_clamp undershoot_clamp output_discharge power_on_reset
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/ctrl/gyre_ctrl_cosim.so
 LAYOUTS  := bias aux_ldo
@@ -259,7 +259,8 @@ load-sweep: build
 TRANSITION_RUNS := build/transitions
 TRANSITIONS     := wake:tt:iwake=0.99m,1.69m,9.99m wake:ss_cold:iwake=0.99m,1.69m,9.99m \
                    wake:ff_hot:iwake=0.99m,1.69m,9.99m sleep_entry:tt sleep_entry:ss_cold \
-                   sleep_entry:ff_hot enable_pulse:tt:tlow=200n,3u
+                   sleep_entry:ff_hot enable_pulse:tt:tlow=200n,3u \
+                   sleep_wake:tt:gap=10u,20u,30u,50u
 
 .PHONY: transitions
 

@@ -3,19 +3,22 @@
 * ============================================================================
 
 * Shared by the whole-circuit benches. It reads the parameters vdd (rail),
-* vstep (a rail step at 50 us, back at 60 us), test (1 for test mode) and
+* vstep (a rail step at tline, back 10 us later), test (1 for test mode) and
 * tclock (clock period). The instance parameter enable (default 1) set to 0
-* keeps en low for the whole run.
+* keeps en low for the whole run. tramp (default 40 us) is the reference's
+* soft start; the benches that judge a settled state after it use 10 us, so
+* that they do not simulate a slow start that startup and power_up judge.
 
-.subckt board vin vss vout vref clk en test params: enable=1
+.subckt board vin vss vout vref clk en test params: enable=1 tramp=40u tline=50u
 
 * supply rail, 0.2 ohm and 100 nF on the board
-vsupply vsupply vss pwl(0 {vdd} 50u {vdd} 51u {vdd+vstep} 60u {vdd+vstep} 61u {vdd})
+vsupply vsupply vss pwl(0 {vdd} {tline} {vdd} {tline+1u} {vdd+vstep} {tline+10u} {vdd+vstep}
++ {tline+11u} {vdd})
 rsupply vsupply vin 0.2
 cdecouple vin vss 100n
 
-* reference: 40 us soft start from a buffered source of 300 ohm
-vref_src vref_src vss pwl(0 0 1u 0 41u 1.2)
+* reference: soft start over tramp from a buffered source of 300 ohm
+vref_src vref_src vss pwl(0 0 1u 0 {1u+tramp} 1.2)
 rref vref_src vref 300
 
 * clock and control at rail levels, 1 ns edges through 1 kOhm

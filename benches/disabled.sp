@@ -12,7 +12,7 @@ GYRE output with en low
 .options num_threads=1 method=gear klu
 
 * circuit, en low throughout
-xboard vin vss vout vref clk en test board enable=0
+xboard vin vss vout vref clk en test board enable=0 tramp=10u
 xdut vin vss vout vref clk en test code_in_5 code_in_4 code_in_3 code_in_2
 + code_in_1 code_in_0 code_out_5 code_out_4 code_out_3 code_out_2 code_out_1
 + code_out_0 gyre
@@ -37,10 +37,10 @@ rload vout vss {1.2/iload}
 * leakage while it rises.
 .control
 save v(vout)
-tran 100n 70u 0 20n
-meas tran vout_max   max v(vout) from=45u to=70u
-meas tran vout_early avg v(vout) from=50u to=55u
-meas tran vout_late  avg v(vout) from=65u to=70u
+tran 100n 40u 0 20n
+meas tran vout_max   max v(vout) from=15u to=40u
+meas tran vout_early avg v(vout) from=20u to=25u
+meas tran vout_late  avg v(vout) from=35u to=40u
 let drift_mv = (vout_late - vout_early) * 1e3
 let final_v = vout_late + (vout_late - vout_early) / 15e-6 * 1.2e-3
 let vout_off_v = (vout_max gt final_v) * vout_max + (vout_max le final_v) * final_v

@@ -12,7 +12,7 @@ GYRE output at light load, array code at 0
 .options num_threads=1 method=gear klu
 
 * circuit
-xboard vin vss vout vref clk en test board
+xboard vin vss vout vref clk en test board tramp=10u
 xdut vin vss vout vref clk en test code_in_5 code_in_4 code_in_3 code_in_2
 + code_in_1 code_in_0 code_out_5 code_out_4 code_out_3 code_out_2 code_out_1
 + code_out_0 gyre
@@ -44,11 +44,11 @@ save v(vout) i(v.xdut.vaux) code_out_5
 + xdut.therm_45 xdut.therm_46 xdut.therm_47 xdut.therm_48 xdut.therm_49 xdut.therm_50 xdut.therm_51
 + xdut.therm_52 xdut.therm_53 xdut.therm_54 xdut.therm_55 xdut.therm_56 xdut.therm_57 xdut.therm_58
 + xdut.therm_59 xdut.therm_60 xdut.therm_61 xdut.therm_62
-tran 100n 100u 0 10n
-meas tran vout_mean_v avg v(vout) from=80u to=100u
-meas tran vout_early  avg v(vout) from=80u to=90u
-meas tran vout_late   avg v(vout) from=90u to=100u
-meas tran aux_mean    avg i(v.xdut.vaux) from=80u to=100u
+tran 100n 71u 0 20n
+meas tran vout_mean_v avg v(vout) from=51u to=71u
+meas tran vout_early  avg v(vout) from=51u to=61u
+meas tran vout_late   avg v(vout) from=61u to=71u
+meas tran aux_mean    avg i(v.xdut.vaux) from=51u to=71u
 let aux_mean_ma = abs(aux_mean) * 1e3
 let error_mv = abs(vout_mean_v - 1.2) * 1e3
 let drift_mv = (vout_late - vout_early) * 1e3

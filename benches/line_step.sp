@@ -12,7 +12,7 @@ GYRE supply step of 100 mV
 .options num_threads=1 method=gear klu
 
 * circuit
-xboard vin vss vout vref clk en test board
+xboard vin vss vout vref clk en test board tramp=10u tline=30u
 xdut vin vss vout vref clk en test code_in_5 code_in_4 code_in_3 code_in_2
 + code_in_1 code_in_0 code_out_5 code_out_4 code_out_3 code_out_2 code_out_1
 + code_out_0 gyre
@@ -31,10 +31,10 @@ rload vout vss {1.2/iload}
 
 .control
 save v(vout)
-tran 100n 70u 0 10n
-meas tran before_step avg v(vout) from=45u to=50u
-meas tran step_max    max v(vout) from=50u to=70u
-meas tran step_min    min v(vout) from=50u to=70u
+tran 100n 50u 0 20n
+meas tran before_step avg v(vout) from=25u to=30u
+meas tran step_max    max v(vout) from=30u to=50u
+meas tran step_min    min v(vout) from=30u to=50u
 let rise = step_max - before_step
 let fall = before_step - step_min
 let deviation_mv = 1e3 * (rise + fall + abs(rise - fall)) / 2

@@ -47,7 +47,7 @@ rload vout vss {1.2/iload}
 
 .control
 save v(vout) v(xdut.por_n) v(vin)
-tran 100n 120u 0 10n
+tran 100n 105u 0 20n
 meas tran por_release when v(xdut.por_n)=0.6 rise=1
 let por_release_us = por_release * 1e6
 meas tran vin_at_release find v(vin) at=por_release

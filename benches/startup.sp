@@ -28,7 +28,7 @@ rload vout vss {1.2/iload}
 
 .control
 save v(vout)
-tran 100n 100u 0 10n
+tran 100n 85u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata vout.dat v(vout)

@@ -42,7 +42,7 @@ save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.resr[i] @c.xboard.cdecouple
 + xdut.therm_45 xdut.therm_46 xdut.therm_47 xdut.therm_48 xdut.therm_49 xdut.therm_50 xdut.therm_51
 + xdut.therm_52 xdut.therm_53 xdut.therm_54 xdut.therm_55 xdut.therm_56 xdut.therm_57 xdut.therm_58
 + xdut.therm_59 xdut.therm_60 xdut.therm_61 xdut.therm_62
-tran 100n 60u 0 10n
+tran 100n 60u 0 20n
 meas tran vout_mean_v avg v(vout) from=45u to=60u
 meas tran vout_pp     pp  v(vout) from=45u to=60u
 meas tran iin_mean    avg i(v.xboard.vsupply) from=45u to=60u

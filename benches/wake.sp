@@ -13,7 +13,7 @@ GYRE sleep at 10 uA and wake to 3.4 mA
 .options num_threads=1 method=gear klu
 
 * circuit
-xboard vin vss vout vref clk en test board
+xboard vin vss vout vref clk en test board tramp=10u
 xdut vin vss vout vref clk en test code_in_5 code_in_4 code_in_3 code_in_2
 + code_in_1 code_in_0 code_out_5 code_out_4 code_out_3 code_out_2 code_out_1
 + code_out_0 gyre
@@ -25,11 +25,11 @@ rcode2 code_in_2 vss 1k
 rcode1 code_in_1 vss 1k
 rcode0 code_in_0 vss 1k
 
-* 10 uA resistive, with 90 uA more until 60 us: the load goes to sleep from
+* 10 uA resistive, with 90 uA more until 30 us: the load goes to sleep from
 * 0.1 mA with a 100 ns edge, sleeps for 100 us, and wakes to 3.4 mA with a
 * 100 ns edge, as a duty-cycled domain does (iwake more on waking)
 rload vout vss {1.2/iload}
-iawake vout vss pwl(0 90u 60u 90u 60.1u 0 160u 0 160.1u {iwake})
+iawake vout vss pwl(0 90u 30u 90u 30.1u 0 130u 0 130.1u {iwake})
 
 * ----------------------------------------------------------------------------
 * Sleep error and wake undershoot
@@ -42,13 +42,13 @@ iawake vout vss pwl(0 90u 60u 90u 60.1u 0 160u 0 160.1u {iwake})
 * the time outside 1.2 V +/- 3% after the wake (outside_us).
 .control
 save v(vout) xdut.lift i(v.xdut.vaux)
-tran 100n 180u 0 20n
+tran 100n 150u 0 20n
 
-meas tran before_wake avg v(vout) from=155u to=160u
-meas tran wake_min    min v(vout) from=160u to=180u
-meas tran wake_max    max v(vout) from=160u to=180u
-meas tran aux_peak    max i(v.xdut.vaux) from=160u to=180u
-meas tran lift_high   integ v(xdut.lift) from=160u to=180u
+meas tran before_wake avg v(vout) from=125u to=130u
+meas tran wake_min    min v(vout) from=130u to=150u
+meas tran wake_max    max v(vout) from=130u to=150u
+meas tran aux_peak    max i(v.xdut.vaux) from=130u to=150u
+meas tran lift_high   integ v(xdut.lift) from=130u to=150u
 let undershoot_mv = (before_wake - wake_min) * 1e3
 let wake_peak_mv = (wake_max - 1.2) * 1e3
 let aux_peak_ma = aux_peak * 1e3

@@ -30,7 +30,7 @@ istep vout vss pwl(0 0 55u 0 55.1u {istep} 70u {istep})
 
 .control
 save v(vout)
-tran 100n 70u 0 10n
+tran 100n 70u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata load_step.dat v(vout)
