@@ -241,8 +241,9 @@ table of results and in ``doc/runs/``, each with its run.
      - Units at L = 0.18 um leak about 10 nA each at ff_hot. New leaf cell
        ``output_discharge``: an NMOS switch from VOUT to ground, driven
        from ``en`` (not ``assist_en``, which is low in test mode too).
-     - ``sleep`` (project row ``sleep_load``) and ``disabled`` (project row
-       ``disabled_output``), every corner.
+     - The sleep sequence of ``wake`` (project row ``sleep_load``; a bench
+       ``sleep`` of its own until the undershoot clamp) and ``disabled``
+       (project row ``disabled_output``), every corner.
    * - L8
      - ff_hot dithers over codes 12 to 14 with 9.3 mV of ripple, because
        ``vgon`` recovers from each unit's kick in 0.86 us.
@@ -492,14 +493,22 @@ that covers it here.
        and the code counting down, falls 144.6 mV from that level (base
        183.4 mV).
      - minor
-     - Not fixed. The auxiliary LDO is off while VOUT is high, and the
-       clamp acts only once the code is back at 0. The datasheet states
-       the settling time after a sleep entry before which a wake is not
-       within the undershoot limit.
-     - ``sleep_entry`` of ``make transitions``, datasheet section 9.
+     - Not fixed. On the design as built, a wake back to 3.4 mA at tt
+       falls 160.5 mV 10 us after a sleep entry from 3.4 mA, 81.1 mV
+       after 50 us, 47.0 mV after 70 us and 49.8 mV after 100 us, with the
+       clamp lifting in each. VOUT is back within 3.2 mV of its sleep
+       level after 50 us, so the larger fall comes from the auxiliary
+       LDO, whose pass gate the overshoot drove off. The datasheet states
+       the sleep time below which a wake is not within the undershoot
+       limit.
+     - ``sleep_wake`` of ``make transitions`` (gaps of 10 to 50 us,
+       ``doc/runs/transitions.md``) and ``signoff sim
+       benches/extra/transitions.toml sleep_wake --corner tt`` at gaps of
+       70, 100 and 200 us; datasheet sections 4 and 9.
    * - W6
      - Wake to 10 mA from sleep: about 101 to 106 mV, outside
-       1.2 V +/- 3 % for 1.4 to 1.9 us.
+       1.2 V +/- 3 % for 1.4 to 1.9 us (on the design as built, 104.0 to
+       106.2 mV and 1.6 to 2.5 us).
      - minor
      - Not fixed: eight units carry 2.1 mA, and the auxiliary LDO must
        take the rest from its resting state. Stated in the datasheet with

@@ -848,7 +848,7 @@ The load cycles through 0.1, 3.4 and 10 mA, 100 us at each level with 100 ns edg
     puts $handle [format "
 ## 3. Wake from sleep
 
-The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns edge, at 1.8 V, as in the \`wake\` bench (\`doc/plots/model_wake.png\`). The table below gives the undershoot against the mean of the 5 us before the wake, the highest VOUT against 1.2 V, and the time that \`lift\` is high with the number of its pulses, each from 160 to 200 us.
+The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns edge, at 1.8 V, the sleep and wake of the \`wake\` bench, which runs them 30 us earlier after a 10 us reference ramp instead of the 40 us soft start of the model's sequences (\`doc/plots/model_wake.png\`). The table below gives the undershoot against the mean of the 5 us before the wake, the highest VOUT against 1.2 V, and the time that \`lift\` is high with the number of its pulses, each from 160 to 200 us.
 
 | Figure | Value |
 |---|---|

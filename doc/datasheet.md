@@ -71,7 +71,18 @@ While the last eight codes lie within three codes, only the first rule can load 
 
 `en` low clears the code and `code_out` at once, turns the auxiliary LDO off and connects an NMOS switch of about 230 Ohm from VOUT to ground. In every mode a mirror of one off pass-device finger sinks about six times the pass device's own leakage from VOUT, so leakage cannot lift a sleep load at ff_hot. Test mode is left only through `en` low, because the auxiliary LDO cannot sink and a high forced code would otherwise hold VOUT high.
 
-## 4. Wake-up
+### Enable conditions
+
+Raise `en` with VREF at 0 V and ramp VREF to 1.2 V after it, as in section 4. The controller needs no shortest low time on `en`: any low level clears it at once, and it leaves reset at the second rising clock edge after `en` rises. The output does: `en` low turns the auxiliary LDO off and discharges VOUT through the 230 Ohm switch, so with VREF held at 1.2 V across the pulse the auxiliary LDO restarts into a low output with its full drive. The table below gives that case at 3.4 mA and tt (`enable_pulse` of `make transitions`, extracted, `doc/runs/transitions.md`). A system that pulses `en` with the reference up must allow this inrush and the overshoot, or bring VREF down with `en`.
+
+| `en` low for | VOUT at its lowest | VOUT peak after `en` rises | Supply current peak | Time outside 1.2 V +/- 3 % |
+|---|---|---|---|---|
+| 200 ns | 0.754 V | 1.2579 V | 51.4 mA | 1.71 us |
+| 3 us | 0.129 V | 1.2636 V | 72.3 mA | 4.80 us |
+
+## 4. Start-up, sleep and wake
+
+### Start-up
 
 After `en` rises, the reference is expected to rise from 0 to 1.2 V over 40 us. The auxiliary LDO takes over once VREF passes about 0.6 V. The array's on-level rail `vgon` is held at VIN until VREF passes 0.67 to 0.70 V at every corner, so no unit conducts before the replica loop works and the code does not run ahead of the array. The code then follows the load. The figure below shows the wake-up into 3.4 mA at tt (`make`, `steady`, aux_ldo and bias extracted).
 
@@ -81,10 +92,41 @@ The wake-up figures are given in the table below.
 
 | Figure | Condition | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Last entry into 1.2 V +/- 3 % after `en` | 3.4 mA, 1.62 V | 39.81 us | 39.86 us (ss_cold) | extracted, `startup`, CI run |
+| Last entry into 1.2 V +/- 3 % after `en` | 3.4 mA, 1.62 V | 39.81 us | 39.87 us (ss_cold) | extracted, `startup`, CI run |
 | Last entry into 1.2 V +/- 3 % after a 20 us VIN ramp with `en` high | 3.4 mA | 59.79 us | 59.88 us (ss_cold) | extracted, `power_up`, CI run |
 | Bias ready after VIN | | 2.99 us | 11.41 us (ss_cold) | extracted, `bias_start`, CI run |
 | VIN at which the power-on reset releases | 1 ms ramp | 1.178 V | 0.985 (ff_hot) to 1.346 V (ss_cold) | schematic, `por_start`, CI run |
+
+### Sleep and wake
+
+In sleep the load falls to about 10 uA, the code counts down to 0 and the auxiliary LDO carries the load alone, with its pass gate close to its off state. The sleep error is the `sleep_load` row of section 5. A wake to 3.4 mA then pulls VOUT down until the undershoot clamp has lifted eight units (2.1 mA at tt), about 27 ns after VOUT crosses its trip level, and the auxiliary LDO and the code take over from them. The table below gives the wake and the sleep entry at each corner. The wake to 3.4 mA is the `wake` bench of the CI run. The other loads and the sleep entry come from `make transitions` (`doc/runs/transitions.md`), one nominal run each. All are extracted.
+
+| Case | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Wake from 10 uA to 3.4 mA, 100 ns edge | fall from the sleep level | 49.97 mV | 47.16 mV | 51.85 mV |
+| | time outside 1.2 V +/- 3 % | 0.34 us | 0.24 us | 0.15 us |
+| Wake from 10 uA to 1 mA | fall from the sleep level | 25.1 mV | 19.7 mV | 35.4 mV |
+| Wake from 10 uA to 1.7 mA | fall from the sleep level | 28.0 mV | 24.4 mV | 37.9 mV |
+| Wake from 10 uA to 10 mA | fall from the sleep level | 106.2 mV | 104.0 mV | 105.5 mV |
+| | time outside 1.2 V +/- 3 % | 1.84 us | 2.49 us | 1.62 us |
+| Sleep entry from 3.4 mA to 10 uA, 100 ns edge | VOUT peak | 1.2691 V | 1.2647 V | 1.2729 V |
+| | time outside 1.2 V +/- 3 % | 26.6 us | 23.8 us | 20.9 us |
+
+Under mismatch the wake to 3.4 mA at ff_hot, where the sleep level sits highest, reads 52.8 mV mean with a sigma of 1.3 mV and 55.0 mV at worst over 10 fixed-seed samples (`make wake-mismatch`, `doc/runs/wake_mismatch.md`, extracted). The wake to 10 mA is not within the 60 mV undershoot limit, because eight units carry only 2.1 mA and the auxiliary LDO must take the rest from its resting state.
+
+A sleep entry leaves VOUT high while the release clamp holds the array off and the code counts down to 0, and the auxiliary LDO is off while VOUT is high. The table below gives a wake back to 3.4 mA at a gap after a sleep entry from 3.4 mA, at tt (`sleep_wake` of `make transitions`, extracted).
+
+| Gap after the sleep entry | VOUT before the wake | Undershoot below 1.2 V | Fall from the level before |
+|---|---|---|---|
+| 10 us | 1.2576 V | 102.9 mV | 160.5 mV |
+| 20 us | 1.2450 V | 92.7 mV | 137.7 mV |
+| 30 us | 1.2327 V | 90.1 mV | 122.8 mV |
+| 50 us | 1.2084 V | 72.7 mV | 81.1 mV |
+| 70 us | 1.2048 V | 42.3 mV | 47.0 mV |
+| 100 us | 1.2051 V | 44.7 mV | 49.8 mV |
+| 200 us | 1.2052 V | 44.8 mV | 50.0 mV |
+
+The gaps of 10 to 50 us come from `make transitions` and those of 70 to 200 us from `signoff sim benches/extra/transitions.toml sleep_wake --corner tt --at gap=70u` and `--at gap=100u,200u`. The clamp lifts in every case. VOUT is back within 3.2 mV of its sleep level 50 us after the entry, yet the wake then falls 81.1 mV, so the larger fall comes from the auxiliary LDO, whose pass gate the overshoot of the entry drove off and which has not yet returned to its resting point. A domain that sleeps for at least 70 us after leaving 3.4 mA wakes within the 60 mV undershoot limit at tt; the other corners were not run.
 
 ## 5. Electrical characteristics
 
@@ -92,30 +134,37 @@ The table below gives every row of the specification and the project's own rows.
 
 | Parameter | Condition | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Mean output voltage | 3.4 mA, untrimmed, 6 mismatch samples a corner | 1.18 to 1.22 V | 1.1972 to 1.2012 V | 1.2036 V (ff_hot) | extracted, `steady` |
-| Output ripple, peak to peak | 3.4 mA | at most 20 mV | 10.77 mV | 11.20 mV (ff_hot) | extracted, `steady` |
-| Current efficiency | 3.4 mA, controller included | at least 98.5 % | 98.72 % | stated at tt | extracted, `steady` |
-| Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 43.96 uA | stated at tt (71.67 uA at ff_hot) | extracted, `steady` |
-| Reference input current | 3.4 mA, into `vref` | | 3.00 uA | 3.35 uA (ff_hot) | extracted, last `make budget` (section 6) |
-| Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 17.56 mV | 20.93 mV (ff_hot) | extracted, `load_step` |
-| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 8.97 mV | 8.97 mV (tt) | extracted, `line_step` |
-| Mean output error at full load | 10 mA, 1.62 V, -20 and 85 C | at most 20 mV | 1.32 to 1.37 mV | 1.37 mV (ss_cold, -20 C) | extracted, `full_load` |
+| Mean output voltage | 3.4 mA, untrimmed, 6 mismatch samples a corner | 1.18 to 1.22 V | 1.1971 to 1.2011 V | 1.2034 V (ff_hot) | extracted, `steady` |
+| Output ripple, peak to peak | 3.4 mA | at most 20 mV | 10.89 mV | 11.21 mV (ff_hot) | extracted, `steady` |
+| Current efficiency | 3.4 mA, controller included | at least 98.5 % | 98.64 % | stated at tt | extracted, `steady` |
+| Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 46.97 uA | stated at tt (76.50 uA at ff_hot) | extracted, `steady` |
+| Reference input current | 3.4 mA, into `vref` | | 3.51 uA | 3.91 uA (ff_hot) | extracted, `make budget` (section 6) |
+| Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 17.72 mV | 17.72 mV (tt) | extracted, `load_step` |
+| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 4.26 mV | 7.18 mV (ff_hot) | extracted, `line_step` |
+| Mean output error at full load | 10 mA, 1.62 V, -20 and 85 C | at most 20 mV | 1.47 to 1.48 mV | 1.51 mV (ss_cold, -20 C) | extracted, `full_load` |
 | Spare units above the dither | 10 mA, 1.62 V, -20 and 85 C | at least 4 | 24 to 27 | 20 (ss_cold, 85 C) | extracted, `full_load` |
 | Auxiliary loop phase margin | 0.1, 1, 3.4 and 10 mA | at least 45 deg | 64.1 to 75.7 deg | 59.0 deg (ss_cold, 1 mA) | extracted, `loop_ac` |
 | On-level loop phase margin | no unit and every unit on | at least 45 deg | 90.7 deg | 90.7 deg (ss_cold) | extracted, `bias_loop` |
-| Smallest output rise between forced codes | test mode, 350 Ohm | at least 0.2 mV | 0.737 mV | stated at tt | extracted, `test_mode` |
-| Release overshoot | 10 to 0.1 mA, 100 ns edges | at most 100 mV | 79.33 mV | 83.35 mV (ff_hot) | extracted, `release` |
-| Light-load error | 0.1 mA, code 0 | at most 20 mV | 1.65 mV | 7.06 mV (ff_hot) | extracted, `light_load` |
-| Sleep-load error | 10 uA | at most 20 mV | 5.92 mV | 13.29 mV (ff_hot) | extracted, `sleep` |
-| Output with `en` low | 10 uA | at most 0.1 V | 0.04 mV | 13.95 mV (ff_hot) | extracted, `disabled` |
+| Smallest output rise between forced codes | test mode, 350 Ohm | at least 0.2 mV | 0.738 mV | stated at tt | extracted, `test_mode` |
+| Release overshoot | 10 to 0.1 mA, 100 ns edges | at most 100 mV | 79.17 mV | 82.95 mV (ff_hot) | extracted, `release` |
+| Light-load error | 0.1 mA, code 0 | at most 20 mV | 1.49 mV | 6.90 mV (ff_hot) | extracted, `light_load` |
+| Sleep-load error | 10 uA, 40 to 100 us after a sleep entry from 0.1 mA | at most 20 mV | 5.40 mV | 13.12 mV (ff_hot) | extracted, `wake` |
+| Wake undershoot | 10 uA to 3.4 mA, 100 ns edge, fall from the sleep level | at most 60 mV | 49.97 mV | 51.85 mV (ff_hot) | extracted, `wake` |
+| Output with `en` low | 10 uA | at most 0.1 V | 0.04 mV | 14.19 mV (ff_hot) | extracted, `disabled` |
 | Power-on reset delay | 2 us ramp to the rail | at most 5 us | 1.71 us | 2.14 us (ss_cold) | schematic, `por_start` |
-| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 0.98 mV | 5.10 mV (ff_hot) | model and extracted, `model` |
+| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 2.12 mV | 5.12 mV (ff_hot) | model and extracted, `model` |
 | Controller bench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | RTL, `logic` |
-| Controller timing | slow and fast Liberty, 5 % derate | slack at least 0 | setup 9.436 ns, hold 0.172 ns | | routed, `flow` |
+| Controller timing | slow and fast Liberty, 5 % derate | slack at least 0 | setup 12.859 ns, hold 0.147 ns | | routed, `flow` |
 | Controller routing, antenna and DRC violations | | 0 | 0 | | routed, `flow` |
-| Controller supply current | 1 MHz, one-unit dither, 1.8 V | | 5.88 uA (10.58 uW) | | routed netlist, typical Liberty, `flow` |
+| Controller supply current | 1 MHz, one-unit dither, 1.8 V | | 5.33 uA (9.593 uW) | | routed netlist, typical Liberty, `flow` |
 
 "Extracted" means that `aux_ldo` and `bias` are simulated as their extracted layouts and the other blocks as their schematics. Every transistor-level figure comes from the CI run, and the wake-up figures are in section 4.
+
+### Load sweep
+
+The figure below gives the ripple and the settled code against load at tt, 1.8 V and 27 C (`make load-sweep`, `steady` with a resistive load, 100 us a run, figures from 85 to 100 us, extracted, `doc/runs/load_sweep.md`). Up to 0.4 mA the code rests at 0, the auxiliary LDO carries the load alone and the ripple is below 0.01 mV. From 0.7 mA the code dithers, and the ripple lies between 3.5 and 4.6 mV wherever the dither spans two codes. At 3.4 mA it spans three codes (10 to 12) and reads 8.4 mV in this run. The efficiency rises from 70.8 % at 0.1 mA to 99.5 % at 10 mA, and the quiescent current stays between 41.4 and 46.9 uA.
+
+![Ripple and settled code against load at tt](plots/load_sweep.png)
 
 The output noise is an estimate, because ngspice has no periodic noise analysis: `.noise` of the auxiliary loop at its working point at 3.4 mA and tt gives 51.0 uV rms from 10 Hz to 1 MHz (`make model-noise`, schematic). The clocked comparator and the dither are not in that analysis.
 
@@ -123,24 +172,25 @@ The real-number model (`rtl/gyre_model.sv`, around `rtl/gyre_ctrl.sv` itself) ta
 
 ## 6. Quiescent budget and reference input current
 
-The table below splits the quiescent current at 3.4 mA and 1.8 V by block (`make budget`, `benches/extra/budget.sp`, aux_ldo and bias extracted, written to `doc/runs/budget.md`). The controller's figure is the flow bench's power at 1 MHz under a one-unit dither (10.58 uW at 1.8 V, tt_025C_1v80), which `steady` carries as a current source.
+The table below splits the quiescent current at 3.4 mA by block at each corner's rail (`make budget`, `benches/extra/budget.sp`, aux_ldo and bias extracted, written to `doc/runs/budget.md`). The controller's figure is the flow bench's power at 1 MHz under a one-unit dither (9.593 uW at 1.8 V, tt_025C_1v80), scaled with the rail, which `steady` carries as a current source.
 
 | Block | tt (uA) | ss_cold (uA) | ff_hot (uA) |
 |---|--:|--:|--:|
-| `aux_ldo`: OTA tails, sense branch and cascode diode | 21.42 | 17.92 | 26.52 |
+| `aux_ldo`: OTA tails, sense branch and cascode diode | 21.42 | 17.92 | 26.51 |
 | `array_bias`: replica loop | 10.98 | 9.26 | 13.40 |
-| `gyre_ctrl` at 1 MHz, from the flow | 5.88 | 5.29 | 6.47 |
+| `gyre_ctrl` at 1 MHz, from the flow | 5.33 | 4.80 | 5.86 |
+| `undershoot_clamp`: comparator tail and gates | 3.26 | 2.74 | 5.43 |
 | `release_clamp`, from VIN and VOUT | 2.96 | 2.43 | 4.55 |
 | `bias` | 2.03 | 1.58 | 2.69 |
 | `power_on_reset` | 0.39 | 0.22 | 0.69 |
 | `output_discharge`, leakage sink from VOUT and switch | 0.14 | 0.01 | 17.02 |
 | `comparator` | 0.10 | 0.08 | 0.31 |
 | `power_array`, not delivered to VOUT | 0.05 | 0.05 | 0.04 |
-| Total, as `steady` computes it | 43.96 | 36.84 | 71.67 |
-| Reference input current into `vref` | 3.00 | 2.73 | 3.35 |
-| Regulator consumption, quiescent and reference input | 46.96 | 39.57 | 75.02 |
+| Total, as `steady` computes it | 46.67 | 39.08 | 76.50 |
+| Reference input current into `vref` | 3.51 | 3.21 | 3.91 |
+| Regulator consumption, quiescent and reference input | 50.18 | 42.29 | 80.40 |
 
-The reference input current flows in the 400 kOhm tap string of `aux_ldo` and is not part of the quiescent figure, which counts VIN only. The quiescent row is stated at tt. At ff_hot the leakage sink of `output_discharge`, a mirror of one off pass-device finger that keeps leakage from lifting a sleep load, takes most of the rise.
+The reference input current flows in the 400 kOhm tap string of `aux_ldo` and the 24 kOhm and 2.3 MOhm divider of `undershoot_clamp`, and is not part of the quiescent figure. The quiescent row counts VIN only and is stated at tt, where it reads 46.97 uA in the CI run and 46.67 uA in the budget run; with the reference input the regulator draws 50.18 uA in the budget run, just above the 50 uA that the quiescent row allows VIN alone. At ff_hot the leakage sink of `output_discharge`, a mirror of one off pass-device finger that keeps leakage from lifting a sleep load, takes most of the rise.
 
 ## 7. Tester procedure
 
@@ -151,7 +201,7 @@ A dead unit and a marginal comparator both show up as a wrong code in normal mod
 1. Hold `en` low, set `test` high, and load `vout` with 350 Ohm.
 2. Raise `en` with VREF at 1.2 V and the clock running. The auxiliary LDO and the release clamp stay off.
 3. Apply each code from 0 to 63 on `code_in` and let VOUT settle for at least 30 us (nine time constants of 350 Ohm and 10 nF) after the next rising clock edge.
-4. VOUT must rise at every code step by at least 0.2 mV. The smallest step is 0.737 mV at tt (`test_mode`, extracted, CI run), at the top codes where the units run out of headroom. A dead unit gives no step at its code.
+4. VOUT must rise at every code step by at least 0.2 mV. The smallest step is 0.738 mV at tt (`test_mode`, extracted, CI run), at the top codes where the units run out of headroom. A dead unit gives no step at its code.
 5. Lower `en` to leave test mode.
 
 ### 7.2 Comparator
@@ -164,10 +214,10 @@ An offset V_os at the comparator moves the auxiliary target by V_os / 426 Ohm (t
 
 | Reading | Condition | Nominal at tt, ss_cold, ff_hot | Mismatch spread | Window |
 |---|---|---|---|---|
-| C1 | 3.4 mA, at the rail | 10, 11, 11 | 8 to 14 over 18 samples, sigma 1.75 at tt | 5 to 16 |
-| C2 | 10 mA, 1.62 V, -20 and 85 C | 35 to 38, 39 to 42, 31 to 33 | sigma 3.7 units (30 samples, ss_cold, 85 C) | 20 to 53 |
+| C1 | 3.4 mA, at the rail | 10, 11, 9 | 8 to 14 over 18 samples, sigma 1.71 | 4 to 16 |
+| C2 | 10 mA, 1.62 V, -20 and 85 C | 35 and 37, 39 and 41, 31 and 33 | sigma 3.7 units (30 samples, ss_cold, 85 C) | 20 to 52 |
 
-The nominal codes come from `steady` and `full_load` in the CI run, and the spreads from their mismatch samples there and from `make mismatch` (`doc/runs/mismatch.md`, schematic). Each window is the nominal range widened by three sigma. Those runs predate the present `code_out` rule. Under the previous rule a three-code dither could leave `code_out` up to two codes above its lowest code, so the nominal codes and spreads may read up to two codes high. A comparator stuck high reads 63 at both loads and one stuck low reads 0. The comparator's own offset (3.4 mV sigma) moves the auxiliary target by about 8 uA, far inside the windows, so this test finds a comparator that is stuck or does not decide, not one a few millivolts off. A comparator that decides at random would let the code wander, and `code_out` would then lie outside its window or move by more than one code between the two reads.
+The nominal codes are the `code_out` that `steady` and `full_load` read at the end of the CI run, and the spreads come from the six mismatch samples a corner of `steady` there and from the spare units of `full_load` in `make mismatch` (`doc/runs/mismatch.md`, schematic, a run that predates the present `code_out` rule and the undershoot clamp). Each window is the range of the nominal codes widened by three sigma. A comparator stuck high reads 63 at both loads and one stuck low reads 0. The comparator's own offset (3.4 mV sigma) moves the auxiliary target by about 8 uA, far inside the windows, so this test finds a comparator that is stuck or does not decide, not one a few millivolts off. A comparator that decides at random would let the code wander, and `code_out` would then lie outside its window or move by more than one code between the two reads.
 
 ## 8. Layout
 
@@ -177,7 +227,7 @@ The nominal codes come from `steady` and `full_load` in the CI run, and the spre
 |---|---|---|---|
 | `aux_ldo` | `layout/aux_ldo.tcl` | 41,769 um2, 2253 fF of wiring | DRC clean, LVS match (34 devices, 10 ports) |
 | `bias` | `layout/bias.tcl` | 4,502 um2, 243 fF of wiring | DRC clean, LVS match (25 devices, 6 ports) |
-| `gyre_ctrl` | `flow/flow.tcl`, stock flow | 6,330 um2 of cells (793 instances, 97 flops) in a 140 by 140 um die | 0 routing, antenna and DRC violations |
+| `gyre_ctrl` | `flow/flow.tcl`, stock flow | 5,759 um2 of cells (714 instances, 94 flops) in a 140 by 140 um die | 0 routing, antenna and DRC violations |
 
 ![aux_ldo layout](plots/aux_ldo_layout.png)
 
@@ -189,12 +239,15 @@ The nominal codes come from `steady` and `full_load` in the CI run, and the spre
 
 The points below bound the use of GYRE. Each figure comes from the CI run unless another run is named.
 
-- The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79.3 mV at tt and 83.4 mV at ff_hot (`release`) while the clamp holds the array off and the code counts down.
-- At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output. The error is 7.06 mV at 0.1 mA (`light_load`) and 13.3 mV at a 10 uA sleep load (`sleep`), both at ff_hot.
-- The ripple at 3.4 mA is 10.8 mV at tt and 11.2 mV at ff_hot (`steady`), above its 10 mV design target, because the loop dithers over three codes there. Three recorded attempts did not bring it down (`signoff/pending`).
-- The quiescent current is stated at tt. It reads 71.7 uA at ff_hot (section 6).
+- The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79.2 mV at tt and 83.0 mV at ff_hot (`release`) while the clamp holds the array off and the code counts down.
+- A sleep entry from 3.4 mA to 10 uA leaves VOUT above 1.236 V for 20.9 to 26.6 us over the corners, with a peak of 1.2647 to 1.2729 V (`make transitions`). The undershoot clamp does not act on a release.
+- A wake soon after a sleep entry is not within the undershoot limit: at tt a wake back to 3.4 mA falls 160.5 mV 10 us after a sleep entry from 3.4 mA, 81.1 mV after 50 us and 47.0 mV after 70 us, so a domain should sleep at least 70 us (section 4).
+- A wake from sleep to 10 mA falls by 104.0 to 106.2 mV and leaves 1.2 V +/- 3 % for 1.6 to 2.5 us (`make transitions`), because the eight lifted units carry 2.1 mA. The wake to 3.4 mA is 47.2 to 51.8 mV, within its limit and above its 40 mV design target (`signoff/pending`).
+- `en` pulsed low with VREF held at 1.2 V restarts the auxiliary LDO into a discharged output, with up to 72.3 mA from VIN and an overshoot to 1.2636 V (section 3).
+- At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output. The error is 6.90 mV at 0.1 mA (`light_load`) and 13.1 mV at a 10 uA sleep load (`wake`), both at ff_hot.
+- The ripple at 3.4 mA is 10.9 mV at tt and 11.2 mV at ff_hot (`steady`), above its 10 mV design target, because the loop dithers over three codes there. Three recorded attempts did not bring it down (`signoff/pending`).
+- The quiescent current is stated at tt. It reads 76.5 uA at ff_hot (section 6), and the undershoot clamp takes 0.5 uA from VREF beside the auxiliary LDO's tap.
 - The controller's current is the flow's power estimate under a one-unit dither, not a transistor simulation.
 - The output noise is a `.noise` estimate of the auxiliary loop (section 5).
-- `power_unit`, `array_bias`, `comparator`, `release_clamp`, `output_discharge` and `power_on_reset` are not drawn, and are simulated as schematics with wire-load estimates.
+- `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge` and `power_on_reset` are not drawn, and are simulated as schematics with wire-load estimates.
 - The power-on reset re-arms only when VIN falls to about 0.3 V, so a brown-out that stays above that level does not reset the controller.
-- The wake from a 10 uA sleep load to full load has no bench yet.

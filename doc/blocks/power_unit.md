@@ -1,16 +1,16 @@
-# power_unit: array current cell
+# power_unit and power_unit_lift: array current cells
 
 ## 1. Design
 
-The power_unit cell is one saturated PMOS current cell of the array, with its own gate driver. The cell MU (pfet_01v8, source and body at `vin`, drain at `vout`) is 50 copies of the 2 um, L 0.18 um replica finger in `array_bias`. It therefore carries 50 times the replica current, 0.26 mA at tt, when its gate sits at the on-level rail `vgon`. The driver is a NAND of (`on` OR `lift`) and `allow` between `vin` and `vgon`. MPA, or MP in series with MPL, pulls the gate to `vin` when `allow` is low or both `on` and `lift` are low, and MN or MNL in series with MNA connects the gate to `vgon` otherwise. Only units 1 to 8 have `lift` wired to the undershoot clamp, and the others tie it to `vss` and keep the devices for matching.
+The power_unit cell is one saturated PMOS current cell of the array, with its own gate driver. The cell MU (pfet_01v8, source and body at `vin`, drain at `vout`) is 50 copies of the 2 um, L 0.18 um replica finger in `array_bias`. It therefore carries 50 times the replica current, 0.26 mA at tt, when its gate sits at the on-level rail `vgon`. In `power_unit` the driver is a NAND of `on` and `allow` between `vin` and `vgon`: MP or MPA pulls the gate to `vin` when either input is low, and MN in series with MNA connects it to `vgon` otherwise. Units 1 to 8 are `power_unit_lift` cells, whose driver is a NAND of (`on` OR `lift`) and `allow`: MPL is in series with MP and MNL parallel to MN, so `lift` high turns the unit on whatever `on` is, and `allow` low still turns it off. The current cell MU, its gate wire and its neighbours are the same in both cells, so the lift devices, which sit in the driver, do not touch the matching of the units. The other 56 units leave them out, since a tied-off pair in every unit would only add leakage, area and simulation time (the note on the sign-off run time, `doc/notes/gyre-ci-time.md`, section 5).
 
-The cell has the following ports, in netlist order.
+The cells have the following ports, in netlist order. `power_unit` has no `lift` port.
 
 | Port | Direction | Function |
 |---|---|---|
 | `on` | input | code bit, logic level, high turns the unit on |
 | `allow` | input | release clamp output, low turns the unit off |
-| `lift` | input | undershoot clamp output, high turns the unit on whatever `on` is |
+| `lift` | input | `power_unit_lift` only: undershoot clamp output, high turns the unit on whatever `on` is |
 | `vgon` | input | on-level gate rail from `array_bias` |
 | `vout` | inout | unit drain, 1.2 V |
 | `vin` | inout | supply, 1.62 to 1.98 V |
@@ -21,15 +21,15 @@ The devices and the reasons for their sizes are listed below.
 | Device | Type | W / L (um) | Reason |
 |---|---|---|---|
 | MU | pfet_01v8 | 2 / 0.18, mult 50 | exactly 50 replica fingers (note on the unit-to-replica ratio), L 0.18 for off current (note on off-state leakage) |
-| MP, MPA, MPL | pfet_01v8 | 1 / 0.35 | about 1 ns pull-up (2 ns through MP and MPL in series), and 2 pA off current at ff_hot (note on driver leakage) |
-| MN, MNL, MNA | nfet_01v8_lvt | 4 / 0.15, nf 1 | pass `vgon` with VGS equal to the unit VSG and VSB equal to `vgon` |
+| MP, MPA, MPL | pfet_01v8 | 1 / 0.35 | about 1 ns pull-up (2 ns through MP and MPL in series in `power_unit_lift`), and 2 pA off current at ff_hot (note on driver leakage) |
+| MN, MNL, MNA | nfet_01v8_lvt | 4 / 0.15, nf 1 | pass `vgon` with VGS equal to the unit VSG and VSB equal to `vgon`; MNL in `power_unit_lift` only |
 | Cw_gate | wire load | 8 fF | gate route along 50 fingers |
 
 MN and MNA are LVT devices because their VGS is only the unit's VSG while their body sits at `vss`.
 
 ## 2. Results
 
-The figures below are schematic simulations of `power_unit_dc.sp` (two units, one on and one off, drains at 1.2 V) and `power_unit_switch.sp` (one unit switching with 47 on), with `vgon` from `array_bias` and the OTA tail from the bias cell. Each corner column is the bench run at that corner's model section, temperature and supply, and the DC figures are at the corner supply.
+The figures below are schematic simulations of `power_unit_dc.sp` (two units, one on and one off, drains at 1.2 V, beside two `power_unit_lift` cells with `on` low, one lifted and one not) and `power_unit_switch.sp` (one unit switching with 47 on), with `vgon` from `array_bias` and the OTA tail from the bias cell. Each corner column is the bench run at that corner's model section, temperature and supply, and the DC figures are at the corner supply.
 
 | Figure | tt, 1.8 V | ss_cold, 1.62 V | ss, 85 C, 1.62 V | ff_hot, 1.98 V |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The figures below are schematic simulations of `power_unit_dc.sp` (two units, on
 | Unit current to 90% after the `on` edge | 2.0 ns | 1.3 ns | 5.4 ns | 5.7 ns |
 | Unit current to 10% after the `off` edge | 1.1 ns | 1.4 ns | 1.3 ns | 1.0 ns |
 
-The VSD less VDSAT row is taken at VSD 0.42 V, the headroom at 1.62 V and 10 mA. The 64 off units leak about 0.65 uA at ff_hot, well below the 10 uA sleep load.
+At tt the lifted `power_unit_lift` carries the same 0.257 mA as a unit with `on` high, and the one without `lift` leaks the same 0.03 to 0.05 nA over 1.62 to 1.98 V as an off `power_unit` (`signoff sim benches/extra/blocks.toml power_unit_dc --corner tt`, schematic). The VSD less VDSAT row is taken at VSD 0.42 V, the headroom at 1.62 V and 10 mA. The 64 off units leak about 0.65 uA at ff_hot, well below the 10 uA sleep load.
 
 ## 3. Matching
 

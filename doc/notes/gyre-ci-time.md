@@ -33,3 +33,23 @@ With these changes the clean-clone `.ci/run` of commit c4c4912 took 1105 s on 8 
 ## 4. Model, flow and faults
 
 The model bench at three corners, the flow bench and a second planted fault in `signoff/gyre.toml` brought the clean-clone `.ci/run` to 1912 s, 1523 s of it in the `spec` check and 335 s in the faults, because the first circuit fault failed `spare_units` and so simulated `full_load` at six points. The circuit fault now fails `test_mode`, a single run at tt, and the project's longest rows come first among its own. The clean-clone `.ci/run` of commit 113ed78 then took 1762 s, with 1590 s in the `spec` check and 126 s in the faults, and that of commit 4bed184 took 1749 s, with 1590 s and 114 s. The spec check is bound by the sum of its runs (about 11,250 s of ngspice time on 8 cores in the run of 1912 s), so its time moves by about a minute from run to run, and the margin to 30 minutes is under a minute.
+
+## 5. Undershoot clamp and wake
+
+The undershoot clamp, its lift devices in every array unit and the `wake` bench brought the clean-clone `.ci/run` of commit c8ca1a3 to 2637 s, 2330 s of it in the `spec` check and 253 s in the faults. Every row was met. Three causes were found.
+
+- Each of the 64 units carried the two lift devices, tied off in 56 of them, so every whole-circuit run simulated 112 transistors and 64 nodes more than before. One `steady` run at tt, copied from that CI run's folder and run with one other run beside it, took 89.6 s with the devices in every unit and 71.9 s with them in units 1 to 8 only.
+- The benches that judge a settled state simulated the 40 us soft start of the reference before each window, at a step of at most 10 ns.
+- Runs slow each other down. Eight copies of that `steady` run at once took 137 to 165 s each, against 89.6 s alone, and in the CI run the nominal `steady` at tt took 372 s. The `spec` check is therefore bound by the sum of its runs, not by the longest.
+
+The fixes below cut that sum.
+
+- Units 1 to 8 are `power_unit_lift` cells and the other 56 units are the plain `power_unit`, with the same current cell (`doc/blocks/power_unit.md`).
+- Every whole-circuit deck solves with KLU (`.options klu`). `steady` at tt read the same figures, 13 % faster.
+- The whole-circuit decks step at most 20 ns instead of 10 ns. In the copied `steady` run at tt this took 11 % off the time and moved the ripple from 10.77 to 10.89 mV and the efficiency from 98.644 to 98.635 %.
+- `load_step`, `line_step`, `full_load`, `release`, `light_load`, `disabled` and `wake` start with a 10 us reference ramp (the board's `tramp`), and their windows move 20 to 30 us earlier. Each window still starts after the code has settled: at 10 mA and ss_cold, 85 C, the code reaches its dither by about 50 us (`signoff sim signoff/gyre.toml full_load --corner ss_cold --at temp=85`), and `full_load` reads from 65 us. `startup` and `power_up` keep the 40 us soft start that they judge. `steady` keeps it as well, so that its ripple and efficiency stay comparable with earlier runs.
+- `startup` ends at 85 us and `power_up` at 105 us, 5 us past their limits.
+- The sleep sequence runs inside `wake`, and `disabled` runs 40 us.
+- The rows of `wake` come first among the project's own rows, so that its three runs do not start last.
+
+With these changes the clean-clone `.ci/run` of commit e2a28ff took 1516 s on 8 cores, 1273 s of it in the `spec` check and 197 s in the faults, of which nearly all is the single `test_mode` run of the circuit fault. Every row was met again. The rows whose windows moved read within their earlier spread: `load_step` 15.10 to 17.72 mV over the corners (15.47 to 20.93 mV before), because the step now meets the dither at another phase; `line_step` 4.03 to 7.18 mV (5.00 to 6.83 mV); `release_overshoot` 76.13 to 82.95 mV (76.28 to 83.21 mV); `wake_undershoot` 47.16 to 51.85 mV (47.13 to 51.83 mV); `light_load`, `sleep_load` and `disabled_output` within 0.02 mV. The margin to 30 minutes is about 280 s on this machine, and it is not large: a mismatch sample of `steady` took about 220 s in the run of c8ca1a3 and 115 s in that of e2a28ff, where the lift devices and the 20 ns step account for a factor of about 0.7 (0.80 and 0.89 in the copied runs above), so the load on the machine moved the run by about a third.

@@ -10,7 +10,7 @@ In sleep the auxiliary pass device carries 2 uA (23 uA at ff_hot), so its gate r
 
 ## 3. Fix
 
-A new block, `undershoot_clamp`, is the mirror of the release clamp. A continuous-time comparator compares VOUT with a tap of VREF and raises `lift` while the code is 0 and VOUT is 13 to 19 mV low (over the corners), releasing it 3 to 8 mV low or once the code leaves 0. `lift` turns units 1 to 8 on through two more devices in every unit driver (gate = NAND((on OR lift), allow), so the release clamp still wins). `lift` is gated by `assist_en`, so it never acts in test mode or with `en` low.
+A new block, `undershoot_clamp`, is the mirror of the release clamp. A continuous-time comparator compares VOUT with a tap of VREF and raises `lift` while the code is 0 and VOUT is 13 to 19 mV low (over the corners), releasing it 3 to 8 mV low or once the code leaves 0. `lift` turns units 1 to 8 on through two more devices in their drivers (gate = NAND((on OR lift), allow), so the release clamp still wins). Those eight units are `power_unit_lift` cells, and the other units keep the plain `power_unit`. `lift` is gated by `assist_en`, so it never acts in test mode or with `en` low.
 
 The attempts below were each run with `signoff sim signoff/gyre.toml wake --corner C --samples 0`, `aux_ldo` and `bias` extracted, the other blocks schematic. Undershoot is measured from the level before the wake.
 
@@ -26,7 +26,7 @@ The attempts below were each run with `signoff sim signoff/gyre.toml wake --corn
 
 Twelve units bring the undershoot closer to its 40 mV design target, but when `lift` falls the auxiliary LDO, which carried little while the lifted units held the load, must take up to 3.1 mA at once. It then falls back through the trip level, and the clamp re-fires at about 3 MHz for 3 to 6 us with VOUT between 1.179 and 1.196 V at tt. With eight units the step at release is at most 2.1 mA, and the clamp re-fires at most once.
 
-Attempts 4 to 6 also told the controller to add a unit at every clock while `lift` was high (`more = decide OR lift`), so that the code would climb under the lift. The break-it review of the plan (design review, section 6) showed that this ran the code from 0 to 21 during a power-up, while `vgon` still held every unit off, and that a lift whose units exceed the load starts a limit cycle with the auxiliary LDO at light load, which at ss_cold reached into the 1.7 to 3.4 mA step of the model bench (59.13 mV). Attempt 7 drops the OR and lets the clamp act only while the code is 0, where the wake from sleep starts. The wake figures are unchanged, `lift` now falls at the controller's first unit (about 1.4 us after the wake), and the same power-up and start-up cases match the design without the clamp. The design keeps attempt 7, meets the 60 mV limit at every corner, and leaves the 40 mV target open in `signoff/pending`.
+Attempts 4 to 6 also told the controller to add a unit at every clock while `lift` was high (`more = decide OR lift`), so that the code would climb under the lift. The break-it review of the plan (design review, section 6) showed that this ran the code from 0 to 21 during a power-up, while `vgon` still held every unit off, and that a lift whose units exceed the load starts a limit cycle with the auxiliary LDO at light load, which at ss_cold reached into the 1.7 to 3.4 mA step of the model bench (59.13 mV). Attempt 7 drops the OR and lets the clamp act only while the code is 0, where the wake from sleep starts. The wake figures are unchanged, `lift` now falls at the controller's first unit (about 1.4 us after the wake), and the same power-up and start-up cases match the design without the clamp. The design keeps attempt 7, meets the 60 mV limit at every corner, and leaves the 40 mV target open in `signoff/pending`. In the clean-clone CI run of e2a28ff, with the lift devices in units 1 to 8 only and `wake` on a 10 us reference ramp, the row `wake_undershoot` read 49.97 mV at tt, 47.16 mV at ss_cold and 51.85 mV at ff_hot.
 
 About 10 mV of the figure is the comparator's delay (about 27 ns on a fall of 0.34 mV/ns, `signoff sim benches/extra/blocks.toml undershoot_clamp_dc`), and at ff_hot 13 mV is the sleep level above 1.2 V from which the figure is taken.
 

@@ -30,8 +30,8 @@ The model integrates the regulator's equations at a fixed 1 ns step around the c
 | UNIT_I | 0.0002572 |
 | UNIT_R | 5504 |
 | UNIT_VSD | 0.5992 |
-| ARRAY_KICK | 1.441e-05 |
-| KICK_TAU | 1.096e-07 |
+| ARRAY_KICK | 1.371e-05 |
+| KICK_TAU | 1.071e-07 |
 | LIFT_TRIP | -0.01575 |
 | LIFT_RELEASE | -0.00546 |
 | LIFT_DELAY | 2.639e-08 |
@@ -43,18 +43,18 @@ The load cycles through 0.1, 3.4 and 10 mA, 100 us at each level with 100 ns edg
 
 | Level (mA) | Lowest (mV) | Highest (mV) | Settled mean, least (mV) | Settled mean, greatest (mV) |
 |---|---|---|---|---|
-| 0.1 | -15.93 | 61.22 | 1.19 | 1.19 |
+| 0.1 | -15.96 | 61.23 | 1.19 | 1.19 |
 | 3.4 | -25.66 | 16.47 | -0.01 | -0.01 |
-| 10 | -47.69 | 46.65 | 0.14 | 0.14 |
+| 10 | -47.69 | 46.65 | 0.15 | 0.15 |
 
 ## 3. Wake from sleep
 
-The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns edge, at 1.8 V, as in the `wake` bench (`doc/plots/model_wake.png`). The table below gives the undershoot against the mean of the 5 us before the wake, the highest VOUT against 1.2 V, and the time that `lift` is high with the number of its pulses, each from 160 to 200 us.
+The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns edge, at 1.8 V, the sleep and wake of the `wake` bench, which runs them 30 us earlier after a 10 us reference ramp instead of the 40 us soft start of the model's sequences (`doc/plots/model_wake.png`). The table below gives the undershoot against the mean of the 5 us before the wake, the highest VOUT against 1.2 V, and the time that `lift` is high with the number of its pulses, each from 160 to 200 us.
 
 | Figure | Value |
 |---|---|
 | Undershoot | 40.07 mV |
-| Highest VOUT | 4.96 mV |
+| Highest VOUT | 4.97 mV |
 | `lift` high | 1.36 us |
 | `lift` pulses | 1 |
 
@@ -66,26 +66,26 @@ At 3.4 mA the supply steps by 100 mV with 1 us edges around 1.8 V and then ramps
 
 | Event | Lowest (mV) | Highest (mV) |
 |---|---|---|
-| 1.8 to 1.9 V step, 1 us edge | -1.98 | 4.22 |
-| 1.9 to 1.8 V step, 1 us edge | -3.91 | 2.35 |
-| 1.8 to 1.7 V step, 1 us edge | -3.02 | 2.64 |
-| 1.7 to 1.8 V step, 1 us edge | -3.21 | 5.04 |
+| 1.8 to 1.9 V step, 1 us edge | -1.99 | 4.22 |
+| 1.9 to 1.8 V step, 1 us edge | -3.92 | 2.36 |
+| 1.8 to 1.7 V step, 1 us edge | -3.03 | 2.64 |
+| 1.7 to 1.8 V step, 1 us edge | -3.22 | 5.04 |
 | 1.8 to 1.62 V step, 1 us edge | -3.86 | 3.56 |
-| ramp 1.62 to 1.98 V over 2 ms | -5.04 | 3.83 |
+| ramp 1.62 to 1.98 V over 2 ms | -5.05 | 3.46 |
 
 The model holds the pass device's current against its VSG alone, with no output conductance, so its supply rejection comes from the units' output resistance and the loop. It is an upper bound on rejection, not a line-regulation figure.
 
 ## 5. Ripple spectrum
 
-VOUT at 3.4 mA and 1.8 V is sampled every 50 ns for 819 us after 200 us, Hann windowed, and transformed (`doc/plots/model_ripple.png`). The peak-to-peak ripple over the window is 3.59 mV. The largest tones are listed below.
+VOUT at 3.4 mA and 1.8 V is sampled every 50 ns for 819 us after 200 us, Hann windowed, and transformed (`doc/plots/model_ripple.png`). The peak-to-peak ripple over the window is 3.60 mV. The largest tones are listed below.
 
 | Frequency (kHz) | Amplitude (mV) |
 |---|---|
-| 500.5 | 1.735 |
-| 1500.2 | 0.549 |
-| 2500.0 | 0.229 |
-| 999.8 | 0.196 |
-| 3499.8 | 0.105 |
+| 500.5 | 1.739 |
+| 1500.2 | 0.555 |
+| 2500.0 | 0.232 |
+| 999.8 | 0.186 |
+| 3499.8 | 0.106 |
 
 The model settles into a dither whose fundamental is the largest tone above. The transistor circuit dithers over three codes at tt and ff_hot (10.77 mV of ripple at tt in the `steady` bench of the clean-clone CI run, aux_ldo and bias extracted), because a unit that turns on kicks `vgon` and the sense settles late. The model's first-order kick does not reproduce that dither, so its ripple is lower and does not stand in for the `ripple` row.
 

@@ -2,5 +2,5 @@ Written by `make wake-mismatch` (scripts/mismatch.tcl) on 2026-12-25, 10 fixed-s
 
 | Figure | Corner | Samples | Nominal | Mean | Sigma | Least | Greatest | Mean -/+ 3 sigma | Target | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `wake.undershoot_mv` | ff_hot | 10 | 51.8 | 53.19 | 1.82 | 50.75 | 55.98 | 47.74 to 58.65 | at most 60 | met |
-| `wake.sleep_error_mv` | ff_hot | 10 | 13.12 | 13.03 | 1.56 | 9.963 | 15.19 | 8.334 to 17.72 | at most 20 | met |
+| `wake.undershoot_mv` | ff_hot | 10 | 51.82 | 52.82 | 1.28 | 51.4 | 54.97 | 48.98 to 56.67 | at most 60 | met |
+| `wake.sleep_error_mv` | ff_hot | 10 | 13.12 | 12.92 | 1.68 | 9.597 | 14.99 | 7.87 to 17.96 | at most 20 | met |
