@@ -162,7 +162,7 @@ The table below gives every row of the specification and the project's own rows.
 
 ### Load sweep
 
-The figure below gives the ripple and the settled code against load at tt, 1.8 V and 27 C (`make load-sweep`, `steady` with a resistive load, 100 us a run, figures from 85 to 100 us, extracted, `doc/runs/load_sweep.md`). Up to 0.4 mA the code rests at 0, the auxiliary LDO carries the load alone and the ripple is below 0.01 mV. From 0.7 mA the code dithers, and the ripple lies between 3.5 and 4.6 mV wherever the dither spans two codes. At 3.4 mA it spans three codes (10 to 12) and reads 8.4 mV in this run. The efficiency rises from 70.8 % at 0.1 mA to 99.5 % at 10 mA, and the quiescent current stays between 41.4 and 46.9 uA.
+The figure below gives the ripple and the settled code against load at tt, 1.8 V and 27 C (`make load-sweep`, `steady` with a resistive load, 100 us a run, figures from 85 to 100 us, extracted, `doc/runs/load_sweep.md`). Up to 0.4 mA the code rests at 0, the auxiliary LDO carries the load alone and the ripple is below 0.01 mV. From 0.7 mA the code dithers, and the ripple lies between 3.4 and 4.6 mV wherever the dither spans two codes. At 3.4 mA it spans three codes (10 to 12) and reads 8.6 mV in this run. The efficiency rises from 70.8 % at 0.1 mA to 99.5 % at 10 mA, and the quiescent current stays between 41.4 and 46.9 uA.
 
 ![Ripple and settled code against load at tt](plots/load_sweep.png)
 
