@@ -3,6 +3,8 @@
 # budget.tcl              quiescent budget table and metered-copy check
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval budget {
     variable corners {tt ss_cold ff_hot}
 
@@ -37,22 +39,7 @@ namespace eval budget {
 # Figures printed as "name = number" in a deck's log. Each one that is asked
 # for must be printed exactly once, as a number.
 proc budget::figures {path names} {
-    if {![file readable $path]} {error "no log $path"}
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S*)} $line -> name word]} continue
-        if {$name ni $names} continue
-        # nan and inf pass "string is double", so they are refused apart
-        if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-            error "unreadable value '$word' for $name in $path"
-        }
-        if {[dict exists $found $name]} {error "$name printed twice in $path"}
-        dict set found $name [expr {double($word)}]
-    }
+    set found [figures::parse [figures::text $path] $names $path]
     foreach name $names {
         if {![dict exists $found $name]} {error "$name not printed in $path"}
     }

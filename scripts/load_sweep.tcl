@@ -3,6 +3,8 @@
 # load_sweep.tcl          load sweep record, plot data and plot
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval load_sweep {
     variable bench load_sweep
     variable corner tt
@@ -95,26 +97,19 @@ proc load_sweep::figures {logs} {
     set found [dict create]
     set problem ""
     foreach path $logs {
-        if {![file readable $path]} {error "no log $path"}
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-
+        set text [figures::text $path]
         foreach line [split $text \n] {
             set line [string trim $line]
             # A measure that fails prints an error and keeps its old value.
             if {$problem eq "" && ([regexp -nocase {^(error|measure:)} $line]
                     || [regexp -nocase {simulation interrupted|timestep too small|aborted} $line])} {
                 set problem $line
+                break
             }
-            if {![regexp {^(\w+)\s*=\s*(\S*)} $line -> name word]} continue
-            if {$name ni $names} continue
-            # nan and inf pass "string is double", so they are refused apart
-            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
-                error "unreadable value '$word' for $name in $path"
-            }
+        }
+        dict for {name value} [figures::parse $text $names $path] {
             if {[dict exists $found $name]} {error "$name printed twice in [file tail $path]"}
-            dict set found $name [expr {double($word)}]
+            dict set found $name $value
         }
     }
     return [list $found $problem]

@@ -208,17 +208,23 @@ proc measure::clip {rows from to} {
     return $kept
 }
 
+# Linear segments {t0 v0 t1 v1} of the output over [from, to].
+proc measure::segments {rows from to} {
+    set pieces {}
+    set previous ""
+    foreach row [clip $rows $from $to] {
+        if {$previous ne ""} {lappend pieces [concat $previous $row]}
+        set previous $row
+    }
+    return $pieces
+}
+
 # Time average of the piecewise-linear output over [from, to].
 proc measure::mean {rows from to} {
     set area 0.0
-    set previous ""
-    foreach row [clip $rows $from $to] {
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            lassign $row t1 v1
-            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-        }
-        set previous $row
+    foreach piece [segments $rows $from $to] {
+        lassign $piece t0 v0 t1 v1
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
     }
     return [expr {$area / ($to - $from)}]
 }
@@ -302,15 +308,10 @@ proc measure::outside {rows from to low high} {
         error "window $from to $to lies outside the data"
     }
     set total 0.0
-    set previous ""
-    foreach row [clip $rows $from $to] {
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            lassign $row t1 v1
-            set total [expr {$total + [below $t0 $v0 $t1 $v1 $low]
-                             + [below $t0 [expr {-$v0}] $t1 [expr {-$v1}] [expr {-$high}]]}]
-        }
-        set previous $row
+    foreach piece [segments $rows $from $to] {
+        lassign $piece t0 v0 t1 v1
+        set total [expr {$total + [below $t0 $v0 $t1 $v1 $low]
+                         + [below $t0 [expr {-$v0}] $t1 [expr {-$v1}] [expr {-$high}]]}]
     }
     return $total
 }
