@@ -22,7 +22,7 @@ GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail
 
 ## 1. Results
 
-Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 5330299 (the commits after it change documents, and the internals of `measure.tcl`, `budget.tcl` and `load_sweep.tcl` without changing what they print, as the project's tests, 227 of 227, and a rerun of their records show), whose last line read SIGNOFF PASS for `gyre`, `aux_ldo` and `bias`. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge` and `power_on_reset` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load`, `wake_undershoot`, `disabled_output`, `por_release`, `por_ready` and `power_up` are rows of the project's own. The source column says what was simulated: the extracted layout of `aux_ldo` and `bias` with the other blocks as schematics, the real-number model, or the controller's RTL and its routed netlist.
+Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 5330299 (the commits after it change documents, and the internals of `measure.tcl`, `budget.tcl` and `load_sweep.tcl` without changing what they print, as the project's tests, 227 of 227, and their tables rebuilt from the recorded runs show), whose last line read SIGNOFF PASS for `gyre`, `aux_ldo` and `bias`. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge` and `power_on_reset` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load`, `wake_undershoot`, `disabled_output`, `por_release`, `por_ready` and `power_up` are rows of the project's own. The source column says what was simulated: the extracted layout of `aux_ldo` and `bias` with the other blocks as schematics, the real-number model, or the controller's RTL and its routed netlist.
 
 | Row | Bench | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|---|
