@@ -22,7 +22,7 @@ GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail
 
 ## 1. Results
 
-Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 5330299 (the commits after it change documents, and the internals of `measure.tcl`, `budget.tcl` and `load_sweep.tcl` without changing what they print, as the project's tests, 227 of 227, and their tables rebuilt from the recorded runs show), whose last line read SIGNOFF PASS for `gyre`, `aux_ldo` and `bias`. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge` and `power_on_reset` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load`, `wake_undershoot`, `disabled_output`, `por_release`, `por_ready` and `power_up` are rows of the project's own. The source column says what was simulated: the extracted layout of `aux_ldo` and `bias` with the other blocks as schematics, the real-number model, or the controller's RTL and its routed netlist.
+Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 1866f79 (the commit after it changes documents only), whose last line read SIGNOFF PASS for `gyre`, `aux_ldo` and `bias`. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge` and `power_on_reset` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load`, `wake_undershoot`, `disabled_output`, `por_release`, `por_ready` and `power_up` are rows of the project's own. The source column says what was simulated: the extracted layout of `aux_ldo` and `bias` with the other blocks as schematics, the real-number model, or the controller's RTL and its routed netlist.
 
 | Row | Bench | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|---|
@@ -30,9 +30,9 @@ Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of co
 | `ripple` | `steady` | ≤ 20 mV | 10.89 | 11.210 mV (ff_hot) | extracted and schematic | met, above the 10 mV design target |
 | `efficiency` | `steady` | ≥ 98.5 % | 98.64 | 98.635 % (tt) | extracted and schematic, controller from `flow` | met |
 | `quiescent` | `steady` | ≤ 50 uA | 46.97 | 46.974 uA (tt) | extracted and schematic, controller from `flow` | met |
-| `undershoot` | `load_step` | ≤ 60 mV | 17.72 | 17.718 mV (tt) | extracted and schematic | met |
-| `undershoot_stretch` | `load_step` | ≤ 40 mV | 17.72 | 17.718 mV (tt) | extracted and schematic | met (stretch) |
-| `line_step` | `line_step` | ≤ 40 mV | 6.06 | 7.177 mV (ff_hot) | extracted and schematic | met (stretch) |
+| `undershoot` | `load_step` | ≤ 60 mV | 17.72 | 17.717 mV (tt) | extracted and schematic | met |
+| `undershoot_stretch` | `load_step` | ≤ 40 mV | 17.72 | 17.717 mV (tt) | extracted and schematic | met (stretch) |
+| `line_step` | `line_step` | ≤ 40 mV | 4.26 | 7.177 mV (ff_hot) | extracted and schematic | met (stretch) |
 | `full_load_output` | `full_load` | ≤ 20 mV | 1.47 to 1.48 (2 points) | 1.513 mV (ss_cold, -20 C, 1.62 V) | extracted and schematic | met |
 | `spare_units` | `full_load` | ≥ 4 units | 24 to 27 (2 points) | 20 units (ss_cold, 85 C, 1.62 V) | extracted and schematic | met |
 | `phase_margin` | `loop_ac` | ≥ 45 deg | 64.08 to 75.65 (4 loads) | 58.974 deg (ss_cold, 1 mA) | extracted and schematic | met |
@@ -41,7 +41,7 @@ Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of co
 | `startup` | `startup` | ≤ 80 us | 39.81 | 39.869 us (ss_cold, 1.62 V) | extracted and schematic | met |
 | `bias_start` | `bias_start` (`gyre.toml`, `bias.toml`) | ≤ 20 us | 2.987 | 11.411 us (ss_cold) | extracted | met |
 | `test_mode` | `test_mode` | ≥ 0.2 mV | 0.738 | 0.73764 mV (tt) | extracted and schematic | met |
-| `model_undershoot` | `model` | ≤ 10 mV | 2.132 | 5.118 mV (ff_hot) | model against extracted and schematic | met |
+| `model_undershoot` | `model` | ≤ 10 mV | 2.117 | 5.117 mV (ff_hot) | model against extracted and schematic | met |
 | `logic_bench` | `logic` | 0 failures | 0 | 0 | RTL in Icarus | met |
 | `logic_reset` | `logic` | 0 outputs | 0 | 0 | RTL in Icarus | met |
 | `route_violations` | `flow` | 0 violations | 0 | 0 | routed `gyre_ctrl` | met |
@@ -50,7 +50,7 @@ Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of co
 | `sleep_load` | `wake` | ≤ 20 mV | 5.399 | 13.123 mV (ff_hot) | extracted and schematic | met |
 | `wake_undershoot` | `wake` | ≤ 60 mV | 49.97 | 51.847 mV (ff_hot) | extracted and schematic | met, above the 40 mV design target |
 | `power_up` | `power_up` | ≤ 100 us | 59.79 | 59.884 us (ss_cold) | extracted and schematic | met |
-| `release_overshoot` | `release` | ≤ 100 mV | 79.23 | 82.949 mV (ff_hot) | extracted and schematic | met |
+| `release_overshoot` | `release` | ≤ 100 mV | 79.17 | 82.948 mV (ff_hot) | extracted and schematic | met |
 | `disabled_output` | `disabled` | ≤ 0.1 V | 0.00004 | 0.014188 V (ff_hot) | extracted and schematic | met |
 | `light_load` | `light_load` | ≤ 20 mV | 1.493 | 6.898 mV (ff_hot) | extracted and schematic | met |
 | `por_release` | `por_start` | ≥ 0.9, ≤ 1.55 V | 1.178 | 0.985 to 1.346 V (ff_hot, ss_cold) | schematic | met |
@@ -80,7 +80,7 @@ The long runs outside CI are recorded in `doc/runs/`, failures included: `mismat
 | Ripple at most 10 mV (design target) | `steady`, tt, ss_cold, ff_hot | up to 10.90, 10.48 and 15.85 mV (greatest sample 10.31, 11.24 and 13.41 mV) | missed |
 | Wake undershoot at most 60 mV | `wake`, ff_hot, 10 samples | 48.98 to 56.67 mV (mean 52.82, sigma 1.28, greatest sample 54.97 mV) | met |
 
-The whole `.ci/run` above took 1211 s on 8 cores: 998 s in the `spec` check of `gyre`, 165 s in its planted faults, and the rest in the build, the project's tests and the two drawn blocks. The same benches took 1516 s in the clean-clone run of e2a28ff, with the machine more loaded (`doc/notes/gyre-ci-time.md`, section 5). The project's tests passed 227 of 227.
+The whole `.ci/run` above took 1212 s on 8 cores: 988 s in the `spec` check of `gyre`, 181 s in its planted faults, and the rest in the build, the project's tests and the two drawn blocks. The same benches took 1211 s in the clean-clone run of 5330299 and 1516 s in that of e2a28ff, with the machine more loaded (`doc/notes/gyre-ci-time.md`, section 5). The project's tests passed 227 of 227.
 
 ## 2. Use
 
@@ -132,7 +132,7 @@ The points below remain. Each names the run that gave its figure.
 | Wake soon after a sleep entry | at tt a wake back to 3.4 mA falls 160.5 mV 10 us after a sleep entry from 3.4 mA, 81.1 mV after 50 us and 47.0 mV after 70 us (`make transitions`, `signoff sim benches/extra/transitions.toml sleep_wake`) | The overshoot of the entry drives the auxiliary LDO's pass gate off, and a wake before it has returned to its resting point leans on the undershoot clamp alone. The datasheet asks for at least 70 us of sleep (section 4); the other corners were not run |
 | `en` pulsed with VREF held up | 51.4 to 72.3 mA from VIN and a peak of 1.2579 to 1.2636 V after a 200 ns to 3 us low pulse at tt (`make transitions`) | The datasheet's enable conditions ask for VREF to ramp after `en` rises (section 3) |
 | Quiescent current away from tt | 39.08 uA at ss_cold and 76.50 uA at ff_hot (`steady`, CI run above) | The row is stated at tt. At ff_hot the leakage sink of `output_discharge` takes about 17 uA and the auxiliary LDO 26.5 uA (`doc/runs/budget.md`) |
-| Figures of the dither from run to run | `steady` at tt read 46.97 uA and 10.89 mV in the CI run above, and 46.37 uA and 10.34 mV in a `signoff sim` of the same benches in the working tree, whose extracted netlists list the same capacitors in another order; `line_step` at tt read 4.26 mV in the run of e2a28ff and 6.06 mV in that of 5330299 | The three-code dither is sensitive to the solver's steps, so its ripple and the supply current that follows it move by about 0.6 mV and 0.6 uA between equal runs |
+| Figures of the dither from run to run | `steady` at tt read 46.97 uA and 10.89 mV in the CI run above, and 46.37 uA and 10.34 mV in a `signoff sim` of the same benches in the working tree, whose extracted netlists list the same capacitors in another order; `line_step` at tt read 4.26 mV in the runs of e2a28ff and 1866f79 and 6.06 mV in that of 5330299 | The three-code dither is sensitive to the solver's steps, so its ripple and the supply current that follows it move by about 0.6 mV and 0.6 uA between equal runs |
 | Controller current | 5.33 uA at 1.8 V from the typical Liberty under a one-unit dither (`flow`) | An estimate from the flow's power report, not a transistor simulation. A three-code dither moves more bits per clock |
 | `code_out` after start-up | loads its first settled code, 10, at 46.6 us at tt, inside the window of `steady` that starts at 45 us, and then holds (CI run above) | The tester procedure reads it at 100 us |
 | Comparator test on the tester | an offset moves the auxiliary target by about 2.3 uA a mV (datasheet, tester procedure) | The settled code finds a stuck or grossly offset comparator, not one a few mV off |
@@ -142,4 +142,4 @@ The points below remain. Each names the run that gave its figure.
 | Brown-out | `power_on_reset` re-arms only when VIN falls to about 0.3 V (`por_start`, schematic, `rearm_v`) | A dip of the rail that stays above that level does not reset the controller |
 | Unknown flops in the whole-circuit runs | Verilator starts every flop at 0 in d_cosim | `power_up` shows start-up with `en` high and the reset released, but not a flop that powers up set; that case is shown only by the Icarus reset test |
 | Logic thresholds in d_cosim | the bridges switch at half of the corner's nominal rail, not of VIN | During `power_up` a pin strapped to VIN reads high from VIN = 0.9 V at tt, where silicon would read it high from the start |
-| CI time | 1211 s for the CI run above and 1516 s for that of e2a28ff, with the same benches | Under the 30 minutes aimed at, with runs that slow each other down on a shared machine (`doc/notes/gyre-ci-time.md`, section 5) |
+| CI time | 1212 s for the CI run above, 1211 s for that of 5330299 and 1516 s for that of e2a28ff, with the same benches | Under the 30 minutes aimed at, with runs that slow each other down on a shared machine (`doc/notes/gyre-ci-time.md`, section 5) |

@@ -140,19 +140,19 @@ The table below gives every row of the specification and the project's own rows.
 | Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 46.97 uA | stated at tt (76.50 uA at ff_hot) | extracted, `steady` |
 | Reference input current | 3.4 mA, into `vref` | | 3.51 uA | 3.91 uA (ff_hot) | extracted, `make budget` (section 6) |
 | Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 17.72 mV | 17.72 mV (tt) | extracted, `load_step` |
-| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 6.06 mV | 7.18 mV (ff_hot) | extracted, `line_step` |
+| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 4.26 mV | 7.18 mV (ff_hot) | extracted, `line_step` |
 | Mean output error at full load | 10 mA, 1.62 V, -20 and 85 C | at most 20 mV | 1.47 to 1.48 mV | 1.51 mV (ss_cold, -20 C) | extracted, `full_load` |
 | Spare units above the dither | 10 mA, 1.62 V, -20 and 85 C | at least 4 | 24 to 27 | 20 (ss_cold, 85 C) | extracted, `full_load` |
 | Auxiliary loop phase margin | 0.1, 1, 3.4 and 10 mA | at least 45 deg | 64.1 to 75.7 deg | 59.0 deg (ss_cold, 1 mA) | extracted, `loop_ac` |
 | On-level loop phase margin | no unit and every unit on | at least 45 deg | 90.7 deg | 90.7 deg (ss_cold) | extracted, `bias_loop` |
 | Smallest output rise between forced codes | test mode, 350 Ohm | at least 0.2 mV | 0.738 mV | stated at tt | extracted, `test_mode` |
-| Release overshoot | 10 to 0.1 mA, 100 ns edges | at most 100 mV | 79.23 mV | 82.95 mV (ff_hot) | extracted, `release` |
+| Release overshoot | 10 to 0.1 mA, 100 ns edges | at most 100 mV | 79.17 mV | 82.95 mV (ff_hot) | extracted, `release` |
 | Light-load error | 0.1 mA, code 0 | at most 20 mV | 1.49 mV | 6.90 mV (ff_hot) | extracted, `light_load` |
 | Sleep-load error | 10 uA, 40 to 100 us after a sleep entry from 0.1 mA | at most 20 mV | 5.40 mV | 13.12 mV (ff_hot) | extracted, `wake` |
 | Wake undershoot | 10 uA to 3.4 mA, 100 ns edge, fall from the sleep level | at most 60 mV | 49.97 mV | 51.85 mV (ff_hot) | extracted, `wake` |
 | Output with `en` low | 10 uA | at most 0.1 V | 0.04 mV | 14.19 mV (ff_hot) | extracted, `disabled` |
 | Power-on reset delay | 2 us ramp to the rail | at most 5 us | 1.71 us | 2.14 us (ss_cold) | schematic, `por_start` |
-| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 2.13 mV | 5.12 mV (ff_hot) | model and extracted, `model` |
+| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 2.12 mV | 5.12 mV (ff_hot) | model and extracted, `model` |
 | Controller bench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | RTL, `logic` |
 | Controller timing | slow and fast Liberty, 5 % derate | slack at least 0 | setup 12.859 ns, hold 0.147 ns | | routed, `flow` |
 | Controller routing, antenna and DRC violations | | 0 | 0 | | routed, `flow` |

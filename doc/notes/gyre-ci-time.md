@@ -55,3 +55,5 @@ The fixes below cut that sum.
 With these changes the clean-clone `.ci/run` of commit e2a28ff took 1516 s on 8 cores, 1273 s of it in the `spec` check and 197 s in the faults, of which nearly all is the single `test_mode` run of the circuit fault. Every row was met again. The rows whose windows moved read within their earlier spread: `load_step` 15.10 to 17.72 mV over the corners (15.47 to 20.93 mV before), because the step now meets the dither at another phase; `line_step` 4.03 to 7.18 mV (5.00 to 6.83 mV); `release_overshoot` 76.13 to 82.95 mV (76.28 to 83.21 mV); `wake_undershoot` 47.16 to 51.85 mV (47.13 to 51.83 mV); `light_load`, `sleep_load` and `disabled_output` within 0.02 mV. The margin to 30 minutes is about 280 s on this machine, and it is not large: a mismatch sample of `steady` took about 220 s in the run of c8ca1a3 and 115 s in that of e2a28ff, where the lift devices and the 20 ns step account for a factor of about 0.7 (0.80 and 0.89 in the copied runs above), so the load on the machine moved the run by about a third.
 
 The clean-clone `.ci/run` of commit 5330299, whose benches are those of e2a28ff, took 1211 s, 998 s of it in the `spec` check and 165 s in the faults, with every figure within 0.06 mV of the run of e2a28ff except those of the three-code dither (`line_step` at tt read 6.06 mV against 4.26 mV). Since the work is the same, the difference in time comes from the load on the machine.
+
+The clean-clone `.ci/run` of commit 1866f79, which changed only the internals of three record scripts outside the sign-off, took 1212 s, 988 s of it in the `spec` check and 181 s in the faults, with `line_step` at tt back at 4.26 mV.
