@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := power_unit power_unit_lift array_bias aux_ldo comparator bias release_clamp undershoot_clamp output_discharge power_on_reset
+CELLS    := power_unit power_unit_lift array_bias aux_ldo comparator bias release_clamp undershoot_clamp output_discharge power_on_reset output_sink
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/ctrl/gyre_ctrl_cosim.so
 LAYOUTS  := bias aux_ldo
@@ -101,7 +101,7 @@ MISMATCH_RUNS  := steady:tt steady:ss_cold steady:ff_hot full_load:ss_cold:temp=
 CROSSINGS      := ss_cold_1v98 ss_hot ff_hot_1v62 ff_cold ss_passives_low ff_passives_high
 CROSSING_BENCH := bias_start bias_loop loop_ac aux_ldo_dc aux_ldo_loop power_unit_dc array_bias_loop \
                   comparator_decide release_clamp_dc undershoot_clamp_dc output_discharge_dc \
-                  output_discharge_leak por_start
+                  output_discharge_leak por_start output_sink_dc wake entry full_wake
 # benches that probe devices by name, which an extraction renumbers
 SCHEMATIC_ONLY := aux_ldo_dc
 
@@ -260,7 +260,9 @@ TRANSITION_RUNS := build/transitions
 TRANSITIONS     := wake:tt:iwake=0.99m,1.69m,9.99m wake:ss_cold:iwake=0.99m,1.69m,9.99m \
                    wake:ff_hot:iwake=0.99m,1.69m,9.99m sleep_entry:tt sleep_entry:ss_cold \
                    sleep_entry:ff_hot enable_pulse:tt:tlow=200n,3u \
-                   sleep_wake:tt:gap=10u,20u,30u,50u
+                   sleep_wake:tt:gap=5u,15u,30u,50u sleep_wake:ss_cold:gap=5u,15u,30u,50u \
+                   sleep_wake:ff_hot:gap=5u,15u,30u,50u partial_release:tt:ifrom=10m,3.4m \
+                   partial_release:ss_cold:ifrom=10m,3.4m partial_release:ff_hot:ifrom=10m,3.4m
 
 .PHONY: transitions
 

@@ -42,11 +42,11 @@ xaux2 vin vref aux_tail 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * array_bias OTA, feedback input on vrep at vref
-xrep1 vin vref tail_rep 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
+xrep1 vin vref tail_rep 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xrep2 vin vref tail_rep 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
+xrep2 vin vref tail_rep 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

@@ -36,9 +36,9 @@ resr cout_esr vss 20m
 .ends board
 
 * gyre_ctrl runs in d_cosim and draws nothing from vin. Benches that count the
-* supply current place this in its stead: 9.593 uW at 1.8 V in the flow
+* supply current place this in its stead: 9.691 uW at 1.8 V in the flow
 * bench's typical session under a one-unit dither at 1 MHz, as a current that
 * scales with the rail.
 .subckt controller_supply vin vss
-ictrl vin vss {9.593u / 1.8 * vdd / 1.8}
+ictrl vin vss {9.691u / 1.8 * vdd / 1.8}
 .ends controller_supply

@@ -13,3 +13,4 @@
 .include ../build/netlist/undershoot_clamp.spice
 .include ../build/netlist/output_discharge.spice
 .include ../build/netlist/power_on_reset.spice
+.include ../build/netlist/output_sink.spice

@@ -37,5 +37,9 @@ meas tran release_end    avg v(vout) from=115u to=120u
 let overshoot_mv = (release_max - 1.2) * 1e3
 let end_error_mv = (release_end - 1.2) * 1e3
 print overshoot_mv end_error_mv
+
+set wr_singlescale
+set wr_vecnames
+wrdata vout.dat v(vout)
 .endc
 .end

@@ -12,7 +12,7 @@ GYRE steady state at 3.4 mA
 .options num_threads=1 method=gear klu
 
 * circuit
-xboard vin vss vout vref clk en test board
+xboard vin vss vout vref clk en test board tramp=10u
 xdut vin vss vout vref clk en test code_in_5 code_in_4 code_in_3 code_in_2
 + code_in_1 code_in_0 code_out_5 code_out_4 code_out_3 code_out_2 code_out_1
 + code_out_0 gyre
@@ -43,14 +43,14 @@ save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.resr[i] @c.xboard.cdecouple
 + xdut.therm_52 xdut.therm_53 xdut.therm_54 xdut.therm_55 xdut.therm_56 xdut.therm_57 xdut.therm_58
 + xdut.therm_59 xdut.therm_60 xdut.therm_61 xdut.therm_62
 tran 100n 60u 0 20n
-meas tran vout_mean_v avg v(vout) from=45u to=60u
-meas tran vout_pp     pp  v(vout) from=45u to=60u
-meas tran iin_mean    avg i(v.xboard.vsupply) from=45u to=60u
-meas tran iload_mean  avg @rload[i] from=45u to=60u
-meas tran icout_mean  avg @r.xboard.resr[i] from=45u to=60u
-meas tran icdec_mean  avg @c.xboard.cdecouple[i] from=45u to=60u
-meas tran aux_min     min i(v.xdut.vaux) from=45u to=60u
-meas tran aux_mean    avg i(v.xdut.vaux) from=45u to=60u
+meas tran vout_mean_v avg v(vout) from=30u to=60u
+meas tran vout_pp     pp  v(vout) from=30u to=60u
+meas tran iin_mean    avg i(v.xboard.vsupply) from=30u to=60u
+meas tran iload_mean  avg @rload[i] from=30u to=60u
+meas tran icout_mean  avg @r.xboard.resr[i] from=30u to=60u
+meas tran icdec_mean  avg @c.xboard.cdecouple[i] from=30u to=60u
+meas tran aux_min     min i(v.xdut.vaux) from=30u to=60u
+meas tran aux_mean    avg i(v.xdut.vaux) from=30u to=60u
 let ripple_mv = vout_pp * 1e3
 * The dither leaves both capacitors a few mV apart at the window's ends, so the
 * charge they took is removed from the supply current.

@@ -182,6 +182,22 @@ proc flow::simulate {work results} {
 # Timing session, inside openroad
 # ----------------------------------------------------------------------------
 
+# The gate-level netlist leaves out the router's antenna diodes, so the VCD
+# holds no pin of theirs. Each diode pin takes the activity of another pin
+# of its net instead.
+proc flow::diode_activity {} {
+    set diodes [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hd__diode_*" *]
+    foreach pin [get_pins -quiet -of_objects $diodes] {
+        foreach peer [get_pins -of_objects [get_nets -of_objects $pin]] {
+            if {![string match *__diode_* [get_property [get_cells -of_objects $peer] ref_name]]} {
+                lassign [get_property $peer activity] density duty
+                set_power_activity -pins $pin -density $density -duty $duty
+                break
+            }
+        }
+    }
+}
+
 proc flow::session {role work results} {
     variable root
     variable roles
@@ -216,6 +232,7 @@ proc flow::session {role work results} {
     if {$role eq "typical"} {
         variable scope
         read_vcd -scope $scope $work/power_tb.vcd
+        diode_activity
         report_activity_annotation
         report_power -digits 4
     }

@@ -26,8 +26,9 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 
 # clk, en, test and code_in come from logic of the same die. more leaves the
 # comparator through an inverter of 0.84/0.42 um and por_n leaves the
-# power-on reset through one of similar size, which inv_1 stands for.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {clk en test code_in[*]}]
+# power-on reset through one of similar size, which inv_1 stands for. allow
+# leaves the release clamp through its 8/4 um NAND, which buf_2 stands for.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {clk en test allow code_in[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [get_ports {more por_n}]
 
 # Each therm bit drives the gates of one unit driver (about 10 fF) at the far
@@ -80,6 +81,14 @@ set_false_path -hold -from [get_ports por_n]
 
 set_max_delay 20.0 -ignore_clock_latency -from [get_clocks en] -to [all_registers -clock clk]
 set_false_path -hold -from [get_clocks en] -to [all_registers -clock clk]
+
+# allow comes from the continuous-time release clamp at any time against clk.
+# It is taken by one flop on the falling edge, which the next rising edge reads
+# half a period later, so its input path gets a bound of a fiftieth of the
+# period instead of a cycle relation, and no hold requirement.
+set_input_delay -clock clk 0.0 [get_ports allow]
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports allow]
+set_false_path -hold -from [get_ports allow]
 
 # assist_en is running AND NOT test_mode, and running stays low for two clk
 # edges after en rises, so a change of test_mode never reaches the port.

@@ -21,6 +21,7 @@ module power_tb;
   logic        en;
   logic        test;
   logic        more;
+  logic        allow;
   logic [5:0]  code_in;
   wire  [62:0] therm;
   wire         assist_en;
@@ -38,6 +39,7 @@ module power_tb;
     .en        (en),
     .test      (test),
     .more      (more),
+    .allow     (allow),
     .code_in   (code_in),
     .therm     (therm),
     .assist_en (assist_en),
@@ -79,6 +81,7 @@ module power_tb;
     en      = 1'b0;
     test    = 1'b0;
     more    = 1'b0;
+    allow   = 1'b1;
     code_in = '0;
     repeat (2) @(posedge clk);
     #(PERIOD / 4) por_n = 1'b1;

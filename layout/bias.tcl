@@ -226,7 +226,7 @@ foreach {name columns gate} {
 foreach {name nf drain} {
     mcasc   1  casc
     mtclamp 2  tail_clamp
-    mtrep   6  tail_rep
+    mtrep   2  tail_rep
     mtaux   14 tail_aux
 } {
     set d [nmos $name 1 2 $nf $x]

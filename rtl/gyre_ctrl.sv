@@ -8,6 +8,7 @@ module gyre_ctrl (
   input  logic        en,
   input  logic        test,
   input  logic        more,
+  input  logic        allow,
   input  logic [5:0]  code_in,
   output logic [62:0] therm,
   output logic        assist_en,
@@ -42,16 +43,30 @@ module gyre_ctrl (
     if (!por_n) test_mode <= 1'b0;
     else        test_mode <= test;
 
+  // Release clamp sample
+  logic clamped;
+
+  // one falling-edge flop, since two rising-edge flops would cut a partial release again below the load
+  always_ff @(negedge clk or negedge running)
+    if (!running) clamped <= 1'b0;
+    else          clamped <= !allow;
+
   // Next code
+  // While the release clamp holds the array off, more than half of the code
+  // is removed at each clock, so the code reaches a light load's code within
+  // a few clocks instead of one unit a clock.
   logic       normal;
+  logic       fast;
   logic       at_limit;
   logic [5:0] code, code_next;
 
   assign normal   = !test_mode;
+  assign fast     = clamped && (code != 6'd0);
   assign at_limit = more ? (code == CODE_MAX) : (code == 6'd0);
 
   always_comb begin
     if (!normal)       code_next = code_in;
+    else if (fast)     code_next = (code - 6'd1) >> 1;
     else if (at_limit) code_next = code;
     else if (more)     code_next = code + 6'd1;
     else               code_next = code - 6'd1;
@@ -61,16 +76,19 @@ module gyre_ctrl (
   // A one-unit dither reverses at every step, so two reversals in a row mark
   // it. A loop whose sense settles slowly dithers over three codes in four
   // clocks without two reversals in a row, so a window of the last eight
-  // codes marks it as well. The code moves by at most one a clock, so the
-  // window spans four codes or more exactly when it holds all four values of
-  // code[1:0], and two bits a code are enough to find its lowest code.
+  // codes marks it as well. Between fast steps the code moves by at most one
+  // a clock, so the window spans four codes or more exactly when it holds all
+  // four values of code[1:0], and two bits a code are enough to find its
+  // lowest code. A fast step therefore restarts the tracking, and the window
+  // is read only once it holds no code from before the step.
   logic            last_up, last_reversed, have_step;
   logic [1:0]      limit_count;
+  logic [2:0]      stale;
   logic [5:0][1:0] history;
   logic            step_up, reversed;
   logic [3:0]      recent_set, older_set;
   logic [1:0]      recent_start, older_start, above_lowest;
-  logic            span_held, lowest_held;
+  logic            window_full, span_held, lowest_held;
   logic [5:0]      lowest;
 
   // values of code[1:0] present among four codes
@@ -100,6 +118,7 @@ module gyre_ctrl (
   assign lowest_held  = recent_start == older_start;
   assign above_lowest = code_next[1:0] - recent_start;
   assign lowest       = code_next - {4'd0, above_lowest};
+  assign window_full  = stale == 3'd0;
 
   always_ff @(posedge clk or negedge running)
     if (!running) begin
@@ -110,6 +129,7 @@ module gyre_ctrl (
       last_reversed <= 1'b0;
       have_step     <= 1'b0;
       limit_count   <= '0;
+      stale         <= '0;
       history       <= '0;
     end else begin
       code    <= code_next;
@@ -120,7 +140,15 @@ module gyre_ctrl (
 
       if (!normal) begin
         code_out <= code_in;
+      end else if (fast) begin
+        // tracking restarts, all six history codes now stale
+        have_step     <= 1'b0;
+        last_reversed <= 1'b0;
+        limit_count   <= '0;
+        stale         <= 3'd6;
       end else begin
+        if (!window_full) stale <= stale - 3'd1;
+
         // direction history
         if (!at_limit) begin
           last_up       <= step_up;
@@ -136,7 +164,7 @@ module gyre_ctrl (
         // Once the code has stayed within three codes for eight clocks, the
         // window alone sets code_out, so the quicker rules cannot move it
         // while the code dithers.
-        if (span_held) begin
+        if (window_full && span_held) begin
           if (lowest_held) code_out <= lowest;
         end else if (at_limit && limit_count == 2'd1) begin
           code_out <= code;

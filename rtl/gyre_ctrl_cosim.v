@@ -7,7 +7,7 @@
 // input vector and three output vectors of at most 32 bits, in the order
 // that spice/controller.tcl writes out.
 module gyre_ctrl_cosim (
-  input  wire [10:0] pins_in,
+  input  wire [11:0] pins_in,
   output wire [31:0] array_low,
   output wire [31:0] array_high,
   output wire [5:0]  code_out
@@ -19,6 +19,7 @@ module gyre_ctrl_cosim (
     .en        (pins_in[1]),
     .test      (pins_in[2]),
     .more      (pins_in[3]),
+    .allow     (pins_in[11]),
     .code_in   (pins_in[9:4]),
     .therm     ({array_high[30:0], array_low}),
     .assist_en (array_high[31]),

@@ -48,6 +48,13 @@ module gyre_model #(
   parameter real LIFT_DELAY    = 27e-9,    // s, trip level to lift
   parameter int  LIFT_UNITS    = 12,       // lowest units of the code
 
+  // output sink, levels of vout less vref
+  parameter real SINK_TRIP      = 21e-3,   // V, sink turns on above it
+  parameter real SINK_STOP      = 21e-3,   // V, sink turns off below it
+  parameter real SINK_I         = 0.28e-3, // A, set by vin through the switch
+  parameter real SINK_ON_DELAY  = 140e-9,  // s, trip level to sink on
+  parameter real SINK_OFF_DELAY = 260e-9,  // s, stop level to sink off
+
   // board and integration
   parameter real COUT        = 10e-9,
   parameter real ESR         = 20e-3,
@@ -75,6 +82,7 @@ module gyre_model #(
   logic        assist_en;
   logic        allow;
   logic        lift;
+  logic        sink;
 
   gyre_ctrl ctrl (
     .clk       (clk),
@@ -82,6 +90,7 @@ module gyre_model #(
     .en        (en),
     .test      (test),
     .more      (more),
+    .allow     (allow),
     .code_in   (code_in),
     .therm     (therm),
     .assist_en (assist_en),
@@ -101,16 +110,22 @@ module gyre_model #(
   real i_pass   = 0.0;
   real i_array  = 0.0;
   real i_ota    = 0.0;
+  real i_sink   = 0.0;
   int  units_on = 0;
 
   // undershoot clamp comparator, and the time its input has differed from it
   logic trip      = 1'b0;
   real  trip_wait = 0.0;
 
+  // output sink comparator, likewise
+  logic over      = 1'b0;
+  real  over_wait = 0.0;
+
   initial begin
     vout   = 0.0;
     allow  = 1'b1;
     lift   = 1'b0;
+    sink   = 1'b0;
     decide = 1'b0;
   end
 
@@ -196,6 +211,18 @@ module gyre_model #(
       lift = trip && assist_en && !therm[0];
     end
 
+    // output sink: its comparator has its own delay on each edge and runs
+    // at every code, and the gate after it is instantaneous
+    begin : output_sink
+      logic above;
+      real  delay;
+      above = over ? (vout - vref > SINK_STOP) : (vout - vref > SINK_TRIP);
+      delay = above ? SINK_ON_DELAY : SINK_OFF_DELAY;
+      over_wait = (above == over) ? 0.0 : over_wait + DT;
+      if (over_wait > delay - 0.5 * DT) over = above;
+      sink = over && assist_en && !therm[0];
+    end
+
     // array: the code's units and the lifted ones unless the release clamp
     // turns every unit off, less the on-level kick of units turned on
     units_next = !allow ? 0 : lift ? lifted_units : code_units;
@@ -210,7 +237,8 @@ module gyre_model #(
     g_units     = units_on / UNIT_R;
     g_load      = en ? g_units : g_units + 1.0 / DISCHARGE_R;
     drive_units = units_on * (UNIT_I + (vin - UNIT_VSD) / UNIT_R) - kick;
-    vout        = (vcap + ESR * (i_pass + drive_units - iload)) / (1.0 + ESR * g_load);
+    i_sink      = sink ? SINK_I : 0.0;
+    vout        = (vcap + ESR * (i_pass + drive_units - i_sink - iload)) / (1.0 + ESR * g_load);
     i_array = drive_units - g_units * vout;
     i_cout  = (vout - vcap) / ESR;
     vcap   += DT * i_cout / COUT;

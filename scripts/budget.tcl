@@ -23,6 +23,8 @@ namespace eval budget {
         {{`undershoot_clamp` (`xlift`), from VOUT}                         lift_vout_ua}
         {{`output_discharge` (`xdischarge`), from VIN}                     discharge_ua}
         {{`output_discharge` (`xdischarge`), from VOUT}                    discharge_vout_ua}
+        {{`output_sink` (`xsink`), from VIN}                               sink_ua}
+        {{`output_sink` (`xsink`), from VOUT}                              sink_vout_ua}
         {{Sum of the blocks}                                               sum_ua}
         {{`gyre_ctrl` (`xctrl`), from the flow bench's power}              controller_ua}
         {{Board capacitors, charge gained over the window, left out}       capacitors_ua}

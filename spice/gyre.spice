@@ -21,7 +21,7 @@ vaux aux_out vout 0
 * array current loop, its controller cleared as VIN rises
 xpor  vin vss por_n power_on_reset
 xcomp clk vsense vtap more vin vss comparator
-xctrl clk por_n en test more code_in_5 code_in_4 code_in_3 code_in_2 code_in_1
+xctrl clk por_n en test more allow code_in_5 code_in_4 code_in_3 code_in_2 code_in_1
 + code_in_0 therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + therm_8 therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15
 + therm_16 therm_17 therm_18 therm_19 therm_20 therm_21 therm_22 therm_23
@@ -55,6 +55,9 @@ xlift vout vref assist_en therm_0 lift vin vss undershoot_clamp
 
 * output held at ground while en is low
 xdischarge en vout vin vss output_discharge
+
+* output sink: at code 0, VOUT pulled back toward VREF after a sleep entry
+xsink vout vref assist_en therm_0 vin vss output_sink
 
 * wire load estimates between blocks
 cw_vsense vsense vss 20f

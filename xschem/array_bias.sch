@@ -49,7 +49,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R6 L=37.9 model=res_high_p
 C {lab_pin.sym} 0 370 0 1 {name=l20 lab=mid5}
 C {lab_pin.sym} 0 430 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -900 100 0 0 {name=M1 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -900 100 0 0 {name=M1 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -57,10 +57,10 @@ C {lab_pin.sym} -880 70 0 1 {name=l23 lab=mirror}
 C {lab_pin.sym} -880 130 0 1 {name=l24 lab=tail}
 C {lab_pin.sym} -920 100 0 0 {name=l25 lab=fb}
 C {lab_pin.sym} -880 100 0 1 {name=l26 lab=vss}
-T {8 um2 pair, offset about 3 mV sigma with the load
-long and narrow for a high VGS, because the tail
-must sit well below vgon (0.67 V at ss_cold)} -960 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 100 0 0 {name=M2 L=4 W=2 nf=1 mult=1
+T {64 um2 pair, weak inversion on the 2 uA tail,
+wide for gm, long for a high VGS, so the tail
+stays about 90 mV below vgon at ss_cold} -960 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 100 0 0 {name=M2 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

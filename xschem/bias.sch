@@ -99,7 +99,7 @@ C {lab_pin.sym} 680 250 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 720 280 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 720 250 0 0 {name=l44 lab=vss}
 T {14 uA, 14 copies of Mn1} 770 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mtrep L=2 W=1 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mtrep L=2 W=1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1020 220 0 0 {name=l45 lab=tail_rep}
 C {lab_pin.sym} 980 250 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 1020 280 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1020 250 0 0 {name=l48 lab=vss}
-T {6 uA, for vgon to slew 25 pF within 5 us once the hold releases} 1070 210 0 0 0.2 0.2 {}
+T {2 uA, array bias OTA tail} 1070 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mcasc L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -16,88 +16,88 @@ C {iopin.sym} -600 -240 0 0 {name=p5 lab=vin}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=vss}
 T {Threshold divider} -600 -100 0 0 0.4 0.4 {}
 T {Trip at VOUT = VREF x Rb / (R1 + Rb) less the pair's systematic offset, 13 to 19 mV low over the corners.} -600 -60 0 0 0.2 0.2 {}
-T {Release at VREF less the same offset, 3 to 8 mV low, while M11 shorts R1. The string draws 0.5 uA from vref.} -600 -35 0 0 0.2 0.2 {}
+T {Release at VREF less the same offset, 3 to 8 mV low, while M11 shorts R1. The string draws 0.17 uA from vref.} -600 -35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 140 0 0 {name=R1
-L=24
+L=72
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 110 0 0 {name=l1 lab=vref}
 C {lab_pin.sym} -600 170 0 0 {name=l2 lab=tap}
 C {lab_pin.sym} -620 140 0 1 {name=l3 lab=vss}
-T {24 kOhm, 12 mV at tt, shorted by M11 while lift is high} -560 130 0 0 0.2 0.2 {}
+T {72 kOhm, 12 mV at tt, shorted by M11 while lift is high} -560 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 240 0 0 {name=R3
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 210 0 0 {name=l4 lab=tap}
 C {lab_pin.sym} -600 270 0 0 {name=l5 lab=rb_1}
 C {lab_pin.sym} -620 240 0 1 {name=l6 lab=vss}
-T {Rb = R3 to R10, 2.34 MOhm} -560 230 0 0 0.2 0.2 {}
+T {Rb = R3 to R10, 7 MOhm} -560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 340 0 0 {name=R4
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 310 0 0 {name=l7 lab=rb_1}
 C {lab_pin.sym} -600 370 0 0 {name=l8 lab=rb_2}
 C {lab_pin.sym} -620 340 0 1 {name=l9 lab=vss}
-T {292 kOhm segment} -560 330 0 0 0.2 0.2 {}
+T {876 kOhm segment} -560 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 440 0 0 {name=R5
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 410 0 0 {name=l10 lab=rb_2}
 C {lab_pin.sym} -600 470 0 0 {name=l11 lab=rb_3}
 C {lab_pin.sym} -620 440 0 1 {name=l12 lab=vss}
-T {292 kOhm segment} -560 430 0 0 0.2 0.2 {}
+T {876 kOhm segment} -560 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 540 0 0 {name=R6
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 510 0 0 {name=l13 lab=rb_3}
 C {lab_pin.sym} -600 570 0 0 {name=l14 lab=rb_4}
 C {lab_pin.sym} -620 540 0 1 {name=l15 lab=vss}
-T {292 kOhm segment} -560 530 0 0 0.2 0.2 {}
+T {876 kOhm segment} -560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 640 0 0 {name=R7
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 610 0 0 {name=l16 lab=rb_4}
 C {lab_pin.sym} -600 670 0 0 {name=l17 lab=rb_5}
 C {lab_pin.sym} -620 640 0 1 {name=l18 lab=vss}
-T {292 kOhm segment} -560 630 0 0 0.2 0.2 {}
+T {876 kOhm segment} -560 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 740 0 0 {name=R8
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 710 0 0 {name=l19 lab=rb_5}
 C {lab_pin.sym} -600 770 0 0 {name=l20 lab=rb_6}
 C {lab_pin.sym} -620 740 0 1 {name=l21 lab=vss}
-T {292 kOhm segment} -560 730 0 0 0.2 0.2 {}
+T {876 kOhm segment} -560 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 840 0 0 {name=R9
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 810 0 0 {name=l22 lab=rb_6}
 C {lab_pin.sym} -600 870 0 0 {name=l23 lab=rb_7}
 C {lab_pin.sym} -620 840 0 1 {name=l24 lab=vss}
-T {292 kOhm segment} -560 830 0 0 0.2 0.2 {}
+T {876 kOhm segment} -560 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -600 940 0 0 {name=R10
-L=292
+L=876
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -600 910 0 0 {name=l25 lab=rb_7}
 C {lab_pin.sym} -600 970 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -620 940 0 1 {name=l27 lab=vss}
-T {292 kOhm segment} -560 930 0 0 0.2 0.2 {}
+T {876 kOhm segment} -560 930 0 0 0.2 0.2 {}
 C {capa.sym} -250 240 0 0 {name=Cw_tap m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -250 210 0 1 {name=l28 lab=tap}
 C {lab_pin.sym} -250 270 0 1 {name=l29 lab=vss}
@@ -110,7 +110,7 @@ C {lab_pin.sym} -230 10 0 0 {name=l30 lab=vref}
 C {lab_pin.sym} -230 70 0 0 {name=l31 lab=tap}
 C {lab_pin.sym} -270 40 0 1 {name=l32 lab=lift_b}
 C {lab_pin.sym} -230 40 0 0 {name=l33 lab=vin}
-T {2/0.15, about 1.5 kOhm against the 24 kOhm it shorts} -180 20 0 0 0.2 0.2 {}
+T {2/0.15, about 1.5 kOhm against the 72 kOhm it shorts} -180 20 0 0 0.2 0.2 {}
 T {Comparator} 300 -100 0 0 0.4 0.4 {}
 T {cmp_out sits at VIN while VOUT is above the trip level, so the first inverter draws no static current.} 300 -60 0 0 0.2 0.2 {}
 T {M1 and M2 stay separate instances, because their mismatch sets the spread of the trip level.} 300 -35 0 0 0.2 0.2 {}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 320 170 0 0 {name=l42 lab=mirror}
 C {lab_pin.sym} 320 230 0 0 {name=l43 lab=tail}
 C {lab_pin.sym} 280 200 0 1 {name=l44 lab=vout}
 C {lab_pin.sym} 320 200 0 0 {name=l45 lab=vss}
-T {input pair 8/1, weak inversion at 4 uA, 8 um2 for offset} 370 180 0 0 0.2 0.2 {}
+T {input pair 8/1, weak inversion at 2.2 uA, 8 um2 for offset} 370 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M2 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,16 +151,16 @@ C {lab_pin.sym} 680 200 0 1 {name=l48 lab=tap}
 C {lab_pin.sym} 720 200 0 0 {name=l49 lab=vss}
 T {matched to M1} 770 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 400 0 0 {name=R11
-L=80
+L=120
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 300 370 0 0 {name=l50 lab=tail}
 C {lab_pin.sym} 300 430 0 0 {name=l51 lab=tail_1}
 C {lab_pin.sym} 280 400 0 1 {name=l52 lab=vss}
-T {tail resistor R11 and R12, 160 kOhm, about 3 uA from VOUT less one VGS at tt, for a decision within 30 ns on the fall of a wake} 340 390 0 0 0.2 0.2 {}
+T {tail resistor R11 and R12, 240 kOhm, about 2.2 uA from VOUT less one VGS at tt, for a decision within 40 ns on the fall of a wake} 340 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 500 0 0 {name=R12
-L=80
+L=120
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -35,12 +35,14 @@ vin_array       vin in_array       0
 vin_clamp       vin in_clamp       0
 vin_discharge   vin in_discharge   0
 vin_lift        vin in_lift        0
+vin_sink        vin in_sink        0
 
 * meters, current from vout into each block
 vout_array      vout out_array      0
 vout_clamp      vout out_clamp      0
 vout_discharge  vout out_discharge  0
 vout_lift       vout out_lift       0
+vout_sink       vout out_sink       0
 
 * bias and auxiliary LDO
 xbias in_bias vss tail_aux tail_rep casc tail_clamp bias
@@ -50,7 +52,7 @@ vaux aux_out vout 0
 * array current loop, its controller cleared as VIN rises
 xpor  in_por vss por_n power_on_reset
 xcomp clk vsense vtap more in_comp vss comparator
-xctrl clk por_n en test more code_in_5 code_in_4 code_in_3 code_in_2 code_in_1
+xctrl clk por_n en test more allow code_in_5 code_in_4 code_in_3 code_in_2 code_in_1
 + code_in_0 therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + therm_8 therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 therm_15
 + therm_16 therm_17 therm_18 therm_19 therm_20 therm_21 therm_22 therm_23
@@ -78,6 +80,7 @@ xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 xclamp out_clamp vref tail_clamp assist_en allow in_clamp vss release_clamp
 xdischarge en out_discharge in_discharge vss output_discharge
 xlift out_lift vref assist_en therm_0 lift in_lift vss undershoot_clamp
+xsink out_sink vref assist_en therm_0 in_sink vss output_sink
 
 * wire load estimates between blocks
 cw_vsense vsense vss 20f
@@ -91,7 +94,7 @@ cw_por_n  por_n  vss 10f
 * Circuit
 * ----------------------------------------------------------------------------
 
-xboard vin vss vout vref clk en test board
+xboard vin vss vout vref clk en test board tramp=10u
 xdut vin vss vout vref clk en test code_in_5 code_in_4 code_in_3 code_in_2
 + code_in_1 code_in_0 code_out_5 code_out_4 code_out_3 code_out_2 code_out_1
 + code_out_0 gyre_metered
@@ -116,34 +119,37 @@ save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.rref[i]
 + i(v.xdut.vin_bias) i(v.xdut.vin_aux) i(v.xdut.vin_por) i(v.xdut.vin_comp)
 + i(v.xdut.vin_bias_array) i(v.xdut.vin_array) i(v.xdut.vin_clamp)
 + i(v.xdut.vin_discharge) i(v.xdut.vout_array) i(v.xdut.vout_clamp)
-+ i(v.xdut.vout_discharge) i(v.xdut.vin_lift) i(v.xdut.vout_lift) i(vin_ctrl)
++ i(v.xdut.vout_discharge) i(v.xdut.vin_lift) i(v.xdut.vout_lift) i(v.xdut.vin_sink)
++ i(v.xdut.vout_sink) i(vin_ctrl)
 tran 100n 60u 0 10n
 
 * supply and load, as steady reads them
-meas tran iin_mean       avg i(v.xboard.vsupply) from=45u to=60u
-meas tran iload_mean     avg @rload[i] from=45u to=60u
+meas tran iin_mean       avg i(v.xboard.vsupply) from=30u to=60u
+meas tran iload_mean     avg @rload[i] from=30u to=60u
 
 * block pins
-meas tran bias_in        avg i(v.xdut.vin_bias) from=45u to=60u
-meas tran aux_in         avg i(v.xdut.vin_aux) from=45u to=60u
-meas tran por_in         avg i(v.xdut.vin_por) from=45u to=60u
-meas tran comp_in        avg i(v.xdut.vin_comp) from=45u to=60u
-meas tran bias_array_in  avg i(v.xdut.vin_bias_array) from=45u to=60u
-meas tran array_in       avg i(v.xdut.vin_array) from=45u to=60u
-meas tran clamp_in       avg i(v.xdut.vin_clamp) from=45u to=60u
-meas tran discharge_in   avg i(v.xdut.vin_discharge) from=45u to=60u
-meas tran lift_in        avg i(v.xdut.vin_lift) from=45u to=60u
-meas tran aux_out        avg i(v.xdut.vaux) from=45u to=60u
-meas tran array_out      avg i(v.xdut.vout_array) from=45u to=60u
-meas tran clamp_out      avg i(v.xdut.vout_clamp) from=45u to=60u
-meas tran discharge_out  avg i(v.xdut.vout_discharge) from=45u to=60u
-meas tran lift_out       avg i(v.xdut.vout_lift) from=45u to=60u
-meas tran ctrl_in        avg i(vin_ctrl) from=45u to=60u
+meas tran bias_in        avg i(v.xdut.vin_bias) from=30u to=60u
+meas tran aux_in         avg i(v.xdut.vin_aux) from=30u to=60u
+meas tran por_in         avg i(v.xdut.vin_por) from=30u to=60u
+meas tran comp_in        avg i(v.xdut.vin_comp) from=30u to=60u
+meas tran bias_array_in  avg i(v.xdut.vin_bias_array) from=30u to=60u
+meas tran array_in       avg i(v.xdut.vin_array) from=30u to=60u
+meas tran clamp_in       avg i(v.xdut.vin_clamp) from=30u to=60u
+meas tran discharge_in   avg i(v.xdut.vin_discharge) from=30u to=60u
+meas tran lift_in        avg i(v.xdut.vin_lift) from=30u to=60u
+meas tran sink_in        avg i(v.xdut.vin_sink) from=30u to=60u
+meas tran aux_out        avg i(v.xdut.vaux) from=30u to=60u
+meas tran array_out      avg i(v.xdut.vout_array) from=30u to=60u
+meas tran clamp_out      avg i(v.xdut.vout_clamp) from=30u to=60u
+meas tran discharge_out  avg i(v.xdut.vout_discharge) from=30u to=60u
+meas tran lift_out       avg i(v.xdut.vout_lift) from=30u to=60u
+meas tran sink_out       avg i(v.xdut.vout_sink) from=30u to=60u
+meas tran ctrl_in        avg i(vin_ctrl) from=30u to=60u
 
 * board capacitors and reference
-meas tran cdecouple_mean avg @c.xboard.cdecouple[i] from=45u to=60u
-meas tran cout_mean      avg @c.xboard.cout[i] from=45u to=60u
-meas tran vref_mean      avg @r.xboard.rref[i] from=45u to=60u
+meas tran cdecouple_mean avg @c.xboard.cdecouple[i] from=30u to=60u
+meas tran cout_mean      avg @c.xboard.cout[i] from=30u to=60u
+meas tran vref_mean      avg @r.xboard.rref[i] from=30u to=60u
 
 * current from vin by block
 let bias_ua       = bias_in * 1e6
@@ -155,8 +161,9 @@ let array_ua      = array_in * 1e6
 let clamp_ua      = clamp_in * 1e6
 let discharge_ua  = discharge_in * 1e6
 let lift_ua       = lift_in * 1e6
-let vin_total_ua  = bias_ua + aux_ua + por_ua + comp_ua + bias_array_ua + array_ua + clamp_ua + discharge_ua + lift_ua
-print bias_ua aux_ua por_ua comp_ua bias_array_ua array_ua clamp_ua discharge_ua lift_ua vin_total_ua
+let sink_ua       = sink_in * 1e6
+let vin_total_ua  = bias_ua + aux_ua + por_ua + comp_ua + bias_array_ua + array_ua + clamp_ua + discharge_ua + lift_ua + sink_ua
+print bias_ua aux_ua por_ua comp_ua bias_array_ua array_ua clamp_ua discharge_ua lift_ua sink_ua vin_total_ua
 
 * The vout meters count current into the block, so the array's output reads
 * negative. vaux sits after the cascode diode, whose 1 uA therefore counts
@@ -166,10 +173,11 @@ let array_own_ua      = (array_in + array_out) * 1e6
 let clamp_vout_ua     = clamp_out * 1e6
 let discharge_vout_ua = discharge_out * 1e6
 let lift_vout_ua      = lift_out * 1e6
-print aux_own_ua array_own_ua clamp_vout_ua discharge_vout_ua lift_vout_ua
+let sink_vout_ua      = sink_out * 1e6
+print aux_own_ua array_own_ua clamp_vout_ua discharge_vout_ua lift_vout_ua sink_vout_ua
 
 * quiescent sum, against the supply less the load
-let sum_ua        = bias_ua + aux_own_ua + por_ua + comp_ua + bias_array_ua + array_own_ua + clamp_ua + discharge_ua + lift_ua + clamp_vout_ua + discharge_vout_ua + lift_vout_ua
+let sum_ua        = bias_ua + aux_own_ua + por_ua + comp_ua + bias_array_ua + array_own_ua + clamp_ua + discharge_ua + lift_ua + sink_ua + clamp_vout_ua + discharge_vout_ua + lift_vout_ua + sink_vout_ua
 let capacitors_ua = (cdecouple_mean + cout_mean) * 1e6
 let controller_ua = ctrl_in * 1e6
 let iin           = -iin_mean - cdecouple_mean - cout_mean

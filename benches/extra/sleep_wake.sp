@@ -14,7 +14,7 @@ GYRE wake soon after a sleep entry
 .csparam gap={gap}
 
 * circuit
-xboard vin vss vout vref clk en test board
+xboard vin vss vout vref clk en test board tramp=10u
 xdut vin vss vout vref clk en test code_in_5 code_in_4 code_in_3 code_in_2
 + code_in_1 code_in_0 code_out_5 code_out_4 code_out_3 code_out_2 code_out_1
 + code_out_0 gyre
@@ -26,14 +26,14 @@ rcode2 code_in_2 vss 1k
 rcode1 code_in_1 vss 1k
 rcode0 code_in_0 vss 1k
 
-* 10 uA resistive, with 3.39 mA more until 100 us and again from 100 us + gap,
+* 10 uA resistive, with 3.39 mA more until 40 us and again from 40 us + gap,
 * 100 ns edges
 rload vout vss {1.2/iload}
-iactive vout vss pwl(0 3.39m 100u 3.39m 100.1u 0 {100u+gap} 0 {100.1u+gap} 3.39m)
+iactive vout vss pwl(0 3.39m 40u 3.39m 40.1u 0 {40u+gap} 0 {40.1u+gap} 3.39m)
 
 .control
 save v(vout) xdut.lift
-let t_wake = 100e-6 + gap
+let t_wake = 40e-6 + gap
 let t_pre = t_wake - 1e-6
 let t_end = t_wake + 20e-6
 tran 100n $&t_end 0 20n

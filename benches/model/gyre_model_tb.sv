@@ -15,6 +15,9 @@ module gyre_model_tb;
   real   vdd      = 1.8;
   real   stop_us  = 70.0;
   real   every_ns = 10.0;
+  real   ramp_us  = 40.0;
+  real   sleep_us = 60.0;
+  real   wake_us  = 160.0;
 
   // record kinds, decoded once because Icarus mis-compares strings in a case
   localparam int STEP = 0, LOAD = 1, SUPPLY = 2, WAKE = 3, STEADY = 4;
@@ -30,6 +33,9 @@ module gyre_model_tb;
     void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("stop_us=%f", stop_us));
     void'($value$plusargs("every_ns=%f", every_ns));
+    void'($value$plusargs("ramp_us=%f", ramp_us));
+    void'($value$plusargs("sleep_us=%f", sleep_us));
+    void'($value$plusargs("wake_us=%f", wake_us));
   end
 
   // --------------------------------------------------------------------------
@@ -74,10 +80,10 @@ module gyre_model_tb;
     #501  en    = 1'b1;
   end
 
-  // 40 us soft start from 1 us
+  // soft start over ramp_us from 1 us, 40 us unless the bench's is asked for
   function automatic real reference(input real now_us);
-    if (now_us < 1.0)  return 0.0;
-    if (now_us < 41.0) return 1.2 * (now_us - 1.0) / 40.0;
+    if (now_us < 1.0)            return 0.0;
+    if (now_us < 1.0 + ramp_us)  return 1.2 * (now_us - 1.0) / ramp_us;
     return 1.2;
   endfunction
 
@@ -133,15 +139,15 @@ module gyre_model_tb;
                   + 0.36 * ramp(now_us, 600.0, 2000.0);
       end
 
-      // 10 uA resistive and 90 uA more until 60 us, sleep, then 3.39 mA
-      // more at 160 us, with 100 ns edges
+      // 10 uA resistive and 90 uA more until sleep_us, sleep, then 3.39 mA
+      // more at wake_us, with 100 ns edges
       WAKE: begin
-        load_a = vout / (1.2 / 10e-6) + 90e-6 * (1.0 - ramp(now_us, 60.0, 0.1))
-               + 3.39e-3 * ramp(now_us, 160.0, 0.1);
+        load_a = vout / (1.2 / 10e-6) + 90e-6 * (1.0 - ramp(now_us, sleep_us, 0.1))
+               + 3.39e-3 * ramp(now_us, wake_us, 0.1);
       end
 
-      // 3.4 mA steady
-      default: load_a = 3.4e-3;
+      // 3.4 mA resistive
+      default: load_a = vout / (1.2 / 3.4e-3);
     endcase
 
     iload = load_a;
@@ -160,11 +166,11 @@ module gyre_model_tb;
       $display("cannot open %s", data);
       $fatal(1);
     end
-    $fdisplay(handle, "time vout code iload vin lift");
+    $fdisplay(handle, "time vout code iload vin lift sink");
     forever begin
       #(every_ns);
-      $fdisplay(handle, "%.9e %.9e %0d %.9e %.6f %0d", $realtime * 1e-9, vout,
-                dut.units_on, iload, vin, dut.lift);
+      $fdisplay(handle, "%.9e %.9e %0d %.9e %.6f %0d %0d", $realtime * 1e-9, vout,
+                dut.units_on, iload, vin, dut.lift, dut.sink);
       if ($realtime >= stop_us * 1000.0) begin
         $fclose(handle);
         $finish;

@@ -14,6 +14,7 @@ module gyre_ctrl_tb;
   logic        en;
   logic        test;
   logic        more;
+  logic        allow;
   logic [5:0]  code_in;
   wire  [62:0] therm;
   wire         assist_en;
@@ -27,6 +28,7 @@ module gyre_ctrl_tb;
     .en        (en),
     .test      (test),
     .more      (more),
+    .allow     (allow),
     .code_in   (code_in),
     .therm     (therm),
     .assist_en (assist_en),
@@ -56,12 +58,18 @@ module gyre_ctrl_tb;
   endtask
 
   // The comparator decides at the falling edge and the controller takes the
-  // decision at the next rising edge.
+  // decision at the next rising edge. allow is sampled at the same falling
+  // edge, and this bench moves it only away from the edges.
   task automatic step(input logic request);
-    @(negedge clk) more = request;
+    logic held;
+    @(negedge clk) begin
+      more = request;
+      held = !allow;
+    end
     @(posedge clk) #1;
-    if (request) code = (code < 63) ? code + 1 : 63;
-    else         code = (code > 0)  ? code - 1 : 0;
+    if (held && code > 0) code = (code - 1) / 2;
+    else if (request)     code = (code < 63) ? code + 1 : 63;
+    else                  code = (code > 0)  ? code - 1 : 0;
   endtask
 
   task automatic climb(input int steps);
@@ -436,6 +444,202 @@ module gyre_ctrl_tb;
   endtask
 
   // --------------------------------------------------------------------------
+  // Fast count-down while the release clamp holds the array off
+  // --------------------------------------------------------------------------
+
+  // One clock with allow low from start to start + width after the instant
+  // the last step returned, 1 ns past its rising edge
+  task automatic pulse_step(input logic request, input real start, input real width);
+    fork
+      begin
+        #(start) allow = 1'b0;
+        #(width) allow = 1'b1;
+      end
+      step(request);
+    join
+  endtask
+
+  // Restart and settle a one-unit dither that leaves the given code with
+  // code_out loaded to it
+  task automatic settle_at(input int value);
+    restart(1'b0);
+    climb(value + 1);
+    step(1'b0);
+    step(1'b1);
+    step(1'b0);
+  endtask
+
+  // One clock with allow held low and more low, code and code_out checked
+  task automatic clamp_step(input string name, input int expected, input int loaded);
+    step(1'b0);
+    check_code({name, ".code"}, expected);
+    check_out({name, ".code_out"}, loaded);
+  endtask
+
+  task automatic count_down;
+    // code_out holds through the count-down and loads 0 by the end rule,
+    // two clocks after the code has reached it
+    settle_at(36);
+    check_out("count_down_36.code_out_before", 36);
+    allow = 1'b0;
+    clamp_step("count_down_36.step_1", 17, 36);
+    clamp_step("count_down_36.step_2",  8, 36);
+    clamp_step("count_down_36.step_3",  3, 36);
+    clamp_step("count_down_36.step_4",  1, 36);
+    clamp_step("count_down_36.step_5",  0, 36);
+    clamp_step("count_down_36.step_6",  0, 36);
+    clamp_step("count_down_36.step_7",  0, 0);
+    allow = 1'b1;
+
+    settle_at(12);
+    check_out("count_down_12.code_out_before", 12);
+    allow = 1'b0;
+    clamp_step("count_down_12.step_1", 5, 12);
+    clamp_step("count_down_12.step_2", 2, 12);
+    clamp_step("count_down_12.step_3", 0, 12);
+    clamp_step("count_down_12.step_4", 0, 12);
+    clamp_step("count_down_12.step_5", 0, 0);
+    allow = 1'b1;
+
+    // the rule ignores more
+    settle_at(36);
+    allow = 1'b0;
+    step(1'b1);
+    check_code("count_down.more_ignored", 17);
+    allow = 1'b1;
+
+    // allow is taken at the falling edge only
+    restart(1'b0);
+    climb(20);
+    pulse_step(1'b1, 100.0, 300.0);
+    check_code("allow_pulse.before_falling_edge_missed", 21);
+    pulse_step(1'b1, 520.0, 300.0);
+    check_code("allow_pulse.after_falling_edge_missed", 22);
+    pulse_step(1'b1, 350.0, 300.0);
+    check_code("allow_pulse.covering_falling_edge_one_fast_step", 10);
+    step(1'b1);
+    check_code("allow_pulse.then_one_a_clock", 11);
+
+    // en low clears the sample at once
+    allow = 1'b0;
+    step(1'b0);
+    check("allow_sample.taken", dut.clamped === 1'b1,
+          $sformatf("sample %b", dut.clamped));
+    #(PERIOD / 4) en = 1'b0;
+    #1;
+    check("allow_sample.en_low_clears", dut.clamped === 1'b0,
+          $sformatf("sample %b", dut.clamped));
+    allow = 1'b1;
+
+    // test mode ignores allow
+    code_in = 6'd37;
+    restart(1'b1);
+    allow = 1'b0;
+    repeat (3) @(posedge clk);
+    #1;
+    check_code("allow_test_mode.forced_code_held", 37);
+    check_out("allow_test_mode.code_out_forced", 37);
+    @(negedge clk) code_in = 6'd5;
+    @(posedge clk) #1;
+    check_code("allow_test_mode.code_in_taken", 5);
+    allow = 1'b1;
+
+    // Partial release: one sample low cuts 36 to 17, and the loop then
+    // goes on one unit a clock.
+    settle_at(36);
+    allow = 1'b0;
+    step(1'b0);
+    check_code("partial_release.fast_step", 17);
+    allow = 1'b1;
+    for (int clock = 1; clock <= 4; clock++) begin
+      step(1'b0);
+      check_code($sformatf("partial_release.step_%0d", clock), 17 - clock);
+    end
+  endtask
+
+  // --------------------------------------------------------------------------
+  // code_out after a fast step
+  // --------------------------------------------------------------------------
+
+  task automatic window_after_fast_step;
+    logic pattern [7] = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
+    int   codes   [7] = '{18, 19, 18, 17, 18, 19, 18};
+    logic passed;
+
+    // The dither at 36 and 37 leaves code[1:0] of 0 and 1 in the history,
+    // and the dither over 17 to 19 after the fast step adds 1 to 3, so a
+    // window read before it has refilled would see a span of three codes
+    // and load a code below 17.
+    settle_at(36);
+    step(1'b1);
+    step(1'b0);
+    allow = 1'b0;
+    step(1'b1);
+    check_code("window_refill.fast_step", 17);
+    check_out("window_refill.fast_step_holds", 36);
+    allow = 1'b1;
+
+    passed = 1'b1;
+    for (int clock = 0; clock < 6; clock++) begin
+      step(pattern[clock]);
+      if (code !== codes[clock] || code_out !== 6'd36) passed = 1'b0;
+    end
+    check("window_refill.holds_six_clocks", passed,
+          $sformatf("code %0d code_out %0d", code, code_out));
+    step(pattern[6]);
+    check_code("window_refill.seventh_clock_code", 18);
+    check_out("window_refill.loads_lowest_after_refill", 17);
+
+    // Over 16 to 18 the code before the step (36) shares code[1:0] with 16,
+    // so a window read one clock early would load, and the window must hold
+    // eight codes taken from the step on.
+    settle_at(36);
+    allow = 1'b0;
+    step(1'b0);
+    allow = 1'b1;
+    passed = 1'b1;
+    for (int clock = 0; clock < 6; clock++) begin
+      step(pattern[(clock + 3) % 4]);
+      if (code_out !== 6'd36) passed = 1'b0;
+    end
+    check("window_refill_16_to_18.holds_six_clocks", passed,
+          $sformatf("code %0d code_out %0d", code, code_out));
+    check_code("window_refill_16_to_18.code_dithers", 17);
+    step(pattern[0]);
+    check_out("window_refill_16_to_18.loads_lowest_at_seventh_clock", 16);
+
+    // a one-unit dither after a fast step loads by its own rule, from codes
+    // taken after the step
+    settle_at(36);
+    allow = 1'b0;
+    step(1'b0);
+    allow = 1'b1;
+    step(1'b1);
+    step(1'b0);
+    check_out("dither_after_fast_step.one_reversal_holds", 36);
+    step(1'b1);
+    check_out("dither_after_fast_step.lower_code", 17);
+
+    // fast steps from 12 to 0 land on 5 and 2 for one clock each, and the
+    // code then rises again one unit a clock: code_out loads neither
+    settle_at(12);
+    allow = 1'b0;
+    passed = 1'b1;
+    repeat (3) begin
+      step(1'b0);
+      if (code_out !== 6'd12) passed = 1'b0;
+    end
+    allow = 1'b1;
+    check_code("rise_after_count_down.at_0", 0);
+    repeat (6) begin
+      step(1'b1);
+      if (code_out === 6'd5 || code_out === 6'd2) passed = 1'b0;
+    end
+    check("rise_after_count_down.no_passed_code", passed,
+          $sformatf("code_out %0d", code_out));
+  endtask
+
+  // --------------------------------------------------------------------------
   // Sequence
   // --------------------------------------------------------------------------
 
@@ -444,6 +648,7 @@ module gyre_ctrl_tb;
     en      = 1'b0;
     test    = 1'b0;
     more    = 1'b0;
+    allow   = 1'b1;
     code_in = '0;
     repeat (2) @(posedge clk);
     #(PERIOD / 4) por_n = 1'b1;
@@ -454,6 +659,8 @@ module gyre_ctrl_tb;
     enable_low;
     test_mode;
     power_on_reset;
+    count_down;
+    window_after_fast_step;
 
     $display("END gyre_ctrl_tb checks %0d failed %0d", checks, failed);
     $finish;

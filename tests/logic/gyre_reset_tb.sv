@@ -77,6 +77,7 @@ module gyre_reset_tb;
     logic        en;
     logic        test;
     logic        more;
+    logic        allow;
     logic [5:0]  code_in;
     wire  [62:0] therm;
     wire         assist_en;
@@ -88,6 +89,7 @@ module gyre_reset_tb;
       .en        (en),
       .test      (test),
       .more      (more),
+      .allow     (allow),
       .code_in   (code_in),
       .therm     (therm),
       .assist_en (assist_en),
@@ -102,6 +104,7 @@ module gyre_reset_tb;
       en      <= (EN_STATE == 0)   ? 1'b0 : (EN_STATE == 1)   ? 1'b1 : 1'bx;
       test    <= (TEST_STATE == 0) ? 1'b0 : (TEST_STATE == 1) ? 1'b1 : 1'bx;
       more    <= 1'bx;
+      allow   <= 1'bx;
       code_in <= 6'bx;
 
       #(RESOLVE);
@@ -110,6 +113,7 @@ module gyre_reset_tb;
       if (TEST_STATE == 2) test = 1'b0;
       if (TEST_STATE == 3) test = 1'b1;
       code_in = 6'd11;
+      allow   = 1'b1;
 
       @(posedge por_n);
       #(PERIOD) clock_on = 1'b1;
@@ -118,6 +122,15 @@ module gyre_reset_tb;
     // the comparator decision, known once the reset is released
     always @(negedge clk_free)
       if (por_n === 1'b1) more = (int'($realtime / PERIOD) % 3) < 2;
+
+    // release clamp low over two falling edges, once after the reset's
+    // release and once after en has been raised
+    initial begin
+      #(8500.0)  allow = 1'b0;
+      #(2000.0)  allow = 1'b1;
+      #(13000.0) allow = 1'b0;
+      #(2000.0)  allow = 1'b1;
+    end
 
     initial begin
       #(ENABLE) en = 1'b1;
