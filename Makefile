@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := power_unit power_unit_lift array_bias aux_ldo comparator bias release_clamp undershoot_clamp output_discharge power_on_reset output_sink
+CELLS    := power_unit power_unit_lift array_bias aux_ldo aux_boost gate_limit comparator bias release_clamp undershoot_clamp output_discharge power_on_reset output_sink
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/ctrl/gyre_ctrl_cosim.so
 LAYOUTS  := bias aux_ldo
@@ -183,23 +183,43 @@ doc/plots/gyre_ctrl_layout.png: $(FLOW_GDS) layout/plot.rb
 # Real-number model: long records and the output noise estimate
 # ----------------------------------------------------------------------------
 
-MODEL_CONFIG ?= signoff/gyre.toml
-MODEL_RUNS   := build/model-runs
-MODEL_TT     := $(MODEL_RUNS)/tt/spec/model/tt
+MODEL_CONFIG  ?= signoff/gyre.toml
+MODEL_RUNS    := build/model-runs
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_TT      := $(MODEL_RUNS)/model_tt/spec/model/tt
 
-.PHONY: model-runs model-records model-noise
+.PHONY: model-runs model-benches model-records model-noise model-agreement
 
-# Both parts are written to build first, so one can be rerun alone.
-model-runs: model-records model-noise
-	{ cat $(MODEL_RUNS)/records.md; echo; cat $(MODEL_RUNS)/noise.md; } >doc/runs/model.md
+# Every part is written to build first, so one can be rerun alone.
+model-runs: model-records model-noise model-agreement
+	{ cat $(MODEL_RUNS)/records.md; echo; cat $(MODEL_RUNS)/noise.md; echo; \
+	  cat $(MODEL_RUNS)/agreement.md; } >doc/runs/model.md
+
+# The model bench and the transistor wake and steady at each corner, two runs
+# at a time. A run whose rows fail still leaves its figures, which the
+# agreement reads, so only a missing figure stops the record.
+model-benches: build
+	@mkdir -p $(MODEL_RUNS)
+	for corner in $(MODEL_CORNERS); do \
+	    echo "== model, wake and steady at $$corner"; \
+	    signoff sim $(MODEL_CONFIG) model --corner $$corner --out $(MODEL_RUNS)/model_$$corner \
+	        >$(MODEL_RUNS)/model_$$corner.log 2>&1 & \
+	    signoff sim $(MODEL_CONFIG) wake --corner $$corner --samples 0 --out $(MODEL_RUNS)/wake_$$corner \
+	        >$(MODEL_RUNS)/wake_$$corner.log 2>&1 & \
+	    wait; \
+	    signoff sim $(MODEL_CONFIG) steady --corner $$corner --samples 0 --out $(MODEL_RUNS)/steady_$$corner \
+	        >$(MODEL_RUNS)/steady_$$corner.log 2>&1; \
+	    cat $(MODEL_RUNS)/model_$$corner.log $(MODEL_RUNS)/wake_$$corner.log $(MODEL_RUNS)/steady_$$corner.log; \
+	done
 
 # tt parameters from the model bench, then the load, wake, supply and ripple records
-model-records: build
-	@mkdir -p $(MODEL_RUNS)
-	signoff sim $(MODEL_CONFIG) model --corner tt --out $(MODEL_RUNS)/tt >$(MODEL_RUNS)/tt.log 2>&1; \
-	    status=$$?; cat $(MODEL_RUNS)/tt.log; exit $$status
+model-records: model-benches
 	tclsh scripts/model.tcl records $(MODEL_TT) $(MODEL_RUNS)/records.md doc/plots \
 	    "\`signoff sim $(MODEL_CONFIG) model --corner tt\` run on $$(date -u +%Y-%m-%d) (aux_ldo and bias extracted)"
+
+# the model against the transistors on the wake and the ripple at each corner
+model-agreement: model-benches
+	tclsh scripts/model.tcl agreement $(MODEL_RUNS) $(MODEL_CONFIG) $(MODEL_RUNS)/agreement.md
 
 model-noise: netlists
 	tclsh scripts/model.tcl noise $(MODEL_RUNS)/noise $(MODEL_RUNS)/noise.md
@@ -226,9 +246,9 @@ budget: build
 	done
 	tclsh scripts/budget.tcl table $(BUDGET_RUNS)/table.md $(BUDGET_LOGS)
 	{ echo "Written by \`make budget\` on $$(date -u +%Y-%m-%d) from \`signoff sim benches/extra/budget.toml budget\` at tt, ss_cold and ff_hot, aux_ldo and bias extracted and the other blocks schematic."; \
-	  echo; echo "The table below gives the mean current of each block of GYRE at 3.4 mA from 45 to 60 us (\`benches/extra/budget.sp\`, the \`steady\` board and load), in uA. Each block is metered by 0 V sources in a copy of the top level that \`scripts/budget.tcl\` checks against \`spice/gyre.spice\`, and the auxiliary LDO and the power array are counted less the current that they deliver to VOUT."; \
+	  echo; echo "The table below gives the mean current of each block of GYRE at 3.4 mA from 30 to 60 us after a 10 us reference ramp (\`benches/extra/budget.sp\`, the \`steady\` board and load), in uA. Each block is metered by 0 V sources in a copy of the top level that \`scripts/budget.tcl\` checks against \`spice/gyre.spice\`, and the auxiliary LDO and the power array are counted less the current that they deliver to VOUT."; \
 	  echo; cat $(BUDGET_RUNS)/table.md; \
-	  echo; echo "The sum of the blocks and the controller's current add up to \`iq_ua\`. The controller's current is the flow bench's power at 1 MHz (9.593 uW at 1.8 V, tt_025C_1v80), scaled with the rail, as in \`steady\`. The charge that the two board capacitors gained over the window comes from the output ripple, because the window does not end at the phase of the dither at which it began, and \`iq_ua\` leaves it out as \`steady\` does."; \
+	  echo; echo "The sum of the blocks and the controller's current add up to \`iq_ua\`. The controller's current is the flow bench's power at 1 MHz (9.691 uW at 1.8 V, tt_025C_1v80), scaled with the rail, as in \`steady\`. The charge that the two board capacitors gained over the window comes from the output ripple, because the window does not end at the phase of the dither at which it began, and \`iq_ua\` leaves it out as \`steady\` does."; \
 	} >doc/runs/budget.md
 
 # ----------------------------------------------------------------------------

@@ -7,6 +7,8 @@
 .include ../build/netlist/power_unit_lift.spice
 .include ../build/netlist/array_bias.spice
 .include ../build/netlist/aux_ldo.spice
+.include ../build/netlist/aux_boost.spice
+.include ../build/netlist/gate_limit.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/release_clamp.spice

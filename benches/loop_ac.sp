@@ -32,7 +32,9 @@ vtail_clamp tail_clamp 0 0.5
 
 * auxiliary LDO with its bias, comparator load and the array at a fixed code
 xbias vin vss tail_aux tail_rep casc tail_clamp bias
-xaux vref fb vout vsense vtap tail_aux casc assist_en vin vss aux_ldo
+xaux vref fb vout vsense vtap tail_aux casc assist_en vin vss aux_gate aux_ldo
+xboost vref fb tail_aux assist_en vin vss aux_boost
+xlimit aux_gate vref assist_en vin vss gate_limit
 xcomp clk vsense vtap more vin vss comparator
 xbias_array vref vrep vrep vgon tail_rep vin vss array_bias
 xarray therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8

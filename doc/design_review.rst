@@ -525,3 +525,129 @@ The review also found no case where ``lift`` fires in test mode or with
 ``en`` low, and none where it and the release clamp act together. The
 clamp costs 3.2 uA from VIN at tt (5.6 uA at ff_hot) and 0.5 uA from VREF,
 more than the 1 uA that the plan assumed.
+
+7. Review of the model, flow and wake landing
+=============================================
+
+The landing that completed the specification was run from a clean clone
+and then through mode changes and band-edge cases with its extraction.
+The cases below were faults outside the rows, or figures that did not
+measure what they claimed. Figures of the fixes come from the CI run that
+the README names, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ``steady`` at tt: the window of the mean, ripple, efficiency and
+       quiescent figures opened at 45 us, on the dip to 1.1932 V that
+       followed the 40 us reference ramp, so the 10.89 mV of ripple was
+       partly the start-up.
+     - minor
+     - ``steady`` runs on the 10 us reference ramp of the other settled
+       benches and judges 30 to 60 us, 20 us after the output has settled.
+       Start-up on the 40 us ramp stays with ``startup`` and ``power_up``.
+     - ``steady`` (rows ``mean_output``, ``ripple``, ``efficiency``,
+       ``quiescent``).
+   * - M2
+     - The whole-circuit duty-cycle benches never ran at the crossings of
+       the ranges.
+     - minor
+     - ``wake``, ``entry`` and ``full_wake`` join ``make crossings``, one
+       run a crossing, with the new sink's block bench.
+     - ``make crossings`` (``doc/runs/crossings.md``).
+   * - M3
+     - ``steady`` at tt read 46.97 uA against the 50 uA row, with 3.51 uA
+       more from VREF, before any detector of the duty-cycle work was
+       added. ``array_bias`` drew 10.98 uA against 6 uA planned.
+     - serious
+     - ``array_bias``'s OTA runs on 2 uA with a wide weak-inversion pair
+       (note on the array_bias tail current), and the undershoot clamp's
+       tail and divider draw less. With the sink, the boost and the limit
+       added, the figures are those of the ``quiescent`` row and
+       ``make budget``.
+     - ``steady`` (row ``quiescent``), ``make budget``
+       (``doc/runs/budget.md``).
+   * - M4
+     - The model's wake from sleep fell 40.07 mV where the transistors
+       fell 49.97 mV at tt, and its ripple was 3.60 mV where they showed
+       5 to 11 mV, so the model's duty-cycle records were optimistic.
+     - minor
+     - ``make model-runs`` records the model against the transistors on
+       the wake and the ripple at each corner, with a 5 mV design target
+       on the wake, and the model carries the faster count-down and the
+       output sink.
+     - ``make model-runs`` (``doc/runs/model.md``).
+
+8. Review of the plan beyond the specification
+==============================================
+
+The plan of the duty cycle, the hold band and the drawn array was given,
+with the requirements, to one reviewer with no part in it, to break it by
+reading and hand calculation. The findings of the duty cycle's part are
+below, with the runs that now cover them. P4 (the drawn array's simulation
+time), P5 (the hold band's thresholds) and P7 (``band`` at power-up)
+belong to the hold band and the drawn array, which are not built yet, and
+``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Sleep entry from 10 mA at tt, code 36: a sink alone pulls VOUT
+       through the release clamp's release level, ``allow`` rises with
+       some 35 units on, and the clamp cycles until the code has counted
+       down at one unit a clock, about 36 us outside 1.2 V +/- 3 %.
+     - serious
+     - The controller samples ``allow`` on the falling clock edge and,
+       while it is low, loads (code - 1) >> 1 at each rising edge, so 36
+       falls to 0 in five clocks and 12 in three. The output sink acts
+       only at code 0. A release from 10 to 5 mA is cut once, 36 to 17,
+       because the next falling-edge sample finds the array already short
+       of the load.
+     - ``entry`` (project row ``entry_settle``), ``release`` (project row
+       ``release_settle``), the logic bench's count-down cases, partial
+       releases of ``make transitions``.
+   * - P2
+     - Entry from 3.4 mA, then a wake back to 3.4 mA 15 us later at
+       ss_cold: the OTA's gain turns VOUT held 5 to 13 mV above its sleep
+       level into 0.15 to 0.35 V of pass gate beyond its rest, which
+       drains at about 1.2 mV/us, so the wake falls as one from a pass
+       device fully off.
+     - serious
+     - ``gate_limit`` holds the pass gate near a replica of its sleep
+       rest while ``assist_en`` is high, through a new port ``gate`` of
+       ``aux_ldo``.
+     - ``entry`` (project row ``short_wake``), wakes after gaps of 5 to
+       50 us in ``make transitions``.
+   * - P3
+     - Wake from 10 uA to 10 mA at ff_hot: the undershoot clamp trips
+       18.5 mV below VREF from a sleep level 13 mV above it, so ``lift``
+       rises about 105 ns after the edge, when VOUT has fallen 55 mV.
+     - serious
+     - ``aux_boost``: an error-driven adaptive bias of the auxiliary OTA,
+       which adds tail current once VOUT is a few millivolts below VREF
+       and dies with the error.
+     - ``full_wake`` (project row ``full_wake``), ``wake`` (row
+       ``wake_undershoot``), wakes to 1 and 1.7 mA and the ``en`` restart
+       in ``make transitions``, ``loop_ac``.
+   * - P6
+     - Test mode into 350 Ohm: code 14 already gives 1.26 V, so a sink
+       above +26 mV would flatten the remaining steps; a detector like the
+       clamps' would take the quiescent current past 50 uA.
+     - minor
+     - The sink is gated by ``assist_en``, low in test mode, and its
+       comparator needs no divider and draws 0.40 uA at tt from VIN.
+     - ``test_mode``, ``make budget``.

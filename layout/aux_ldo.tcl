@@ -526,7 +526,7 @@ foreach net $upper {
     incr k
 }
 
-set ports {vref fb vout vsense vtap tail casc assist_en vin vss}
+set ports {vref fb vout vsense vtap tail casc assist_en vin vss pass_gate}
 dict for {key extent} $span {
     lassign $key channel net
     lassign $extent x0 x1
@@ -540,15 +540,18 @@ dict for {key extent} $span {
 # Ports and probed nets
 # ----------------------------------------------------------------------------
 
+# the pass gate leaves the cell as port gate
+set port_names {pass_gate gate}
 set index 1
 foreach net $ports {
     set channel [expr {[dict exists $span "lower $net"] ? "lower" : "upper"}]
     set y [dict get $tracks $channel $net]
-    tag $net metal2 -60 [expr {$y - 32}] 140 [expr {$y + 32}]
+    set name [expr {[dict exists $port_names $net] ? [dict get $port_names $net] : $net}]
+    tag $name metal2 -60 [expr {$y - 32}] 140 [expr {$y + 32}]
     port make $index
     incr index
 }
-foreach net {mirror pass_gate sense_drain} {
+foreach net {mirror sense_drain} {
     set y [dict get $tracks lower $net]
     set x [lindex [dict get $span "lower $net"] 0]
     tag $net metal2 $x [expr {$y - 32}] [expr {$x + 60}] [expr {$y + 32}]

@@ -15,6 +15,15 @@ module gyre_model #(
   parameter real LAG_R       = 62e3,     // Ohm, lag branch as seen at the gate
   parameter real LAG_C       = 40e-12,   // F, lag branch as seen at the gate
 
+  // OTA boost, extra tail against vref less vout, and the pass gate limit
+  parameter real BOOST_ONSET     = 9.7e-3,   // V, where the extra tail's line starts
+  parameter real BOOST_GAIN      = 7.7e-3,   // A/V
+  parameter real BOOST_MAX       = 164e-6,   // A
+  parameter real BOOST_EXP       = 0.76,     // OTA gm grows as the tail to this power
+  parameter real BOOST_ON_DELAY  = 58e-9,    // s
+  parameter real BOOST_OFF_DELAY = 19e-9,    // s
+  parameter real VSG_FLOOR       = 0.23,     // V, limit draws the whole tail here
+
   // pass device, i = PASS_IS * ln(1 + exp((vsg - PASS_VT) / PASS_SLOPE)) ** 2
   parameter real PASS_IS     = 4.09e-3,
   parameter real PASS_VT     = 0.791,
@@ -121,6 +130,11 @@ module gyre_model #(
   logic over      = 1'b0;
   real  over_wait = 0.0;
 
+  // OTA boost detector, likewise
+  logic boosting   = 1'b0;
+  real  boost_wait = 0.0;
+  real  extra      = 0.0;
+
   initial begin
     vout   = 0.0;
     allow  = 1'b1;
@@ -175,12 +189,28 @@ module gyre_model #(
   localparam real DT = STEP_NS * 1e-9;
 
   always #(STEP_NS) begin : analog_step
-    real i_lag, i_ro, i_cout, g_units, g_load, drive_units;
+    real i_lag, i_ro, i_cout, g_units, g_load, drive_units, tail, gm;
     int  units_next;
 
-    // OTA into the pass gate: sinking raises VSG, the tail sets the slew
+    // OTA boost: the detector turns on and off after its delays, and its
+    // extra tail then follows the error at once, through a switch on the
+    // assist
+    begin : boost
+      logic above;
+      above = vref - vout > BOOST_ONSET;
+      boost_wait = (above == boosting) ? 0.0 : boost_wait + DT;
+      if (boost_wait > (above ? BOOST_ON_DELAY : BOOST_OFF_DELAY) - 0.5 * DT) boosting = above;
+      extra = (boosting && assist_en) ? BOOST_GAIN * (vref - vout - BOOST_ONSET) : 0.0;
+      if (extra < 0.0)       extra = 0.0;
+      if (extra > BOOST_MAX) extra = BOOST_MAX;
+    end
+
+    // OTA into the pass gate: sinking raises VSG, the tail sets the slew,
+    // and the boost's extra tail raises both the slew and the gm
     if (assist_en) begin
-      i_ota = OTA_TAIL * $tanh(OTA_GM * (vref - vout - OTA_OFFSET) / OTA_TAIL);
+      tail  = OTA_TAIL + extra;
+      gm    = OTA_GM * $pow(tail / OTA_TAIL, BOOST_EXP);
+      i_ota = tail * $tanh(gm * (vref - vout - OTA_OFFSET) / tail);
       i_ro  = (vsg - VSG_REST) / OTA_RO;
       i_lag = (vsg - VSG_REST - lag) / LAG_R;
       vsg  += DT * (i_ota - i_ro - i_lag) / GATE_C;
@@ -193,6 +223,11 @@ module gyre_model #(
     end
     if (vsg > VSG_MAX) vsg = VSG_MAX;
     if (vsg < 0.0)     vsg = 0.0;
+
+    // The gate limit is a floor on VSG rather than a current, because its
+    // conductance near the floor, a few mS on about 1 pF, is far too stiff
+    // for the 1 ns step.
+    if (assist_en && vsg < VSG_FLOOR) vsg = VSG_FLOOR;
     i_pass = pass_current(vsg);
 
     // release clamp with its hysteresis, active in normal mode only

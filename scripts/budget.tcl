@@ -25,6 +25,8 @@ namespace eval budget {
         {{`output_discharge` (`xdischarge`), from VOUT}                    discharge_vout_ua}
         {{`output_sink` (`xsink`), from VIN}                               sink_ua}
         {{`output_sink` (`xsink`), from VOUT}                              sink_vout_ua}
+        {{`aux_boost` (`xboost`), from VIN}                                boost_ua}
+        {{`gate_limit` (`xlimit`), from VIN}                               limit_ua}
         {{Sum of the blocks}                                               sum_ua}
         {{`gyre_ctrl` (`xctrl`), from the flow bench's power}              controller_ua}
         {{Board capacitors, charge gained over the window, left out}       capacitors_ua}

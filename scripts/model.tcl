@@ -7,6 +7,8 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+source [file join $model::root scripts figures.tcl]
+
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
@@ -335,6 +337,171 @@ proc model::clamp_levels {path fall_time} {
     return [list $trip $release [expr {$lifted - $crossed}]]
 }
 
+# ----------------------------------------------------------------------------
+# Output sink
+# ----------------------------------------------------------------------------
+
+# Trip and stop levels, current and delays of the output sink, from rows of
+# VOUT less VREF (error), the switch drive over VIN (decision) and the
+# current drawn from VOUT (current). Before rise_time the slow triangle gives
+# the levels at the crossings of the drive through half the rail, and the
+# current at its top. The fast rise from rise_time gives the delay from the
+# trip level to the drive at half the rail, and the fall from fall_time that
+# from the stop level. Returns {trip stop current on_delay off_delay} in V,
+# V, A, s and s.
+proc model::sink_levels {path rise_time fall_time} {
+    set data      [read_data $path 10]
+    set times     [column $data time]
+    set errors    [column $data error]
+    set decisions [column $data decision]
+    set currents  [column $data current]
+    set start     [lindex $times 0]
+    if {$fall_time <= $rise_time || $fall_time >= [lindex $times end]} {
+        error "fall at $fall_time s outside the rise and the end of $path"
+    }
+    if {[lindex $decisions 0] >= 0.5} {error "sink on at the start of $path"}
+    if {[interpolate $times $decisions $rise_time] >= 0.5} {
+        error "sink not off before the rise in $path"
+    }
+
+    # levels and current on the triangle
+    set on [crossing $times $decisions 0.5 1 $start]
+    if {$on eq "" || $on >= $rise_time} {error "sink never turned on on the ramp in $path"}
+    set off [crossing $times $decisions 0.5 -1 $on]
+    if {$off eq "" || $off >= $rise_time} {error "sink never turned off on the ramp in $path"}
+    set trip [interpolate $times $errors $on]
+    set stop [interpolate $times $errors $off]
+    if {$stop <= 0 || $stop > $trip} {
+        error "trip at [format %.4g $trip] V and stop at [format %.4g $stop] V of VREF in $path"
+    }
+    set top ""
+    foreach time $times value $errors current $currents {
+        if {$time >= $rise_time} break
+        if {$top eq "" || $value > $top} {
+            set top $value
+            set top_current $current
+        }
+    }
+    if {$top_current <= 0} {error "sink current of [format %.4g $top_current] A at the top in $path"}
+
+    # delays on the rise and on the fall
+    set crossed [crossing $times $errors $trip 1 $rise_time]
+    set turned  [crossing $times $decisions 0.5 1 $rise_time]
+    if {$crossed eq "" || $turned eq "" || $turned >= $fall_time} {error "no trip on the rise in $path"}
+    if {$turned < $crossed} {error "sink on below the trip level on the rise in $path"}
+    set dropped [crossing $times $errors $stop -1 $fall_time]
+    set released [crossing $times $decisions 0.5 -1 $fall_time]
+    if {$dropped eq "" || $released eq ""} {error "no stop on the fall in $path"}
+    if {$released < $dropped} {error "sink off above the stop level on the fall in $path"}
+    return [list $trip $stop $top_current [expr {$turned - $crossed}] [expr {$released - $dropped}]]
+}
+
+# ----------------------------------------------------------------------------
+# Auxiliary OTA boost and pass gate limit
+# ----------------------------------------------------------------------------
+
+# Extra tail of the boost against VREF less VOUT, as a line clipped at zero
+# and at its largest value: the largest extra of the sweep, and the line
+# through the points from 10 to 60 % of it. Returns {onset gain largest} in
+# V, A/V and A.
+proc model::boost_law {errors extras} {
+    if {[llength $errors] != [llength $extras]} {error "boost sweep columns differ in length"}
+    set largest [tcl::mathfunc::max {*}$extras]
+    if {$largest <= 0} {error "the boost never draws current"}
+    set xs {}
+    set ys {}
+    foreach error $errors extra $extras {
+        if {$error <= 0 && $extra >= 0.1 * $largest} {
+            error "the boost draws [format %.3g $extra] A at an error of [format %.3g $error] V"
+        }
+        if {$extra >= 0.1 * $largest && $extra <= 0.6 * $largest} {
+            lappend xs $error
+            lappend ys $extra
+        }
+    }
+    if {[llength $xs] < 3} {error "too few points on the boost's rise"}
+    lassign [linear_fit $xs $ys] gain intercept
+    if {$gain <= 0} {error "the boost falls as the error grows"}
+    return [list [expr {-$intercept / $gain}] $gain $largest]
+}
+
+# Exponent of the OTA's transconductance on its tail. The OTA's current is
+# taken as I_t tanh(gm (I_t / I_0)^p e / I_t), with I_t = I_0 + extra. gm is
+# the slope of the current without the boost within 5 mV of zero, and p the
+# value from 0 to 1.5 that best fits the current with the boost wherever the
+# boost draws 5 % of its largest current or more.
+proc model::boost_exponent {errors with_boost without_boost extras tail} {
+    set xs {}
+    set ys {}
+    foreach error $errors current $without_boost {
+        if {abs($error) <= 5e-3} {
+            lappend xs $error
+            lappend ys $current
+        }
+    }
+    lassign [linear_fit $xs $ys] gm
+    if {$gm <= 0} {error "OTA current falls as the error grows"}
+    set largest [tcl::mathfunc::max {*}$extras]
+    set best ""
+    for {set step 0} {$step <= 150} {incr step} {
+        set exponent [expr {$step / 100.0}]
+        set sum 0.0
+        set count 0
+        foreach error $errors current $with_boost extra $extras {
+            if {$extra < 0.05 * $largest} continue
+            set total [expr {$tail + $extra}]
+            set law [expr {$total * tanh($gm * ($total / $tail) ** $exponent * $error / $total)}]
+            set sum [expr {$sum + ($law - $current) ** 2}]
+            incr count
+        }
+        if {!$count} {error "no point with the boost on"}
+        if {$best eq "" || $sum < [lindex $best 0]} {set best [list $sum $exponent]}
+    }
+    return [lindex $best 1]
+}
+
+# Delays of the boost from rows of error and extra tail through one step of
+# the error up and back, against level, the extra tail of the DC law at the
+# step's error. The boost can oscillate while the error is held, so the delay
+# on is taken to the first time the extra reaches half the level, and the
+# delay off to the last time it is above half the level, or none if that
+# comes before the error falls. Both are counted from the error's edges at
+# their midpoints. Returns {on off} in s.
+proc model::boost_delays {times errors extras level} {
+    if {$level <= 0} {error "no extra tail at the step's error"}
+    set low [lindex $errors 0]
+    set high [tcl::mathfunc::max {*}$errors]
+    if {$high - $low < 1e-3} {error "no step of the error"}
+    set middle [expr {0.5 * ($low + $high)}]
+    set rise [crossing $times $errors $middle 1 [lindex $times 0]]
+    set fall [crossing $times $errors $middle -1 $rise]
+    if {$fall eq ""} {error "the error never steps back"}
+    set half [expr {0.5 * $level}]
+    if {[interpolate $times $extras $rise] >= $half} {error "extra tail already on before the step"}
+    set on [crossing $times $extras $half 1 $rise]
+    if {$on eq "" || $on > $fall} {error "extra tail never rose during the step"}
+    set last ""
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        if {[lindex $extras $index] >= $half} {set last $index}
+    }
+    if {$last == [llength $times] - 1} {error "extra tail never fell after the step"}
+    set above [lindex $extras $last]
+    set below [lindex $extras $last+1]
+    set start [lindex $times $last]
+    set off [expr {$start + ([lindex $times $last+1] - $start) * ($above - $half) / ($above - $below)}]
+    return [list [expr {$on - $rise}] [expr {max(0.0, $off - $fall)}]]
+}
+
+# Floor on the pass VSG that the gate limit sets: the gate at which the
+# limit draws the OTA's whole tail, below VIN. The OTA can pull the gate no
+# higher, so the model holds VSG at or above it.
+proc model::limit_floor {gates supplies currents tail} {
+    if {[lindex $currents 0] >= $tail} {error "the limit draws the tail at the lowest gate"}
+    set level [crossing $gates $currents $tail 1 [lindex $gates 0]]
+    if {$level eq ""} {error "the limit never draws the tail"}
+    return [expr {[interpolate $gates $supplies $level] - $level}]
+}
+
 # Units of the array netlist that are power_unit_lift cells, whose lift port
 # must be on lift. The model turns them on from the bottom of the code, so
 # they must be its lowest units.
@@ -399,31 +566,6 @@ proc model::complete {deck target header netlist {extra ""}} {
     close $out
 }
 
-# aux_ldo with its pass gate brought out, for the open-loop decks
-proc model::probe_cell {netlist} {
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
-    set inside 0
-    set cell {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.subckt aux_ldo\s} $line]} {
-            set inside 1
-            regsub {^\.subckt aux_ldo} $line {.subckt aux_ldo_probe} line
-            set line "$line pass_gate"
-        }
-        if {$inside} {
-            if {[regexp {^\+} $line] && [llength $cell] == 1} {
-                error "aux_ldo ports run over two lines"
-            }
-            lappend cell $line
-            if {[regexp -nocase {^\.ends} $line]} break
-        }
-    }
-    if {!$inside} {error "no aux_ldo in $netlist"}
-    return [join $cell \n]
-}
-
 proc model::spice {deck folder log} {
     set status [catch {exec ngspice -b $deck >& $log} message]
     set handle [open $log r]
@@ -443,14 +585,8 @@ proc model::spice {deck folder log} {
 proc model::characterise {folder header netlist} {
     variable root
     set decks [file join $root benches model]
-    set probe [file join $folder aux_ldo_probe.spice]
-    set handle [open $probe w]
-    puts $handle [probe_cell $netlist]
-    close $handle
-
-    foreach name {aux_open aux_limit array_step comparator_offset undershoot_clamp} {
-        complete [file join $decks $name.sp] [file join $folder $name.sp] $header $netlist \
-            [expr {[string match aux_* $name] ? ".include $probe" : ""}]
+    foreach name {aux_open aux_limit aux_boost gate_limit array_step comparator_offset undershoot_clamp output_sink} {
+        complete [file join $decks $name.sp] [file join $folder $name.sp] $header $netlist
         spice $name.sp $folder $name.log
     }
 
@@ -494,6 +630,24 @@ proc model::characterise {folder header netlist} {
                        [interpolate $frequency [column $gate sense_im] 1e6] 1e6]
     set gm_pass [inversion_gm $pass_is $vt $slope $vsg0]
 
+    # boost and gate limit
+    set with_boost [read_data boost_on.dat 10]
+    set without_boost [read_data boost_off.dat 10]
+    set boost_errors [column $with_boost error]
+    if {$boost_errors ne [column $without_boost error]} {error "boost sweeps differ"}
+    set extras [column $with_boost extra]
+    lassign [boost_law $boost_errors $extras] boost_onset boost_gain boost_max
+    set boost_exp [boost_exponent $boost_errors [column $with_boost ota] [column $without_boost ota] \
+                       $extras $tail]
+    set boost_step [read_data boost_step.dat 100]
+    set step_error [tcl::mathfunc::max {*}[column $boost_step error]]
+    set step_level [expr {min($boost_max, $boost_gain * ($step_error - $boost_onset))}]
+    lassign [boost_delays [column $boost_step time] [column $boost_step error] \
+                 [column $boost_step extra] $step_level] boost_on boost_off
+    set gate_limit [read_data gate_limit.dat 10]
+    set vsg_floor [limit_floor [column $gate_limit v-sweep] [column $gate_limit supply] \
+                       [column $gate_limit current] $tail]
+
     set limit [read_data limit.dat 1]
     set vsg_max [lindex [column $limit vsg_v] 0]
     set pass_limit [lindex [column $limit limit_a] 0]
@@ -527,14 +681,21 @@ proc model::characterise {folder header netlist} {
     lassign [clamp_levels undershoot_clamp.dat 270e-6] lift_trip lift_release lift_delay
     set lift_units [lifted_units [file join $root spice power_array.spice]]
 
+    # output sink, the deck's fast rise at 130 us and its fall at 132 us
+    lassign [sink_levels output_sink.dat 130e-6 132e-6] sink_trip sink_stop sink_i sink_on sink_off
+
     return [dict create \
         OTA_GM $gm OTA_RO $ro OTA_TAIL $tail OTA_OFFSET 0.0 VSG_REST $rest \
         GATE_C $gate_c LAG_R $lag_r LAG_C $lag_c \
+        BOOST_ONSET $boost_onset BOOST_GAIN $boost_gain BOOST_MAX $boost_max BOOST_EXP $boost_exp \
+        BOOST_ON_DELAY $boost_on BOOST_OFF_DELAY $boost_off VSG_FLOOR $vsg_floor \
         PASS_IS $pass_is PASS_VT $vt PASS_SLOPE $slope PASS_LIMIT $pass_limit VSG_MAX $vsg_max \
         SENSE_R $sense_r SENSE_V0 $sense_v0 SENSE_TAU $sense_tau \
         TAP_RATIO $tap_ratio TAP_TAU $tap_tau COMP_OFFSET $offset \
         UNIT_I $unit_i UNIT_R $unit_r UNIT_VSD $unit_vsd ARRAY_KICK $array_kick KICK_TAU $kick_tau \
         LIFT_TRIP $lift_trip LIFT_RELEASE $lift_release LIFT_DELAY $lift_delay LIFT_UNITS $lift_units \
+        SINK_TRIP $sink_trip SINK_STOP $sink_stop SINK_I $sink_i \
+        SINK_ON_DELAY $sink_on SINK_OFF_DELAY $sink_off \
         _gm_pass $gm_pass _a0 $a0 _vtap $vtap0]
 }
 
@@ -557,9 +718,9 @@ proc model::write_parameters {parameters path} {
 # Model runs
 # ----------------------------------------------------------------------------
 
-# Compiles and runs the testbench with the parameters in folder. Returns the
-# data file.
-proc model::run_model {folder sequence vdd stop_us every_ns {name ""}} {
+# Compiles and runs the testbench with the parameters in folder, with extra
+# plusargs. Returns the data file.
+proc model::run_model {folder sequence vdd stop_us every_ns {name ""} {extra {}}} {
     variable root
     if {$name eq ""} {set name model_$sequence}
     set image [file join $folder gyre_model_tb.vvp]
@@ -569,7 +730,7 @@ proc model::run_model {folder sequence vdd stop_us every_ns {name ""}} {
     set data [file join $folder $name.dat]
     file delete $data
     exec vvp -n $image +record=$sequence +data=$data +vdd=$vdd +stop_us=$stop_us \
-        +every_ns=$every_ns >[file join $folder $name.log] 2>@1
+        +every_ns=$every_ns {*}$extra >[file join $folder $name.log] 2>@1
     if {![file exists $data]} {error "model run $sequence wrote no data"}
     return $data
 }
@@ -829,7 +990,7 @@ Written by \`make model-runs\` on [clock format [clock seconds] -format %Y-%m-%d
 
 ## 1. Model
 
-The model integrates the regulator's equations at a fixed 1 ns step around the controller \`rtl/gyre_ctrl.sv\` itself. The OTA drives the pass gate with I_tail tanh(gm (VREF - VOUT) / I_tail) against its output resistance, the gate capacitance and the lag branch. The pass current follows I_s ln(1 + exp((VSG - V_t) / S))^2 up to the current limit. Each array unit is a current source with its output resistance, less the on-level kick of units that turn on. The undershoot clamp compares VOUT less VREF with its trip and release levels and raises \`lift\` after its delay while \`assist_en\` is high and the code is 0. \`lift\` turns the lowest LIFT_UNITS units of the array on together with the code's units. The sense voltage and the tap each pass a first-order filter, and the comparator decides at the falling clock edge with its offset. The output node carries 10 nF with 20 mOhm in series. The table below gives the parameters of this run in SI units (A, V, Ohm, F, s), characterised at tt by the model bench from the block decks in \`benches/model/\`. The release clamp trip (1.05 and 1.04 of VREF) and the discharge resistance are design values, not characterised. The undershoot clamp's levels (LIFT_TRIP and LIFT_RELEASE, VOUT less VREF) and its delay on a fall of 0.34 mV/ns (LIFT_DELAY) come from \`benches/model/undershoot_clamp.sp\`, and LIFT_UNITS is counted in \`spice/power_array.spice\`.
+The model integrates the regulator's equations at a fixed 1 ns step around the controller \`rtl/gyre_ctrl.sv\` itself, so the controller's own rules, the faster count-down while the release clamp holds included, act in every record. The OTA drives the pass gate with I_t tanh(gm (I_t / I_tail)^p (VREF - VOUT) / I_t) against its output resistance, the gate capacitance and the lag branch, where I_t is its tail, OTA_TAIL, plus the boost's extra tail. The boost turns on BOOST_ON_DELAY after VREF - VOUT exceeds BOOST_ONSET and off BOOST_OFF_DELAY after it falls below, and while on draws BOOST_GAIN (VREF - VOUT - BOOST_ONSET), at most BOOST_MAX. The gate limit holds VSG at or above VSG_FLOOR while \`assist_en\` is high. The pass current follows I_s ln(1 + exp((VSG - V_t) / S))^2 up to the current limit. Each array unit is a current source with its output resistance, less the on-level kick of units that turn on. The undershoot clamp compares VOUT less VREF with its trip and release levels and raises \`lift\` after its delay while \`assist_en\` is high and the code is 0. \`lift\` turns the lowest LIFT_UNITS units of the array on together with the code's units. The output sink's comparator turns on SINK_ON_DELAY after VOUT less VREF exceeds SINK_TRIP and off SINK_OFF_DELAY after it falls below SINK_STOP, and while \`assist_en\` is high and the code is 0 the sink draws SINK_I, which the switch sets from VIN. The sense voltage and the tap each pass a first-order filter, and the comparator decides at the falling clock edge with its offset. The output node carries 10 nF with 20 mOhm in series. The table below gives the parameters of this run in SI units (A, V, Ohm, F, s), characterised at tt by the model bench from the block decks in \`benches/model/\`. The release clamp trip (1.05 and 1.04 of VREF) and the discharge resistance are design values, not characterised. The undershoot clamp's levels (LIFT_TRIP and LIFT_RELEASE, VOUT less VREF) and its delay on a fall of 0.34 mV/ns (LIFT_DELAY) come from \`benches/model/undershoot_clamp.sp\`, and LIFT_UNITS is counted in \`spice/power_array.spice\`. The sink's levels, current and delays (a rise of 0.34 mV/ns and a fall of 40 mV/us) come from \`benches/model/output_sink.sp\`. The boost's line is fitted from 10 to 60 % of its largest extra tail over a sweep of the error up to 60 mV, p from the OTA's current with the boost over the same sweep, and its delays from a 20 mV step of the error to half the extra tail (\`benches/model/aux_boost.sp\`). VSG_FLOOR is VIN less the gate at which the limit draws OTA_TAIL (\`benches/model/gate_limit.sp\`).
 
 | Parameter | Value |
 |---|---|
@@ -857,7 +1018,7 @@ The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns 
 | \`lift\` high | %.2f us |
 | \`lift\` pulses | %d |
 
-%sThe model's array takes the on-level kick only of units turned on beside units already on, so the units that \`lift\` turns on from sleep take none. The transistor figure of the \`wake\` bench is in the datasheet." $wake_mv $wake_peak_mv $lift_us $lift_rises $pulsing]
+%sThe model's array takes the on-level kick only of units turned on beside units already on, so the units that \`lift\` turns on from sleep take none. The model's wake through the \`wake\` bench's own sequence is compared with the transistors in section 7." $wake_mv $wake_peak_mv $lift_us $lift_rises $pulsing]
     puts $handle "
 ## 4. Supply sequence
 
@@ -882,7 +1043,7 @@ VOUT at 3.4 mA and 1.8 V is sampled every 50 ns for 819 us after 200 us, Hann wi
         puts $handle [format "| %.1f | %.3f |" [expr {1e-3 * [lindex $tone 0]}] [expr {1e3 * [lindex $tone 1]}]]
     }
     puts $handle "
-The model settles into a dither whose fundamental is the largest tone above. The transistor circuit dithers over three codes at tt and ff_hot (10.77 mV of ripple at tt in the \`steady\` bench of the clean-clone CI run, aux_ldo and bias extracted), because a unit that turns on kicks \`vgon\` and the sense settles late. The model's first-order kick does not reproduce that dither, so its ripple is lower and does not stand in for the \`ripple\` row."
+The model settles into a dither whose fundamental is the largest tone above. The transistor circuit can dither over three codes, because a unit that turns on kicks \`vgon\` and the sense settles late. The model's first-order kick does not always reproduce that dither, so its ripple does not stand in for the \`ripple\` row. Section 7 compares the two at three corners."
     close $handle
 }
 
@@ -960,21 +1121,170 @@ proc model::bench {} {
     set model_mv [expr {1e3 * [undershoot [column $data time] [column $data vout] 55e-6 70e-6]}]
 
     puts "transistor undershoot [format %.3f $circuit_mv] mV (load_step.sp in this folder)"
-    figure undershoot_error_mv      [expr {abs($model_mv - $circuit_mv)}]
-    figure model_undershoot_mv      $model_mv
-    figure model_ota_gm_us          [expr {1e6 * [dict get $parameters OTA_GM]}]
-    figure model_ota_gain           [dict get $parameters _a0]
-    figure model_gate_c_pf          [expr {1e12 * [dict get $parameters GATE_C]}]
-    figure model_pass_gm_ms         [expr {1e3 * [dict get $parameters _gm_pass]}]
-    figure model_pass_limit_ma      [expr {1e3 * [dict get $parameters PASS_LIMIT]}]
-    figure model_tail_ua            [expr {1e6 * [dict get $parameters OTA_TAIL]}]
-    figure model_unit_ua            [expr {1e6 * [dict get $parameters UNIT_I]}]
-    figure model_unit_r_kohm        [expr {1e-3 * [dict get $parameters UNIT_R]}]
+    figure undershoot_error_mv        [expr {abs($model_mv - $circuit_mv)}]
+    figure model_undershoot_mv        $model_mv
+    figure model_ota_gm_us            [expr {1e6 * [dict get $parameters OTA_GM]}]
+    figure model_ota_gain             [dict get $parameters _a0]
+    figure model_gate_c_pf            [expr {1e12 * [dict get $parameters GATE_C]}]
+    figure model_pass_gm_ms           [expr {1e3 * [dict get $parameters _gm_pass]}]
+    figure model_pass_limit_ma        [expr {1e3 * [dict get $parameters PASS_LIMIT]}]
+    figure model_tail_ua              [expr {1e6 * [dict get $parameters OTA_TAIL]}]
+    figure model_unit_ua              [expr {1e6 * [dict get $parameters UNIT_I]}]
+    figure model_unit_r_kohm          [expr {1e-3 * [dict get $parameters UNIT_R]}]
     figure model_comparator_offset_mv [expr {1e3 * [dict get $parameters COMP_OFFSET]}]
-    figure model_lift_trip_mv       [expr {1e3 * [dict get $parameters LIFT_TRIP]}]
-    figure model_lift_release_mv    [expr {1e3 * [dict get $parameters LIFT_RELEASE]}]
-    figure model_lift_delay_ns      [expr {1e9 * [dict get $parameters LIFT_DELAY]}]
-    figure model_lift_units         [dict get $parameters LIFT_UNITS]
+    figure model_lift_trip_mv         [expr {1e3 * [dict get $parameters LIFT_TRIP]}]
+    figure model_lift_release_mv      [expr {1e3 * [dict get $parameters LIFT_RELEASE]}]
+    figure model_lift_delay_ns        [expr {1e9 * [dict get $parameters LIFT_DELAY]}]
+    figure model_lift_units           [dict get $parameters LIFT_UNITS]
+    figure model_boost_onset_mv       [expr {1e3 * [dict get $parameters BOOST_ONSET]}]
+    figure model_boost_max_ua         [expr {1e6 * [dict get $parameters BOOST_MAX]}]
+    figure model_boost_exponent       [dict get $parameters BOOST_EXP]
+    figure model_boost_on_delay_ns    [expr {1e9 * [dict get $parameters BOOST_ON_DELAY]}]
+    figure model_vsg_floor_mv         [expr {1e3 * [dict get $parameters VSG_FLOOR]}]
+    figure model_sink_trip_mv         [expr {1e3 * [dict get $parameters SINK_TRIP]}]
+    figure model_sink_stop_mv         [expr {1e3 * [dict get $parameters SINK_STOP]}]
+    figure model_sink_ua              [expr {1e6 * [dict get $parameters SINK_I]}]
+    figure model_sink_on_delay_ns     [expr {1e9 * [dict get $parameters SINK_ON_DELAY]}]
+    figure model_sink_off_delay_ns    [expr {1e9 * [dict get $parameters SINK_OFF_DELAY]}]
+}
+
+# ----------------------------------------------------------------------------
+# Agreement with the transistors
+# ----------------------------------------------------------------------------
+
+variable model::corners {tt ss_cold ff_hot}
+
+# Rail of a corner header written by signoff, from its ".param vdd=" line.
+proc model::corner_vdd {path} {
+    if {![file readable $path]} {error "no corner header $path"}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -inline -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $text]
+    if {[llength $found] != 2} {error "no single vdd in $path"}
+    set vdd [lindex $found 1]
+    if {![string is double -strict $vdd] || $vdd <= 0} {error "unreadable vdd '$vdd' in $path"}
+    return [expr {double($vdd)}]
+}
+
+# One figure printed as "name = number" in the log of a run.
+proc model::printed {path name} {
+    set found [figures::parse [figures::text $path] [list $name] $path]
+    if {![dict exists $found $name]} {error "$name not printed in $path"}
+    return [dict get $found $name]
+}
+
+# Peak-to-peak value over [from, to]
+proc model::peak_to_peak {times values from to} {
+    lassign [lindex [windows $times $values [list [list $from $to]]] 0] low high
+    return [expr {$high - $low}]
+}
+
+# The model with the parameters in folder through the wake and steady
+# benches' sequences at vdd: 10 us reference ramp, sleep at 30 us and wake
+# at 130 us read from 125 to 150 us, and the 3.4 mA ripple from 30 to 60 us.
+# Returns {undershoot ripple lowest highest}: mV, mV and the range of the
+# array code over the ripple's window.
+proc model::bench_figures {folder vdd} {
+    set data [read_data [run_model $folder wake $vdd 150 2 bench_wake \
+                             {+ramp_us=10 +sleep_us=30 +wake_us=130}] 1000]
+    set wake_mv [expr {1e3 * [undershoot [column $data time] [column $data vout] 130e-6 150e-6]}]
+    set data [read_data [run_model $folder steady $vdd 60 2 bench_steady {+ramp_us=10}] 1000]
+    set times [column $data time]
+    set ripple_mv [expr {1e3 * [peak_to_peak $times [column $data vout] 30e-6 60e-6]}]
+    lassign [lindex [windows $times [column $data code] {{30e-6 60e-6}}] 0] lowest highest
+    return [list $wake_mv $ripple_mv [expr {int($lowest)}] [expr {int($highest)}]]
+}
+
+# Agreement page from the runs in folder: model_C (the model bench), wake_C
+# and steady_C (the transistor benches) at each corner C, made with config.
+proc model::agreement {folder config page} {
+    variable corners
+    set wake_rows {}
+    set ripple_rows {}
+    set misses {}
+    set wider {}
+    set widest 0.0
+    set stopped {}
+    foreach corner $corners {
+        set parameters [file join $folder model_$corner spec model $corner]
+        set wake [printed [file join $folder wake_$corner spec wake $corner run.log] undershoot_mv]
+        set steady [file join $folder steady_$corner spec steady $corner]
+        set ripple [printed [file join $steady run.log] ripple_mv]
+        set low [expr {int([printed [file join $steady post.log] lower_code])}]
+        set high [expr {int([printed [file join $steady post.log] upper_code])}]
+        set model_run "`signoff sim $config model --corner $corner`"
+
+        # a model bench that stopped leaves its reason and no parameters
+        if {![file exists [file join $parameters gyre_model_params.svh]]} {
+            set reason [string trim [figures::text [file join $parameters command.log]]]
+            if {$reason eq ""} {error "model bench at $corner left neither parameters nor a reason"}
+            lappend stopped [list $corner $reason]
+            lappend misses $corner
+            lappend wake_rows [format "| %s | %.2f | none | | missed, no model | `signoff sim %s wake --corner %s --samples 0` | %s |" \
+                                   $corner $wake $config $corner $model_run]
+            lappend ripple_rows [format "| %s | %.2f | %d to %d | none | | | `signoff sim %s steady --corner %s --samples 0` | %s |" \
+                                     $corner $ripple $low $high $config $corner $model_run]
+            puts "$corner: wake [format %.2f $wake] mV, ripple [format %.2f $ripple] mV, no model ($reason)"
+            continue
+        }
+        set vdd [corner_vdd [file join $parameters header.spice]]
+        lassign [bench_figures $parameters $vdd] model_wake model_ripple model_low model_high
+        set difference [expr {$model_wake - $wake}]
+        if {abs($difference) <= 5.0} {
+            set verdict met
+        } else {
+            set verdict missed
+            lappend misses $corner
+        }
+        lappend wake_rows [format "| %s | %.2f | %.2f | %+.2f | %s | `signoff sim %s wake --corner %s --samples 0` | %s |" \
+                               $corner $wake $model_wake $difference $verdict $config $corner $model_run]
+        set difference [expr {$model_ripple - $ripple}]
+        if {abs($difference) > abs($widest)} {set widest $difference}
+        if {$high - $low > $model_high - $model_low} {lappend wider $corner}
+        lappend ripple_rows [format "| %s | %.2f | %d to %d | %.2f | %d to %d | %+.2f | `signoff sim %s steady --corner %s --samples 0` | %s |" \
+                                 $corner $ripple $low $high $model_ripple $model_low $model_high $difference \
+                                 $config $corner $model_run]
+        puts [format "%s: wake %.2f mV (model %.2f mV), ripple %.2f mV (model %.2f mV)" \
+                  $corner $wake $model_wake $ripple $model_ripple]
+    }
+    if {[llength $wider]} {
+        set dither_note "The circuit dithers over more codes than the model at [join $wider { and }]."
+    } else {
+        set dither_note "The model dithers over as many codes as the circuit at every corner."
+    }
+    if {[llength $misses]} {
+        set wake_verdict "The model misses the 5 mV target at [join $misses { and }]."
+    } else {
+        set wake_verdict "The model meets the 5 mV target at every corner."
+    }
+    foreach item $stopped {
+        lassign $item corner reason
+        regsub {^model\.tcl: } $reason {} reason
+        append wake_verdict " At $corner the model bench stopped in its characterisation (\"$reason\"), so there is no model to compare."
+    }
+
+    set handle [open $page w]
+    puts $handle "## 7. Agreement with the transistors
+
+The model is run through the sequences of the \`wake\` and \`steady\` benches with the parameters that the model bench characterised at the same corner and rail. The transistor figures are \`undershoot_mv\` and \`ripple_mv\` of those benches, run nominal with aux_ldo and bias extracted and the other blocks as schematics. Every run named below was made by \`make model-runs\` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] into \`$folder\`.
+
+The wake sleeps at 10 uA from 30 us after a 10 us reference ramp and wakes to 3.4 mA at 130 us with a 100 ns edge. The undershoot is taken against the mean of the 5 us before the wake, and the design target is the model within 5 mV of the transistors. The table below gives the figures.
+
+| Corner | Transistors (mV) | Model (mV) | Model less transistors (mV) | Within 5 mV | Transistor run | Model parameters |
+|---|---|---|---|---|---|---|
+[join $wake_rows \n]
+
+$wake_verdict
+
+The ripple is the peak-to-peak VOUT at 3.4 mA from 30 to 60 us, with no target. The table below gives it with the range of the array code over the same window (\`lower_code\` and \`upper_code\` of the \`steady\` bench).
+
+| Corner | Transistors (mV) | Codes | Model (mV) | Codes | Model less transistors (mV) | Transistor run | Model parameters |
+|---|---|---|---|---|---|---|---|
+[join $ripple_rows \n]
+
+The model's ripple is at most [format %.2f [expr {abs($widest)}]] mV from the transistors'[expr {[llength $stopped] ? " at the corners with a model" : ""}]. $dither_note"
+    close $handle
 }
 
 if {[info script] eq $::argv0} {
@@ -983,7 +1293,8 @@ if {[info script] eq $::argv0} {
             bench   {model::bench}
             records {model::records {*}[lrange $argv 1 end]}
             noise   {model::noise {*}[lrange $argv 1 end]}
-            default {error "usage: model.tcl bench | records FOLDER PAGE PLOTS RUN | noise FOLDER PAGE"}
+            agreement {model::agreement {*}[lrange $argv 1 end]}
+            default {error "usage: model.tcl bench | records FOLDER PAGE PLOTS RUN | noise FOLDER PAGE | agreement FOLDER CONFIG PAGE"}
         }
     } message]} {
         puts stderr "model.tcl: $message"

@@ -11,12 +11,17 @@
 
 * bias and auxiliary LDO
 xbias vin vss tail_aux tail_rep casc tail_clamp bias
-xaux  vref vout aux_out vsense vtap tail_aux casc assist_en vin vss aux_ldo
+xaux  vref vout aux_out vsense vtap tail_aux casc assist_en vin vss aux_gate aux_ldo
 
 * vaux is a 0 V current meter, a wire in the layout. The auxiliary current
 * is read here because the drawn pass device is extracted finger by finger
 * and has no single device to probe.
 vaux aux_out vout 0
+
+* auxiliary OTA: extra tail on an output error, pass gate held near its
+* sleep rest while VOUT is high
+xboost vref vout tail_aux assist_en vin vss aux_boost
+xlimit aux_gate vref assist_en vin vss gate_limit
 
 * array current loop, its controller cleared as VIN rises
 xpor  vin vss por_n power_on_reset

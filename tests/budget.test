@@ -7,9 +7,9 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts budget.tcl]
 
 # The budget_*.log cases are logs of the budget deck before the undershoot
-# clamp and the output sink. Their lift_ua, lift_vout_ua, sink_ua and
-# sink_vout_ua lines were added to them by hand, so their sum_ua lines leave
-# those blocks out.
+# clamp, the output sink, the boost and the gate limit. Their lift_*, sink_*,
+# boost_ua and limit_ua lines were added to them by hand, so their sum_ua
+# lines leave those blocks out.
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -68,8 +68,8 @@ test figures-twice {a figure printed twice fails} -body {
 test table-known {rows at the three corners} -body {
     set lines [split [budget::table [list [case tt] [case ss_cold] [case ff_hot]]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 10] \
-        [lindex $lines 16] [lindex $lines 19] [lindex $lines 20] [lindex $lines 21]
-} -result [list 22 \
+        [lindex $lines 18] [lindex $lines 21] [lindex $lines 22] [lindex $lines 23]
+} -result [list 24 \
     {| Block | tt | ss_cold | ff_hot |} \
     {| `bias` (`xbias`), from VIN | 2.032 | 1.581 | 2.689 |} \
     {| `undershoot_clamp` (`xlift`), from VIN | 1.669 | 1.341 | 4.222 |} \

@@ -318,6 +318,191 @@ test lifted-units-missing {a missing netlist fails} -body {
     model::lifted_units [file join $cases model_array_none.spice]
 } -returnCodes error -match glob -result {no array netlist*}
 
+# ----------------------------------------------------------------------------
+# Output sink
+# ----------------------------------------------------------------------------
+
+# Trip at 20 mV and stop at 18 mV on the triangle, 0.31 mA at its top, then
+# the drive 100 ns after the trip level on the rise at 100 us and 250 ns
+# after the stop level on the fall at 102 us.
+test sink-levels {levels, current and delays of the case file} -body {
+    lassign [model::sink_levels [file join $cases model_sink.dat] 100e-6 102e-6] trip stop current on off
+    list [near $trip 20e-3 1e-9] [near $stop 18e-3 1e-9] [near $current 0.31e-3 1e-12] \
+        [near $on 100e-9 1e-12] [near $off 250e-9 1e-12]
+} -result {1 1 1 1 1}
+
+test sink-levels-missing {a missing file fails} -body {
+    model::sink_levels [file join $cases model_sink_none.dat] 100e-6 102e-6
+} -returnCodes error -match glob -result {no data file*}
+
+test sink-levels-garbled {a garbled current fails} -body {
+    model::sink_levels [file join $cases model_sink_garbled.dat] 100e-6 102e-6
+} -returnCodes error -match glob -result {unreadable value 'O.31e-3'*}
+
+test sink-levels-inverted {a drive of the wrong polarity fails} -body {
+    model::sink_levels [file join $cases model_sink_inverted.dat] 100e-6 102e-6
+} -returnCodes error -match glob -result {sink on at the start*}
+
+test sink-levels-flipped {VREF less VOUT in place of VOUT less VREF fails} -body {
+    model::sink_levels [file join $cases model_sink_flipped.dat] 100e-6 102e-6
+} -returnCodes error -match glob -result {trip at -0.02 V and stop at -0.018 V*}
+
+test sink-levels-early {a drive ahead of the trip level on the rise fails} -body {
+    model::sink_levels [file join $cases model_sink_early.dat] 100e-6 102e-6
+} -returnCodes error -match glob -result {sink on below the trip level*}
+
+test sink-levels-order {a fall before the rise fails} -body {
+    model::sink_levels [file join $cases model_sink.dat] 102e-6 100e-6
+} -returnCodes error -match glob -result {fall at*}
+
+# ----------------------------------------------------------------------------
+# OTA boost and gate limit
+# ----------------------------------------------------------------------------
+
+# Extra tail of 8 uA/mV from 10 mV, clipped at 160 uA, over a sweep of the
+# error from -10 to 60 mV in 1 mV steps
+proc boost_sweep {onset gain largest} {
+    set errors {}
+    set extras {}
+    for {set step -10} {$step <= 60} {incr step} {
+        set error [expr {$step * 1e-3}]
+        lappend errors $error
+        lappend extras [expr {min($largest, max(0.0, $gain * ($error - $onset)))}]
+    }
+    return [list $errors $extras]
+}
+
+test boost-law {onset, gain and largest extra} -body {
+    lassign [boost_sweep 10e-3 8e-3 160e-6] errors extras
+    lassign [model::boost_law $errors $extras] onset gain largest
+    list [near $onset 10e-3 1e-9] [near $gain 8e-3 1e-9] [near $largest 160e-6 1e-12]
+} -result {1 1 1}
+
+# The sweep of the deck runs from the largest error down.
+test boost-law-descending {the same sweep from its other end} -body {
+    lassign [boost_sweep 10e-3 8e-3 160e-6] errors extras
+    lassign [model::boost_law [lreverse $errors] [lreverse $extras]] onset gain largest
+    list [near $onset 10e-3 1e-9] [near $gain 8e-3 1e-9] [near $largest 160e-6 1e-12]
+} -result {1 1 1}
+
+test boost-law-flipped {VOUT less VREF in place of VREF less VOUT fails} -body {
+    lassign [boost_sweep 10e-3 8e-3 160e-6] errors extras
+    model::boost_law [lmap error $errors {expr {-$error}}] $extras
+} -returnCodes error -match glob -result {the boost draws * at an error of -*}
+
+# Fully on from 7 mV above VREF, as a boost whose dead zone has closed
+test boost-law-on-at-rest {a boost drawing current at a negative error fails} -body {
+    lassign [boost_sweep -8e-3 1.0 100e-6] errors extras
+    model::boost_law $errors $extras
+} -returnCodes error -match glob -result {the boost draws 0.0001 A at an error of -0.007 V}
+
+test boost-law-none {a boost that never draws current fails} -body {
+    lassign [boost_sweep 10e-3 0.0 160e-6] errors extras
+    model::boost_law $errors $extras
+} -returnCodes error -result {the boost never draws current}
+
+test boost-law-columns {columns of unequal length fail} -body {
+    lassign [boost_sweep 10e-3 8e-3 160e-6] errors extras
+    model::boost_law [lrange $errors 1 end] $extras
+} -returnCodes error -result {boost sweep columns differ in length}
+
+# OTA currents of the law with gm 130 uS and a 14 uA tail, exponent given
+proc boost_currents {exponent} {
+    lassign [boost_sweep 10e-3 8e-3 160e-6] errors extras
+    set with {}
+    set without {}
+    foreach error $errors extra $extras {
+        set total [expr {14e-6 + $extra}]
+        lappend with [expr {$total * tanh(130e-6 * ($total / 14e-6) ** $exponent * $error / $total)}]
+        lappend without [expr {14e-6 * tanh(130e-6 * $error / 14e-6)}]
+    }
+    return [list $errors $with $without $extras]
+}
+
+foreach exponent {0.5 1.0} {
+    test boost-exponent-$exponent "exponent $exponent recovered" -body {
+        lassign [boost_currents $exponent] errors with without extras
+        near [model::boost_exponent $errors $with $without $extras 14e-6] $exponent 0.011
+    } -result 1
+}
+
+test boost-exponent-inverted {an OTA current of the wrong sign fails} -body {
+    lassign [boost_currents 0.5] errors with without extras
+    model::boost_exponent $errors $with [lmap current $without {expr {-$current}}] $extras 14e-6
+} -returnCodes error -result {OTA current falls as the error grows}
+
+# Error 0 to 20 mV over 1 ns at 2 us and back at 3 us; the extra tail rises
+# from 0 to 80 uA over 20 ns from 2.04 us and falls over 10 ns from 3.01 us,
+# so against a level of 80 uA it passes 40 uA 50 ns after the midpoint of the
+# error's rise and last 15 ns after that of its fall.
+proc boost_step {{before 0.0}} {
+    dict create \
+        time  {0 2e-6 2.001e-6 2.04e-6 2.06e-6 3e-6 3.001e-6 3.01e-6 3.02e-6 4e-6} \
+        error {0 0 20e-3 20e-3 20e-3 20e-3 0 0 0 0} \
+        extra [list $before $before 0 0 80e-6 80e-6 80e-6 80e-6 0 0]
+}
+
+test boost-delays {delays on and off} -body {
+    set step [boost_step]
+    lassign [model::boost_delays [dict get $step time] [dict get $step error] [dict get $step extra] 80e-6] on off
+    list [near $on 49.5e-9 1e-12] [near $off 14.5e-9 1e-12]
+} -result {1 1}
+
+# Two pulses of 80 uA during the step, the second over by 2.8 us: the first
+# rise and no delay off are read.
+test boost-delays-oscillating {an extra tail that pulses while the error is held} -body {
+    set times  {0 2e-6 2.001e-6 2.03e-6 2.04e-6 2.05e-6 2.5e-6 2.51e-6 2.52e-6 2.8e-6 3e-6 3.001e-6 4e-6}
+    set errors {0 0 20e-3 20e-3 20e-3 20e-3 20e-3 20e-3 20e-3 20e-3 20e-3 0 0}
+    set extras {0 0 0 0 80e-6 0 0 80e-6 80e-6 0 0 0 0}
+    lassign [model::boost_delays $times $errors $extras 80e-6] on off
+    list [near $on 34.5e-9 1e-12] $off
+} -result {1 0.0}
+
+test boost-delays-early {an extra tail already on before the step fails} -body {
+    set step [boost_step 80e-6]
+    model::boost_delays [dict get $step time] [dict get $step error] [dict get $step extra] 80e-6
+} -returnCodes error -result {extra tail already on before the step}
+
+test boost-delays-held {an extra tail still on at the end fails} -body {
+    set times  {0 1e-6 1.001e-6 1.05e-6 1.06e-6 2e-6 2.001e-6 3e-6}
+    set errors {0 0 20e-3 20e-3 20e-3 20e-3 0 0}
+    model::boost_delays $times $errors {0 0 0 0 80e-6 80e-6 80e-6 80e-6} 80e-6
+} -returnCodes error -result {extra tail never fell after the step}
+
+test boost-delays-flat {an error without a step fails} -body {
+    model::boost_delays {0 1e-6 2e-6} {0 0 0} {0 0 0} 80e-6
+} -returnCodes error -result {no step of the error}
+
+# Limit current 1 uA exp((gate - 1.55) / 8 mV) at VIN 1.8 V: 14 uA at
+# 1.55 + 8 mV ln 14, so the floor is 1.8 V less that.
+proc limit_sweep {} {
+    set gates {}
+    set supplies {}
+    set currents {}
+    for {set step 0} {$step <= 1400} {incr step} {
+        set gate [expr {0.4 + $step * 1e-3}]
+        lappend gates $gate
+        lappend supplies 1.8
+        lappend currents [expr {1e-6 * exp(($gate - 1.55) / 8e-3)}]
+    }
+    return [list $gates $supplies $currents]
+}
+
+test limit-floor {VSG floor at the tail} -body {
+    lassign [limit_sweep] gates supplies currents
+    near [model::limit_floor $gates $supplies $currents 14e-6] [expr {0.25 - 8e-3 * log(14)}] 0.2e-3
+} -result 1
+
+test limit-floor-reversed {a current of the wrong sign never reaches the tail} -body {
+    lassign [limit_sweep] gates supplies currents
+    model::limit_floor $gates $supplies [lmap current $currents {expr {-$current}}] 14e-6
+} -returnCodes error -result {the limit never draws the tail}
+
+test limit-floor-held {a limit that draws the tail from the start fails} -body {
+    lassign [limit_sweep] gates supplies currents
+    model::limit_floor $gates $supplies [lmap current $currents {expr {$current + 20e-6}}] 14e-6
+} -returnCodes error -result {the limit draws the tail at the lowest gate}
+
 # A wake at 10 us: VOUT dips 30 mV below its 1.2 V and rings 5 mV above it,
 # and lift crosses half its swing at 10.25 and 12.25 us.
 proc wake_record {last_lift} {
@@ -359,15 +544,6 @@ test flatten-missing {a missing include fails} -body {
     model::flatten [file join $cases model_none.sp]
 } -returnCodes error -match glob -result {no SPICE file*}
 
-test probe-cell {pass gate brought out as the last port} -body {
-    set cell [model::probe_cell [file join $cases model_cells.spice]]
-    list [lindex [split $cell \n] 0] [string match "*.ends" $cell] [string match "*bias*" $cell]
-} -result {{.subckt aux_ldo_probe vref fb vout vsense vtap tail casc assist_en vin vss pass_gate} 1 0}
-
-test probe-cell-absent {a netlist without aux_ldo fails} -body {
-    model::probe_cell [file join $cases model_include.spice]
-} -returnCodes error -match glob -result {no aux_ldo*}
-
 # ----------------------------------------------------------------------------
 # Spectrum and records
 # ----------------------------------------------------------------------------
@@ -403,6 +579,61 @@ test fft-length {a length that is no power of two fails} -body {
 test tones-flat {a flat spectrum has no tone} -body {
     model::tones {{0 1} {1 1} {2 1}} 3
 } -returnCodes error -result {spectrum has no peak}
+
+# ----------------------------------------------------------------------------
+# Agreement with the transistors
+# ----------------------------------------------------------------------------
+
+test corner-vdd {rail of a corner header} -body {
+    model::corner_vdd [file join $cases model_header.spice]
+} -result 1.62
+
+test corner-vdd-none {a header without vdd fails} -body {
+    model::corner_vdd [file join $cases model_header_none.spice]
+} -returnCodes error -match glob -result {no single vdd*}
+
+test corner-vdd-twice {a header with two vdd lines fails} -body {
+    model::corner_vdd [file join $cases model_header_twice.spice]
+} -returnCodes error -match glob -result {no single vdd*}
+
+test corner-vdd-garbled {a vdd with a unit fails} -body {
+    model::corner_vdd [file join $cases model_header_garbled.spice]
+} -returnCodes error -match glob -result {unreadable vdd '1.62V'*}
+
+test corner-vdd-missing {a missing header fails} -body {
+    model::corner_vdd [file join $cases model_header_absent.spice]
+} -returnCodes error -match glob -result {no corner header*}
+
+test printed {a figure of a run log} -body {
+    model::printed [file join $cases model_run.log] undershoot_mv
+} -result 36.089
+
+test printed-cut {a figure the log does not print fails} -body {
+    model::printed [file join $cases model_run_cut.log] undershoot_mv
+} -returnCodes error -match glob -result {undershoot_mv not printed*}
+
+test printed-garbled {a garbled figure fails} -body {
+    model::printed [file join $cases model_run_garbled.log] undershoot_mv
+} -returnCodes error -match glob -result {unreadable value '3.6O89e+01'*}
+
+test printed-missing {a missing log fails} -body {
+    model::printed [file join $cases model_run_none.log] undershoot_mv
+} -returnCodes error -match glob -result {no log*}
+
+# A low of 1.19 V and a high of 1.21 V in both orders, and a higher value
+# outside the window
+foreach {name values} {
+    low-first  {1.2 1.19 1.21 1.2 1.3}
+    high-first {1.2 1.21 1.19 1.2 1.3}
+} {
+    test peak-to-peak-$name "peak to peak, $name" -body {
+        near [model::peak_to_peak {0 1 2 3 4} $values 0 3] 0.02 1e-12
+    } -result 1
+}
+
+test peak-to-peak-outside {a window outside the data fails} -body {
+    model::peak_to_peak {0 1 2 3 4} {1.2 1.19 1.21 1.2 1.3} 3 5
+} -returnCodes error -match glob -result {*outside the data}
 
 test windows-extremes {lowest, highest and mean of a window} -body {
     lassign [lindex [model::windows {0 1 2 3 4} {1.2 1.1 1.3 1.2 1.2} {{0 4}}] 0] low high mean

@@ -17,6 +17,7 @@ C {iopin.sym} 2600 -160 0 0 {name=p7 lab=casc}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=assist_en}
 C {iopin.sym} 2600 -80 0 0 {name=p9 lab=vin}
 C {iopin.sym} 2600 -40 0 0 {name=p10 lab=vss}
+C {iopin.sym} 2600 0 0 0 {name=p11 lab=gate}
 T {Error amplifier} 0 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=1 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,7 +32,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2 L=1 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l5 lab=pass_gate}
+C {lab_pin.sym} 20 370 0 0 {name=l5 lab=gate}
 C {lab_pin.sym} -20 400 0 1 {name=l6 lab=vref}
 C {lab_pin.sym} 20 430 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 400 0 0 {name=l8 lab=vss}
@@ -84,14 +85,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -190 0 0 {name=l29 lab=stack_b2}
 C {lab_pin.sym} 480 -160 0 1 {name=l30 lab=mirror}
-C {lab_pin.sym} 520 -130 0 0 {name=l31 lab=pass_gate}
+C {lab_pin.sym} 520 -130 0 0 {name=l31 lab=gate}
 C {lab_pin.sym} 520 -160 0 0 {name=l32 lab=vin}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 0 0 0 {name=R1
 L=105
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 500 -30 0 0 {name=l33 lab=pass_gate}
+C {lab_pin.sym} 500 -30 0 0 {name=l33 lab=gate}
 C {lab_pin.sym} 500 30 0 0 {name=l34 lab=rout_1}
 C {lab_pin.sym} 480 0 0 1 {name=l35 lab=vss}
 T {with R21 and R22, 125 kOhm: R_out near 60 kOhm above the lag zero,
@@ -110,7 +111,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=l39 lab=vin}
-C {lab_pin.sym} 980 -400 0 1 {name=l40 lab=pass_gate}
+C {lab_pin.sym} 980 -400 0 1 {name=l40 lab=gate}
 C {lab_pin.sym} 1020 -370 0 0 {name=l41 lab=vout}
 C {lab_pin.sym} 1020 -400 0 0 {name=l42 lab=vin}
 T {3 mA at VSD 0.42 V with the gate at 0.62 V, ss, -20 C, 1.62 V} 1060 -420 0 0 0.2 0.2 {}
@@ -120,7 +121,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l43 lab=vin}
 C {lab_pin.sym} 980 -200 0 1 {name=l44 lab=assist_en}
-C {lab_pin.sym} 1020 -170 0 0 {name=l45 lab=pass_gate}
+C {lab_pin.sym} 1020 -170 0 0 {name=l45 lab=gate}
 C {lab_pin.sym} 1020 -200 0 0 {name=l46 lab=vin}
 T {holds the pass gate at vin against the 14 uA tail} 1060 -220 0 0 0.2 0.2 {}
 T {Current sense} 1600 -560 0 0 0.4 0.4 {}
@@ -129,7 +130,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 0 {name=l49 lab=vin}
-C {lab_pin.sym} 1580 -400 0 1 {name=l50 lab=pass_gate}
+C {lab_pin.sym} 1580 -400 0 1 {name=l50 lab=gate}
 C {lab_pin.sym} 1620 -370 0 0 {name=l51 lab=sense_drain}
 C {lab_pin.sym} 1620 -400 0 0 {name=l52 lab=vin}
 T {one pass finger, 1:100 copy} 1660 -420 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ xbias    vin 0 tail_aux tail_rep casc tail_clamp bias
 vrep     tail_rep   0 0.5
 vclamp   tail_clamp 0 0.5
 
-xldo     vref vout vout vsense vtap tail_aux casc assist_en vin 0 aux_ldo
+xldo     vref vout vout vsense vtap tail_aux casc assist_en vin 0 gate aux_ldo
 xcomp    clk vsense vtap more vin 0 comparator
 cw_sense vsense 0 20f
 cw_tap   vtap   0 20f
@@ -51,13 +51,13 @@ resr     esr  0   20m
 * moves by that step over the DC gain from vout to the pass gate.
 alter iload dc = 0.6m
 op
-let gate_0p6ma = v(xldo.pass_gate)
+let gate_0p6ma = v(gate)
 let vout_0p6ma = v(vout)
 set gate_0p6ma = "$&gate_0p6ma"
 set vout_0p6ma = "$&vout_0p6ma"
 alter iload dc = 0.1m
 op
-let gate_step_mv = 1000 * (v(xldo.pass_gate) - $gate_0p6ma)
+let gate_step_mv = 1000 * (v(gate) - $gate_0p6ma)
 let vout_step_mv = 1000 * (v(vout) - $vout_0p6ma)
 let dc_gain = gate_step_mv / vout_step_mv
 print gate_step_mv vout_step_mv dc_gain
@@ -74,7 +74,7 @@ let iq_casc_ua  = 1e6 * abs(@m.xldo.xm9.msky130_fd_pr__pfet_01v8[id])
 let iq_tap_ua   = -1e6 * i(vref_src)
 let vsense_v    = v(vsense)
 let vtap_v      = v(vtap)
-let gate_v      = v(xldo.pass_gate)
+let gate_v      = v(gate)
 let mirror_v    = v(xldo.mirror)
 let tail_v      = v(tail_aux)
 print iq_ota_ua iq_sense_ua iq_casc_ua iq_tap_ua vsense_v vtap_v gate_v mirror_v tail_v

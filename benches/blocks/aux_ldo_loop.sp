@@ -42,7 +42,7 @@ cw_tap   vtap   0 20f
 vprobe   vout fb dc 0 ac 0
 iprobe   0    fb dc 0 ac 0
 
-xldo     vref fb vout vsense vtap tail_aux casc assist_en vin 0 aux_ldo
+xldo     vref fb vout vsense vtap tail_aux casc assist_en vin 0 gate aux_ldo
 iload    vout 0   0.6m
 cout     vout esr 10n
 resr     esr  0   20m

@@ -32,7 +32,7 @@ xbias    vin 0 tail_aux tail_rep casc tail_clamp bias
 vrep     tail_rep   0 0.5
 vclamp   tail_clamp 0 0.5
 
-xldo     vref vout vout vsense vtap tail_aux casc assist_en vin 0 aux_ldo
+xldo     vref vout vout vsense vtap tail_aux casc assist_en vin 0 gate aux_ldo
 xcomp    clk vsense vtap more vin 0 comparator
 cw_sense vsense 0 20f
 cw_tap   vtap   0 20f

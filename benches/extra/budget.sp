@@ -35,6 +35,8 @@ vin_array       vin in_array       0
 vin_clamp       vin in_clamp       0
 vin_discharge   vin in_discharge   0
 vin_lift        vin in_lift        0
+vin_boost       vin in_boost       0
+vin_limit       vin in_limit       0
 vin_sink        vin in_sink        0
 
 * meters, current from vout into each block
@@ -46,8 +48,12 @@ vout_sink       vout out_sink       0
 
 * bias and auxiliary LDO
 xbias in_bias vss tail_aux tail_rep casc tail_clamp bias
-xaux  vref vout aux_out vsense vtap tail_aux casc assist_en in_aux vss aux_ldo
+xaux  vref vout aux_out vsense vtap tail_aux casc assist_en in_aux vss aux_gate aux_ldo
 vaux aux_out vout 0
+
+* auxiliary OTA boost and pass gate limit
+xboost vref vout tail_aux assist_en in_boost vss aux_boost
+xlimit aux_gate vref assist_en in_limit vss gate_limit
 
 * array current loop, its controller cleared as VIN rises
 xpor  in_por vss por_n power_on_reset
@@ -121,6 +127,7 @@ save v(vout) @rload[i] i(v.xboard.vsupply) @r.xboard.rref[i]
 + i(v.xdut.vin_discharge) i(v.xdut.vout_array) i(v.xdut.vout_clamp)
 + i(v.xdut.vout_discharge) i(v.xdut.vin_lift) i(v.xdut.vout_lift) i(v.xdut.vin_sink)
 + i(v.xdut.vout_sink) i(vin_ctrl)
++ i(v.xdut.vin_boost) i(v.xdut.vin_limit)
 tran 100n 60u 0 10n
 
 * supply and load, as steady reads them
@@ -137,6 +144,8 @@ meas tran array_in       avg i(v.xdut.vin_array) from=30u to=60u
 meas tran clamp_in       avg i(v.xdut.vin_clamp) from=30u to=60u
 meas tran discharge_in   avg i(v.xdut.vin_discharge) from=30u to=60u
 meas tran lift_in        avg i(v.xdut.vin_lift) from=30u to=60u
+meas tran boost_in       avg i(v.xdut.vin_boost) from=30u to=60u
+meas tran limit_in       avg i(v.xdut.vin_limit) from=30u to=60u
 meas tran sink_in        avg i(v.xdut.vin_sink) from=30u to=60u
 meas tran aux_out        avg i(v.xdut.vaux) from=30u to=60u
 meas tran array_out      avg i(v.xdut.vout_array) from=30u to=60u
@@ -161,9 +170,11 @@ let array_ua      = array_in * 1e6
 let clamp_ua      = clamp_in * 1e6
 let discharge_ua  = discharge_in * 1e6
 let lift_ua       = lift_in * 1e6
+let boost_ua      = boost_in * 1e6
+let limit_ua      = limit_in * 1e6
 let sink_ua       = sink_in * 1e6
-let vin_total_ua  = bias_ua + aux_ua + por_ua + comp_ua + bias_array_ua + array_ua + clamp_ua + discharge_ua + lift_ua + sink_ua
-print bias_ua aux_ua por_ua comp_ua bias_array_ua array_ua clamp_ua discharge_ua lift_ua sink_ua vin_total_ua
+let vin_total_ua  = bias_ua + aux_ua + por_ua + comp_ua + bias_array_ua + array_ua + clamp_ua + discharge_ua + lift_ua + sink_ua + boost_ua + limit_ua
+print bias_ua aux_ua por_ua comp_ua bias_array_ua array_ua clamp_ua discharge_ua lift_ua sink_ua boost_ua limit_ua vin_total_ua
 
 * The vout meters count current into the block, so the array's output reads
 * negative. vaux sits after the cascode diode, whose 1 uA therefore counts
@@ -177,7 +188,7 @@ let sink_vout_ua      = sink_out * 1e6
 print aux_own_ua array_own_ua clamp_vout_ua discharge_vout_ua lift_vout_ua sink_vout_ua
 
 * quiescent sum, against the supply less the load
-let sum_ua        = bias_ua + aux_own_ua + por_ua + comp_ua + bias_array_ua + array_own_ua + clamp_ua + discharge_ua + lift_ua + sink_ua + clamp_vout_ua + discharge_vout_ua + lift_vout_ua + sink_vout_ua
+let sum_ua        = bias_ua + aux_own_ua + por_ua + comp_ua + bias_array_ua + array_own_ua + clamp_ua + discharge_ua + lift_ua + sink_ua + clamp_vout_ua + discharge_vout_ua + lift_vout_ua + sink_vout_ua + boost_ua + limit_ua
 let capacitors_ua = (cdecouple_mean + cout_mean) * 1e6
 let controller_ua = ctrl_in * 1e6
 let iin           = -iin_mean - cdecouple_mean - cout_mean

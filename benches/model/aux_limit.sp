@@ -23,7 +23,7 @@ xbias    vin 0 tail_aux tail_rep casc tail_clamp bias
 vrep     tail_rep   0 0.5
 vclamp   tail_clamp 0 0.5
 
-xldo     vref fb vout vsense vtap tail_aux casc assist_en vin 0 gate aux_ldo_probe
+xldo     vref fb vout vsense vtap tail_aux casc assist_en vin 0 gate aux_ldo
 xcomp    clk vsense vtap more vin 0 comparator
 
 vout     vout 0 1.2

@@ -3,8 +3,7 @@ GYRE model characterisation of the auxiliary LDO around its working point
 * aux_open.sp             OTA, gate network, pass device, sense and tap
 * ============================================================================
 
-* scripts/model.tcl adds the corner header and the netlist. aux_ldo_probe is
-* aux_ldo with its pass gate brought out as a last port.
+* scripts/model.tcl adds the corner header and the netlist.
 .options num_threads=1
 
 * ----------------------------------------------------------------------------
@@ -31,7 +30,7 @@ vclamp   tail_clamp 0 0.5
 vtail    tail_bias  tail 0
 vcasc    casc_bias  casc 0
 
-xldo     vref fb vout vsense vtap tail casc assist_en vin 0 gate aux_ldo_probe
+xldo     vref fb vout vsense vtap tail casc assist_en vin 0 gate aux_ldo
 xcomp    clk vsense vtap more vin 0 comparator
 cw_sense vsense 0 20f
 cw_tap   vtap   0 20f

@@ -36,7 +36,7 @@ clift    lift     0     120f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 271u 0 1n
+tran 1n 271u 0 10n
 let error    = v(vout) - v(vref)
 let decision = v(lift) / v(vin)
 wrdata undershoot_clamp.dat error decision

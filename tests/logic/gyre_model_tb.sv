@@ -79,7 +79,8 @@ module gyre_model_tb;
   initial begin
     int   lowest, highest, code, last, reversals, held;
     real  vout_low, vout_high;
-    logic unknown, lift_then;
+    logic unknown, lift_then, sink_then;
+    real  boost_then;
 
     wait (en === 1'b1);
     repeat (SETTLE) @(posedge clk);
@@ -113,6 +114,17 @@ module gyre_model_tb;
     check("model.code_out_lower_code", held == lowest,
           $sformatf("code_out %0d, lower code %0d", held, lowest));
 
+    // output sink comparator: VREF 40 mV down puts VOUT above the trip
+    // level, and the comparator follows after its delay. The sink stays off
+    // above code 0.
+    vref = VREF - 40e-3;
+    #(0.5 * dut.SINK_ON_DELAY * 1e9) sink_then = dut.over;
+    #(dut.SINK_ON_DELAY * 1e9) check("model.sink_delay", sink_then === 1'b0 && dut.over === 1'b1,
+                                     $sformatf("comparator %b after half its delay and %b after 1.5 times it",
+                                               sink_then, dut.over));
+    check("model.sink_idle", dut.sink === 1'b0,
+          $sformatf("sink %b at code %0d", dut.sink, array_code()));
+
     // undershoot clamp: VREF 30 mV up puts VOUT below the trip level. The
     // comparator follows after its delay, and lift stays low above code 0.
     vref = VREF + 30e-3;
@@ -128,12 +140,30 @@ module gyre_model_tb;
              $sformatf("lift %b, %0d units on at code 0", dut.lift, dut.units_on));
     vref = VREF - 30e-3;
     #100 check("model.lift_release", dut.lift === 1'b0, "lift high 100 ns after VOUT rose above VREF");
+
+    // output sink with its comparator held over the trip: on at code 0,
+    // off above it
+    force dut.over = 1'b1;
+    #1 check("model.sink_on", dut.sink === 1'b1 && dut.i_sink == dut.SINK_I,
+             $sformatf("sink %b, %.3g A at code 0", dut.sink, dut.i_sink));
+    release dut.therm;
+    #1 check("model.sink_code_gate", dut.sink === 1'b0 && array_code() > 0,
+             $sformatf("sink %b at code %0d", dut.sink, array_code()));
+    force dut.therm = 63'd0;
+
     vref = VREF + 30e-3;
     #100 lift_then = dut.lift;
+    sink_then  = dut.sink;
+    boost_then = dut.extra;
     en = 1'b0;
     #2 check("model.lift_assist", lift_then === 1'b1 && dut.lift === 1'b0,
              $sformatf("lift %b before en fell and %b 2 ns after", lift_then, dut.lift));
+    check("model.sink_assist", sink_then === 1'b1 && dut.sink === 1'b0,
+          $sformatf("sink %b before en fell and %b 2 ns after", sink_then, dut.sink));
+    check("model.boost_assist", boost_then > 0.0 && dut.extra == 0.0,
+          $sformatf("extra tail %.3g A before en fell and %.3g A 2 ns after", boost_then, dut.extra));
     release dut.therm;
+    release dut.over;
 
     $display("END gyre_model_tb checks %0d failed %0d", checks, failed);
     $finish;

@@ -1,0 +1,3 @@
+* ss_cold
+.temp -20
+.param vdd=1.62V

@@ -1,0 +1,3 @@
+* ss_cold
+.param MC_MM_SWITCH=0
+.temp -20

@@ -1,0 +1,3 @@
+* ss_cold
+.param vdd=1.62
+.param vdd=1.8

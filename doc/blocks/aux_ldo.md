@@ -26,6 +26,7 @@ The ports are netlisted in the order given below.
 | `assist_en` | input | low holds the pass gate at VIN |
 | `vin` | inout | supply, 1.62 to 1.98 V |
 | `vss` | inout | ground |
+| `gate` | inout | pass gate, the OTA output, kept near its sleep rest by `gate_limit` while VOUT is high |
 
 ## 3. Devices
 

@@ -4,7 +4,7 @@ Written by `make model-runs` on 2026-12-25 from the model (`rtl/gyre_model.sv`, 
 
 ## 1. Model
 
-The model integrates the regulator's equations at a fixed 1 ns step around the controller `rtl/gyre_ctrl.sv` itself. The OTA drives the pass gate with I_tail tanh(gm (VREF - VOUT) / I_tail) against its output resistance, the gate capacitance and the lag branch. The pass current follows I_s ln(1 + exp((VSG - V_t) / S))^2 up to the current limit. Each array unit is a current source with its output resistance, less the on-level kick of units that turn on. The undershoot clamp compares VOUT less VREF with its trip and release levels and raises `lift` after its delay while `assist_en` is high and the code is 0. `lift` turns the lowest LIFT_UNITS units of the array on together with the code's units. The sense voltage and the tap each pass a first-order filter, and the comparator decides at the falling clock edge with its offset. The output node carries 10 nF with 20 mOhm in series. The table below gives the parameters of this run in SI units (A, V, Ohm, F, s), characterised at tt by the model bench from the block decks in `benches/model/`. The release clamp trip (1.05 and 1.04 of VREF) and the discharge resistance are design values, not characterised. The undershoot clamp's levels (LIFT_TRIP and LIFT_RELEASE, VOUT less VREF) and its delay on a fall of 0.34 mV/ns (LIFT_DELAY) come from `benches/model/undershoot_clamp.sp`, and LIFT_UNITS is counted in `spice/power_array.spice`.
+The model integrates the regulator's equations at a fixed 1 ns step around the controller `rtl/gyre_ctrl.sv` itself, so the controller's own rules, the faster count-down while the release clamp holds included, act in every record. The OTA drives the pass gate with I_t tanh(gm (I_t / I_tail)^p (VREF - VOUT) / I_t) against its output resistance, the gate capacitance and the lag branch, where I_t is its tail, OTA_TAIL, plus the boost's extra tail. The boost turns on BOOST_ON_DELAY after VREF - VOUT exceeds BOOST_ONSET and off BOOST_OFF_DELAY after it falls below, and while on draws BOOST_GAIN (VREF - VOUT - BOOST_ONSET), at most BOOST_MAX. The gate limit holds VSG at or above VSG_FLOOR while `assist_en` is high. The pass current follows I_s ln(1 + exp((VSG - V_t) / S))^2 up to the current limit. Each array unit is a current source with its output resistance, less the on-level kick of units that turn on. The undershoot clamp compares VOUT less VREF with its trip and release levels and raises `lift` after its delay while `assist_en` is high and the code is 0. `lift` turns the lowest LIFT_UNITS units of the array on together with the code's units. The output sink's comparator turns on SINK_ON_DELAY after VOUT less VREF exceeds SINK_TRIP and off SINK_OFF_DELAY after it falls below SINK_STOP, and while `assist_en` is high and the code is 0 the sink draws SINK_I, which the switch sets from VIN. The sense voltage and the tap each pass a first-order filter, and the comparator decides at the falling clock edge with its offset. The output node carries 10 nF with 20 mOhm in series. The table below gives the parameters of this run in SI units (A, V, Ohm, F, s), characterised at tt by the model bench from the block decks in `benches/model/`. The release clamp trip (1.05 and 1.04 of VREF) and the discharge resistance are design values, not characterised. The undershoot clamp's levels (LIFT_TRIP and LIFT_RELEASE, VOUT less VREF) and its delay on a fall of 0.34 mV/ns (LIFT_DELAY) come from `benches/model/undershoot_clamp.sp`, and LIFT_UNITS is counted in `spice/power_array.spice`. The sink's levels, current and delays (a rise of 0.34 mV/ns and a fall of 40 mV/us) come from `benches/model/output_sink.sp`. The boost's line is fitted from 10 to 60 % of its largest extra tail over a sweep of the error up to 60 mV, p from the OTA's current with the boost over the same sweep, and its delays from a 20 mV step of the error to half the extra tail (`benches/model/aux_boost.sp`). VSG_FLOOR is VIN less the gate at which the limit draws OTA_TAIL (`benches/model/gate_limit.sp`).
 
 | Parameter | Value |
 |---|---|
@@ -13,9 +13,16 @@ The model integrates the regulator's equations at a fixed 1 ns step around the c
 | OTA_TAIL | 1.393e-05 |
 | OTA_OFFSET | 0 |
 | VSG_REST | 0.7154 |
-| GATE_C | 1.05e-12 |
-| LAG_R | 7.174e+04 |
+| GATE_C | 1.057e-12 |
+| LAG_R | 7.157e+04 |
 | LAG_C | 4.155e-11 |
+| BOOST_ONSET | 0.007634 |
+| BOOST_GAIN | 0.00783 |
+| BOOST_MAX | 0.0001519 |
+| BOOST_EXP | 0.8 |
+| BOOST_ON_DELAY | 2.032e-08 |
+| BOOST_OFF_DELAY | 0 |
+| VSG_FLOOR | 0.2315 |
 | PASS_IS | 0.003545 |
 | PASS_VT | 0.7797 |
 | PASS_SLOPE | 0.1083 |
@@ -23,19 +30,24 @@ The model integrates the regulator's equations at a fixed 1 ns step around the c
 | VSG_MAX | 1.535 |
 | SENSE_R | 426.4 |
 | SENSE_V0 | 0.04831 |
-| SENSE_TAU | 5.223e-08 |
+| SENSE_TAU | 5.224e-08 |
 | TAP_RATIO | 0.25 |
-| TAP_TAU | 4.453e-08 |
+| TAP_TAU | 4.469e-08 |
 | COMP_OFFSET | 0 |
 | UNIT_I | 0.0002572 |
-| UNIT_R | 5504 |
+| UNIT_R | 5503 |
 | UNIT_VSD | 0.5992 |
-| ARRAY_KICK | 1.371e-05 |
-| KICK_TAU | 1.071e-07 |
-| LIFT_TRIP | -0.01575 |
-| LIFT_RELEASE | -0.00546 |
-| LIFT_DELAY | 2.639e-08 |
+| ARRAY_KICK | 1.381e-05 |
+| KICK_TAU | 1.201e-07 |
+| LIFT_TRIP | -0.01612 |
+| LIFT_RELEASE | -0.004678 |
+| LIFT_DELAY | 3.646e-08 |
 | LIFT_UNITS | 8 |
+| SINK_TRIP | 0.02175 |
+| SINK_STOP | 0.0207 |
+| SINK_I | 0.0002761 |
+| SINK_ON_DELAY | 1.531e-07 |
+| SINK_OFF_DELAY | 2.576e-07 |
 
 ## 2. Load sequence
 
@@ -43,9 +55,9 @@ The load cycles through 0.1, 3.4 and 10 mA, 100 us at each level with 100 ns edg
 
 | Level (mA) | Lowest (mV) | Highest (mV) | Settled mean, least (mV) | Settled mean, greatest (mV) |
 |---|---|---|---|---|
-| 0.1 | -15.96 | 61.23 | 1.19 | 1.19 |
-| 3.4 | -25.66 | 16.47 | -0.01 | -0.01 |
-| 10 | -47.69 | 46.65 | 0.15 | 0.15 |
+| 0.1 | -10.79 | 61.14 | 2.30 | 2.30 |
+| 3.4 | -18.62 | 16.47 | -0.01 | -0.01 |
+| 10 | -26.30 | 46.61 | 0.14 | 0.14 |
 
 ## 3. Wake from sleep
 
@@ -53,12 +65,12 @@ The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns 
 
 | Figure | Value |
 |---|---|
-| Undershoot | 40.07 mV |
-| Highest VOUT | 4.97 mV |
-| `lift` high | 1.36 us |
+| Undershoot | 27.50 mV |
+| Highest VOUT | 5.03 mV |
+| `lift` high | 0.05 us |
 | `lift` pulses | 1 |
 
-The model's array takes the on-level kick only of units turned on beside units already on, so the units that `lift` turns on from sleep take none. The transistor figure of the `wake` bench is in the datasheet.
+The model's array takes the on-level kick only of units turned on beside units already on, so the units that `lift` turns on from sleep take none. The model's wake through the `wake` bench's own sequence is compared with the transistors in section 7.
 
 ## 4. Supply sequence
 
@@ -66,28 +78,28 @@ At 3.4 mA the supply steps by 100 mV with 1 us edges around 1.8 V and then ramps
 
 | Event | Lowest (mV) | Highest (mV) |
 |---|---|---|
-| 1.8 to 1.9 V step, 1 us edge | -1.99 | 4.22 |
-| 1.9 to 1.8 V step, 1 us edge | -3.92 | 2.36 |
-| 1.8 to 1.7 V step, 1 us edge | -3.03 | 2.64 |
-| 1.7 to 1.8 V step, 1 us edge | -3.22 | 5.04 |
-| 1.8 to 1.62 V step, 1 us edge | -3.86 | 3.56 |
-| ramp 1.62 to 1.98 V over 2 ms | -5.05 | 3.46 |
+| 1.8 to 1.9 V step, 1 us edge | -1.98 | 4.21 |
+| 1.9 to 1.8 V step, 1 us edge | -3.92 | 2.34 |
+| 1.8 to 1.7 V step, 1 us edge | -3.02 | 2.63 |
+| 1.7 to 1.8 V step, 1 us edge | -3.22 | 5.06 |
+| 1.8 to 1.62 V step, 1 us edge | -3.86 | 3.55 |
+| ramp 1.62 to 1.98 V over 2 ms | -5.05 | 4.29 |
 
 The model holds the pass device's current against its VSG alone, with no output conductance, so its supply rejection comes from the units' output resistance and the loop. It is an upper bound on rejection, not a line-regulation figure.
 
 ## 5. Ripple spectrum
 
-VOUT at 3.4 mA and 1.8 V is sampled every 50 ns for 819 us after 200 us, Hann windowed, and transformed (`doc/plots/model_ripple.png`). The peak-to-peak ripple over the window is 3.60 mV. The largest tones are listed below.
+VOUT at 3.4 mA and 1.8 V is sampled every 50 ns for 819 us after 200 us, Hann windowed, and transformed (`doc/plots/model_ripple.png`). The peak-to-peak ripple over the window is 3.45 mV. The largest tones are listed below.
 
 | Frequency (kHz) | Amplitude (mV) |
 |---|---|
-| 500.5 | 1.739 |
-| 1500.2 | 0.555 |
-| 2500.0 | 0.232 |
-| 999.8 | 0.186 |
-| 3499.8 | 0.106 |
+| 500.5 | 1.675 |
+| 1500.2 | 0.533 |
+| 2500.0 | 0.226 |
+| 999.8 | 0.190 |
+| 3499.8 | 0.105 |
 
-The model settles into a dither whose fundamental is the largest tone above. The transistor circuit dithers over three codes at tt and ff_hot (10.77 mV of ripple at tt in the `steady` bench of the clean-clone CI run, aux_ldo and bias extracted), because a unit that turns on kicks `vgon` and the sense settles late. The model's first-order kick does not reproduce that dither, so its ripple is lower and does not stand in for the `ripple` row.
+The model settles into a dither whose fundamental is the largest tone above. The transistor circuit can dither over three codes, because a unit that turns on kicks `vgon` and the sense settles late. The model's first-order kick does not always reproduce that dither, so its ripple does not stand in for the `ripple` row. Section 7 compares the two at three corners.
 
 ## 6. Output noise estimate
 
@@ -96,7 +108,31 @@ ngspice has no periodic noise analysis, so the output noise is estimated with `.
 | Figure | Value |
 |---|---|
 | Integrated output noise, 10 Hz to 1 MHz | 51.0 uV rms |
-| Density at 100 kHz | 58.9 nV/sqrt(Hz) |
+| Density at 100 kHz | 59.0 nV/sqrt(Hz) |
 | Density at 10 kHz | 125.5 nV/sqrt(Hz) |
 
 These are estimates from `.noise` of a schematic simulation, not measurements of the clocked circuit.
+
+## 7. Agreement with the transistors
+
+The model is run through the sequences of the `wake` and `steady` benches with the parameters that the model bench characterised at the same corner and rail. The transistor figures are `undershoot_mv` and `ripple_mv` of those benches, run nominal with aux_ldo and bias extracted and the other blocks as schematics. Every run named below was made by `make model-runs` on 2026-12-25 into `build/model-runs`.
+
+The wake sleeps at 10 uA from 30 us after a 10 us reference ramp and wakes to 3.4 mA at 130 us with a 100 ns edge. The undershoot is taken against the mean of the 5 us before the wake, and the design target is the model within 5 mV of the transistors. The table below gives the figures.
+
+| Corner | Transistors (mV) | Model (mV) | Model less transistors (mV) | Within 5 mV | Transistor run | Model parameters |
+|---|---|---|---|---|---|---|
+| tt | 33.30 | 27.50 | -5.80 | missed | `signoff sim signoff/gyre.toml wake --corner tt --samples 0` | `signoff sim signoff/gyre.toml model --corner tt` |
+| ss_cold | 23.18 | none | | missed, no model | `signoff sim signoff/gyre.toml wake --corner ss_cold --samples 0` | `signoff sim signoff/gyre.toml model --corner ss_cold` |
+| ff_hot | 38.44 | 42.60 | +4.16 | met | `signoff sim signoff/gyre.toml wake --corner ff_hot --samples 0` | `signoff sim signoff/gyre.toml model --corner ff_hot` |
+
+The model misses the 5 mV target at tt and ss_cold. At ss_cold the model bench stopped in its characterisation ("the boost draws 9.2e-05 A at an error of -0.00032 V"), so there is no model to compare.
+
+The ripple is the peak-to-peak VOUT at 3.4 mA from 30 to 60 us, with no target. The table below gives it with the range of the array code over the same window (`lower_code` and `upper_code` of the `steady` bench).
+
+| Corner | Transistors (mV) | Codes | Model (mV) | Codes | Model less transistors (mV) | Transistor run | Model parameters |
+|---|---|---|---|---|---|---|---|
+| tt | 9.18 | 10 to 12 | 3.47 | 10 to 11 | -5.71 | `signoff sim signoff/gyre.toml steady --corner tt --samples 0` | `signoff sim signoff/gyre.toml model --corner tt` |
+| ss_cold | 1.89 | 12 to 13 | none | | | `signoff sim signoff/gyre.toml steady --corner ss_cold --samples 0` | `signoff sim signoff/gyre.toml model --corner ss_cold` |
+| ff_hot | 10.98 | 9 to 11 | 10.38 | 9 to 11 | -0.60 | `signoff sim signoff/gyre.toml steady --corner ff_hot --samples 0` | `signoff sim signoff/gyre.toml model --corner ff_hot` |
+
+The model's ripple is at most 5.71 mV from the transistors' at the corners with a model. The circuit dithers over more codes than the model at tt.
