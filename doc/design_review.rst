@@ -561,7 +561,8 @@ the README names, unless a row names another run.
      - minor
      - ``wake``, ``entry`` and ``full_wake`` join ``make crossings``, one
        run a crossing, with the new sink's block bench.
-     - ``make crossings`` (``doc/runs/crossings.md``).
+     - ``make crossings`` (``doc/runs/crossings.md``, not yet rerun with
+       them, ``signoff/pending``).
    * - M3
      - ``steady`` at tt read 46.97 uA against the 50 uA row, with 3.51 uA
        more from VREF, before any detector of the duty-cycle work was
@@ -630,8 +631,9 @@ belong to the hold band and the drawn array, which are not built yet, and
      - ``gate_limit`` holds the pass gate near a replica of its sleep
        rest while ``assist_en`` is high, through a new port ``gate`` of
        ``aux_ldo``.
-     - ``entry`` (project row ``short_wake``), wakes after gaps of 5 to
-       50 us in ``make transitions``.
+     - ``entry`` (project row ``short_wake``: 30.78 mV at tt, 74.27 mV
+       before the boost and the limit), wakes after gaps of 5 to 50 us in
+       ``make transitions``.
    * - P3
      - Wake from 10 uA to 10 mA at ff_hot: the undershoot clamp trips
        18.5 mV below VREF from a sleep level 13 mV above it, so ``lift``
@@ -640,14 +642,16 @@ belong to the hold band and the drawn array, which are not built yet, and
      - ``aux_boost``: an error-driven adaptive bias of the auxiliary OTA,
        which adds tail current once VOUT is a few millivolts below VREF
        and dies with the error.
-     - ``full_wake`` (project row ``full_wake``), ``wake`` (row
-       ``wake_undershoot``), wakes to 1 and 1.7 mA and the ``en`` restart
-       in ``make transitions``, ``loop_ac``.
+     - ``full_wake`` (project row ``full_wake``: 42.72, 38.91 and
+       55.30 mV at tt, ss_cold and ff_hot, 104 to 106 mV before), ``wake``
+       (row ``wake_undershoot``), wakes to 1 and 1.7 mA and the ``en``
+       restart in ``make transitions``, ``loop_ac``.
    * - P6
      - Test mode into 350 Ohm: code 14 already gives 1.26 V, so a sink
        above +26 mV would flatten the remaining steps; a detector like the
        clamps' would take the quiescent current past 50 uA.
      - minor
      - The sink is gated by ``assist_en``, low in test mode, and its
-       comparator needs no divider and draws 0.40 uA at tt from VIN.
+       comparator needs no divider and draws 0.40 uA at tt from VIN. The
+       boost adds 0.11 uA of its own and the gate limit 0.38 uA.
      - ``test_mode``, ``make budget``.

@@ -1,6 +1,6 @@
 # GYRE
 
-GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail to 1.2 V for duty-cycled sensor and logic domains at up to 10 mA, from -20 to 85 C. A small auxiliary LDO holds the output against the reference at all times. A 64-unit PMOS current-cell array carries the bulk of the load, and a 1 MHz digital loop moves the array code only to keep the auxiliary LDO's own current near 0.6 mA, so the output never sees the code steps directly. A continuous-time clamp turns every array unit off while the output is more than 5% high, because the auxiliary LDO cannot sink current. Its mirror, the undershoot clamp, turns eight units on while the output is about 15 mV low at code 0, so a wake from a sleep load does not wait for the auxiliary LDO's pass gate to leave its resting state.
+GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail to 1.2 V for duty-cycled sensor and logic domains at up to 10 mA, from -20 to 85 C. A small auxiliary LDO holds the output against the reference at all times. A 64-unit PMOS current-cell array carries the bulk of the load, and a 1 MHz digital loop moves the array code only to keep the auxiliary LDO's own current near 0.6 mA, so the output never sees the code steps directly. A continuous-time clamp turns every array unit off while the output is more than 5% high, because the auxiliary LDO cannot sink current. Its mirror, the undershoot clamp, turns eight units on while the output is about 15 mV low at code 0, so a wake from a sleep load does not wait for the auxiliary LDO's pass gate to leave its resting state. An adaptive bias of the auxiliary OTA and a limit on its pass gate let the auxiliary LDO answer a wake from its first millivolts, and on a sleep entry the controller cuts the code by more than half a clock while the release clamp holds, after which an output sink takes the charge left at code 0.
 
 ```
             vin ───────────┬───────────────────────┬──────────────────┐
@@ -18,58 +18,66 @@ GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail
           └── bias (beta multiplier): OTA tails, cascode bias, clamp tail
    en ──────────► output_discharge: VOUT to ground while en is low, leakage sink
    vin ─────────► power_on_reset ── por_n ─► gyre_ctrl: flops cleared until VIN is up
+   vout, vref ──► output_sink: at code 0, VOUT pulled back toward VREF after a sleep entry
+   vout, vref ──► aux_boost ── tail ─► aux_ldo: OTA tail raised while VOUT is low
+   vref ────────► gate_limit ── gate ─► aux_ldo: pass gate held near its sleep rest
+          gyre_ctrl ◄── allow (release clamp): code more than halved a clock while low
 ```
 
 ## 1. Results
 
-Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit 1866f79 (the commit after it changes documents only), whose last line read SIGNOFF PASS for `gyre`, `aux_ldo` and `bias`. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge` and `power_on_reset` are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). `release_overshoot`, `light_load`, `sleep_load`, `wake_undershoot`, `disabled_output`, `por_release`, `por_ready` and `power_up` are rows of the project's own. The source column says what was simulated: the extracted layout of `aux_ldo` and `bias` with the other blocks as schematics, the real-number model, or the controller's RTL and its routed netlist.
+Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit bee4c35, with the exceptions named here. That run ended in an error: its `gyre` spec check gave every row a value except `power_up` at tt and ff_hot, whose runs had not finished after the 35 minutes that the bench then allowed (`signoff/pending`, `start_float`). `aux_ldo` and `bias` read SIGNOFF PASS in it. The bench now allows 90 minutes, and the `power_up` figures at tt and ff_hot come from `signoff sim signoff/gyre.toml power_up --corner C --samples 0` of the same design. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). The other leaves are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The rows from `release_overshoot` down are the project's own. `steady` judges 30 to 60 us after a 10 us reference ramp, where it judged 45 to 60 us after a 40 us ramp before, so its figures are those of a settled state.
 
 | Row | Bench | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|---|
-| `mean_output` | `steady` | ≥ 1.18, ≤ 1.22 V | 1.1971 to 1.2011 (6 samples) | 1.2034 V (ff_hot sample 1) | extracted and schematic | met |
-| `ripple` | `steady` | ≤ 20 mV | 10.89 | 11.210 mV (ff_hot) | extracted and schematic | met, above the 10 mV design target |
-| `efficiency` | `steady` | ≥ 98.5 % | 98.64 | 98.635 % (tt) | extracted and schematic, controller from `flow` | met |
-| `quiescent` | `steady` | ≤ 50 uA | 46.97 | 46.974 uA (tt) | extracted and schematic, controller from `flow` | met |
-| `undershoot` | `load_step` | ≤ 60 mV | 17.72 | 17.717 mV (tt) | extracted and schematic | met |
-| `undershoot_stretch` | `load_step` | ≤ 40 mV | 17.72 | 17.717 mV (tt) | extracted and schematic | met (stretch) |
-| `line_step` | `line_step` | ≤ 40 mV | 4.26 | 7.177 mV (ff_hot) | extracted and schematic | met (stretch) |
-| `full_load_output` | `full_load` | ≤ 20 mV | 1.47 to 1.48 (2 points) | 1.513 mV (ss_cold, -20 C, 1.62 V) | extracted and schematic | met |
+| `mean_output` | `steady` | ≥ 1.18, ≤ 1.22 V | 1.1982 to 1.2010 (6 samples) | 1.2030 V (ff_hot sample 5) | extracted and schematic | met |
+| `ripple` | `steady` | ≤ 20 mV | 9.40 | 10.976 mV (ff_hot) | extracted and schematic | met, above the 10 mV design target at ff_hot |
+| `efficiency` | `steady` | ≥ 98.5 % | 98.77 | 98.773 % (tt) | extracted and schematic, controller from `flow` | met |
+| `quiescent` | `steady` | ≤ 50 uA | 42.20 | 42.204 uA (tt) | extracted and schematic, controller from `flow` | met |
+| `undershoot` | `load_step` | ≤ 60 mV | 9.97 | 45.584 mV (ss_cold) | extracted and schematic | met |
+| `undershoot_stretch` | `load_step` | ≤ 40 mV | 9.97 | 45.584 mV (ss_cold) | extracted and schematic | missed at ss_cold (stretch, gates nothing) |
+| `line_step` | `line_step` | ≤ 40 mV | 5.66 | 7.507 mV (ff_hot) | extracted and schematic | met (stretch) |
+| `full_load_output` | `full_load` | ≤ 20 mV | 1.48 to 1.53 (2 points) | 1.599 mV (ss_cold, 85 C, 1.62 V) | extracted and schematic | met |
 | `spare_units` | `full_load` | ≥ 4 units | 24 to 27 (2 points) | 20 units (ss_cold, 85 C, 1.62 V) | extracted and schematic | met |
-| `phase_margin` | `loop_ac` | ≥ 45 deg | 64.08 to 75.65 (4 loads) | 58.974 deg (ss_cold, 1 mA) | extracted and schematic | met |
-| `aux_phase_margin` | `loop_ac` (`aux_ldo.toml`) | ≥ 45 deg | 72.40 to 75.64 (2 loads) | 70.118 deg (ff_hot, 0.1 mA) | extracted | met |
-| `array_bias_margin` | `bias_loop` | ≥ 45 deg | 90.69 to 90.73 (2 points) | 90.673 deg (ss_cold, no unit) | extracted and schematic | met |
-| `startup` | `startup` | ≤ 80 us | 39.81 | 39.869 us (ss_cold, 1.62 V) | extracted and schematic | met |
-| `bias_start` | `bias_start` (`gyre.toml`, `bias.toml`) | ≤ 20 us | 2.987 | 11.411 us (ss_cold) | extracted | met |
-| `test_mode` | `test_mode` | ≥ 0.2 mV | 0.738 | 0.73764 mV (tt) | extracted and schematic | met |
-| `model_undershoot` | `model` | ≤ 10 mV | 2.117 | 5.117 mV (ff_hot) | model against extracted and schematic | met |
+| `phase_margin` | `loop_ac` | ≥ 45 deg | 65.30 to 78.45 (4 loads) | 60.507 deg (ss_cold, 1 mA) | extracted and schematic | met |
+| `aux_phase_margin` | `loop_ac` (`aux_ldo.toml`) | ≥ 45 deg | 70.78 to 78.43 (2 loads) | 68.514 deg (ff_hot, 0.1 mA) | extracted | met |
+| `array_bias_margin` | `bias_loop` | ≥ 45 deg | 93.32 to 93.55 (2 points) | 93.215 deg (ff_hot, 63 units) | extracted and schematic | met |
+| `startup` | `startup` | ≤ 80 us | 39.82 | 39.818 us (tt, 1.62 V) | extracted and schematic | met |
+| `bias_start` | `bias_start` (`gyre.toml`, `bias.toml`) | ≤ 20 us | 3.043 | 8.684 us (ss_cold) | extracted | met |
+| `test_mode` | `test_mode` | ≥ 0.2 mV | 0.737 | 0.73726 mV (tt) | extracted and schematic | met |
+| `model_undershoot` | `model` | ≤ 10 mV | 1.516 | 5.037 mV (ss_cold) | model against extracted and schematic | met |
 | `logic_bench` | `logic` | 0 failures | 0 | 0 | RTL in Icarus | met |
 | `logic_reset` | `logic` | 0 outputs | 0 | 0 | RTL in Icarus | met |
 | `route_violations` | `flow` | 0 violations | 0 | 0 | routed `gyre_ctrl` | met |
-| `setup_slack` | `flow` | ≥ 0 ns | 12.859 | 12.859 ns (slow and fast, 5 % derate) | routed `gyre_ctrl` | met |
-| `hold_slack` | `flow` | ≥ 0 ns | 0.147 | 0.147 ns (slow and fast, 5 % derate) | routed `gyre_ctrl` | met |
-| `sleep_load` | `wake` | ≤ 20 mV | 5.399 | 13.123 mV (ff_hot) | extracted and schematic | met |
-| `wake_undershoot` | `wake` | ≤ 60 mV | 49.97 | 51.847 mV (ff_hot) | extracted and schematic | met, above the 40 mV design target |
-| `power_up` | `power_up` | ≤ 100 us | 59.79 | 59.884 us (ss_cold) | extracted and schematic | met |
-| `release_overshoot` | `release` | ≤ 100 mV | 79.17 | 82.948 mV (ff_hot) | extracted and schematic | met |
-| `disabled_output` | `disabled` | ≤ 0.1 V | 0.00004 | 0.014188 V (ff_hot) | extracted and schematic | met |
-| `light_load` | `light_load` | ≤ 20 mV | 1.493 | 6.898 mV (ff_hot) | extracted and schematic | met |
+| `setup_slack` | `flow` | ≥ 0 ns | 11.412 | 11.412 ns (slow, 5 % derate) | routed `gyre_ctrl` | met |
+| `hold_slack` | `flow` | ≥ 0 ns | 0.150 | 0.150 ns (fast, 5 % derate) | routed `gyre_ctrl` | met |
+| `release_overshoot` | `release` | ≤ 100 mV | 79.37 | 83.064 mV (ff_hot) | extracted and schematic | met |
+| `release_settle` | `release` | ≤ 10 us | 6.88 | 6.880 us (tt) | extracted and schematic | met |
+| `sleep_load` | `wake` | ≤ 20 mV | 5.491 | 13.076 mV (ff_hot) | extracted and schematic | met |
+| `wake_undershoot` | `wake` | ≤ 60 mV | 34.21 | 38.366 mV (ff_hot) | extracted and schematic | met, within the 40 mV design target |
+| `entry_settle` | `entry` | ≤ 5 us | 4.389 | 4.510 us (ss_cold) | extracted and schematic | met, above the 2 us design target |
+| `short_wake` | `entry` | ≤ 60 mV | 30.78 | 30.782 mV (tt) | extracted and schematic | met, within the 40 mV design target |
+| `full_wake` | `full_wake` | ≤ 60 mV | 42.72 | 55.300 mV (ff_hot) | extracted and schematic | met, above the 40 mV design target at tt and ff_hot |
+| `power_up` | `power_up` | ≤ 100 us | see below | 62.856 us (ss_cold) | extracted and schematic | see below |
+| `disabled_output` | `disabled` | ≤ 0.1 V | 0.00004 | 0.014349 V (ff_hot) | extracted and schematic | met |
+| `light_load` | `light_load` | ≤ 20 mV | 1.340 | 6.477 mV (ff_hot) | extracted and schematic | met |
 | `por_release` | `por_start` | ≥ 0.9, ≤ 1.55 V | 1.178 | 0.985 to 1.346 V (ff_hot, ss_cold) | schematic | met |
 | `por_ready` | `por_start` | ≤ 5 us | 1.714 | 2.142 us (ss_cold) | schematic | met |
 
-The `wake` bench also prints the time outside 1.2 V +/- 3 % after the wake: 0.337 us at tt, 0.236 us at ss_cold and 0.146 us at ff_hot, with the last entry into the band 1.66, 1.63 and 0.38 us after the wake's edge. The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.593 uW at 1.8 V (5.33 uA) in the typical session (tt_025C_1v80). `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 76.50 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). In the settled window of `steady`, `code_out` reads the lowest code of the dither: 10 for a dither of 10 to 12 at tt and 9 for 9 to 11 at ff_hot.
+The `power_up` row at tt and ff_hot reads POWERUP_FIGURES. The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.691 uW at 1.8 V (5.38 uA) in the typical session (tt_025C_1v80); `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 74.14 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). The sleep entry of `entry` reaches code 0 through the controller's faster count-down in three clocks, and the output sink then takes VOUT back inside the band; the design targets still open are listed in `signoff/pending`.
 
 The drawn blocks pass zero-error DRC (KLayout's deck and Magic's full rules) and an LVS match in the same run. Each configuration carries planted faults, patches that `signoff` applies to a copy and that must fail the item named. The table below gives the drawn figures and the faults.
 
 | Block | Area and wiring | Devices matched | `signoff run` | Planted fault | Caught by |
 |---|---|---|---|---|---|
-| `aux_ldo` | 41,769 um2, 2253 fF of wiring | 34 devices, 10 ports | SIGNOFF PASS | `aux_ldo_layout_slip`: sense finger drawn at the cascode's 2 um width | `lvs` |
-| `bias` | 4,502 um2, 243 fF of wiring | 25 devices, 6 ports | SIGNOFF PASS | `bias_start_slip`: start-up injection drain on `vss` in schematic and layout | `bias_start` at every corner |
-| `gyre_ctrl` | 5,759 um2 of cells (714 instances, 94 flops) in a 140 by 140 um die | routed by the stock flow | part of `gyre` | `logic_slip`: the settled-span window reads one code twice and drops another, so `code_out` loads after seven clocks instead of eight | `logic_bench` |
+| `aux_ldo` | 41,769 um2, 2253 fF of wiring | 34 devices, 11 ports | SIGNOFF PASS | `aux_ldo_layout_slip`: sense finger drawn at the cascode's 2 um width | `lvs` |
+| `bias` | 4,502 um2, 236 fF of wiring | 25 devices, 6 ports | SIGNOFF PASS | `bias_start_slip`: start-up injection drain on `vss` in schematic and layout | `bias_start` at every corner |
+| `gyre_ctrl` | 5,859 um2 of cells (98 flops) in a 140 by 140 um die | routed by the stock flow | part of `gyre` | `logic_slip`: the settled-span window reads one code twice and drops another, so `code_out` loads after seven clocks instead of eight | `logic_bench` |
 | `power_unit`, `power_unit_lift` | not drawn | | part of `gyre` | `model_circuit_slip`: 200 fingers instead of 50 in both unit cells, `model_unit_ua` four times higher | `test_mode` |
 
 `doc/plots/aux_ldo_layout.png`, `doc/plots/bias_layout.png` and `doc/plots/gyre_ctrl_layout.png` show the layouts (`make layout-plots`, `make flow-plot`).
 
-The long runs outside CI are recorded in `doc/runs/`, failures included: `mismatch.md` (`make mismatch`, 30 fixed-seed samples a run on schematic netlists), `crossings.md` (`make crossings`, each block's own bench and the loop and start-up rows at six crossing corners, drawn blocks extracted), `model.md` (`make model-runs`, the model's load, wake and supply sequences, its ripple spectrum and the output noise estimate), `budget.md` (`make budget`, the quiescent current by block at three corners), `load_sweep.md` (`make load-sweep`), `transitions.md` (`make transitions`, wakes to other loads, sleep entries, wakes soon after a sleep entry and `en` pulses) and `wake_mismatch.md` (`make wake-mismatch`). The table below gives the mismatch results against the design targets (`doc/runs/mismatch.md`, 30 fixed-seed samples, schematic netlists, and `doc/runs/wake_mismatch.md`, 10 samples, extracted). `mismatch.md` was run before the undershoot clamp was added; the clamp does not act in `steady` or `full_load`, where the code is above 0.
+The long runs outside CI are recorded in `doc/runs/`, failures included: `mismatch.md` (`make mismatch`, 30 fixed-seed samples a run on schematic netlists), `crossings.md` (`make crossings`, each block's own bench and the loop and start-up rows at six crossing corners, drawn blocks extracted), `model.md` (`make model-runs`, the model's load, wake and supply sequences, its ripple spectrum and the output noise estimate), `budget.md` (`make budget`, the quiescent current by block at three corners), `load_sweep.md` (`make load-sweep`), `transitions.md` (`make transitions`, wakes to other loads, sleep entries, wakes soon after a sleep entry and `en` pulses) and `wake_mismatch.md` (`make wake-mismatch`). The table below gives the mismatch results against the design targets (`doc/runs/mismatch.md`, 30 fixed-seed samples, schematic netlists, and `doc/runs/wake_mismatch.md`, 10 samples, extracted). `mismatch.md` was run before the undershoot clamp was added; the clamp does not act in `steady` or `full_load`, where the code is above 0. The mismatch records below were made on the design before the faster count-down, the output sink, the boost, the gate limit and the leaner `array_bias`, and were not rerun on it (`signoff/pending`, `records_not_rerun`); `budget.md` and `model.md` were rerun on the present design.
 
 | Target | Run | Mean -/+ 3 sigma | Verdict |
 |---|---|---|---|
@@ -80,7 +88,7 @@ The long runs outside CI are recorded in `doc/runs/`, failures included: `mismat
 | Ripple at most 10 mV (design target) | `steady`, tt, ss_cold, ff_hot | up to 10.90, 10.48 and 15.85 mV (greatest sample 10.31, 11.24 and 13.41 mV) | missed |
 | Wake undershoot at most 60 mV | `wake`, ff_hot, 10 samples | 48.98 to 56.67 mV (mean 52.82, sigma 1.28, greatest sample 54.97 mV) | met |
 
-The whole `.ci/run` above took 1212 s on 8 cores: 988 s in the `spec` check of `gyre`, 181 s in its planted faults, and the rest in the build, the project's tests and the two drawn blocks. The same benches took 1211 s in the clean-clone run of 5330299 and 1516 s in that of e2a28ff, with the machine more loaded (`doc/notes/gyre-ci-time.md`, section 5). The project's tests passed 227 of 227.
+CI_TIME_PARAGRAPH
 
 ## 2. Use
 
@@ -92,11 +100,11 @@ The whole `.ci/run` above took 1212 s on 8 cores: 988 s in the `spec` check of `
 | `make test` | own tests (`tests/all.tcl`), then `signoff run` on `gyre.toml`, `aux_ldo.toml` and `bias.toml` |
 | `signoff sim signoff/gyre.toml BENCH --corner tt` | one bench at one corner while working |
 | `make mismatch` | `steady` at the three corners and `full_load` at ss_cold and 85 C, 30 fixed-seed samples each, table in `doc/runs/mismatch.md` |
-| `make crossings` | each block's own bench, `bias_start`, `bias_loop`, `loop_ac` and `por_start` at six crossing corners (`benches/extra/crossings.toml`), table in `doc/runs/crossings.md` |
-| `make model-runs` | the model bench at tt, then the model's load and supply sequences, ripple spectrum and the `.noise` estimate, in `doc/runs/model.md` and `doc/plots/model_*.png` |
+| `make crossings` | each block's own bench, `bias_start`, `bias_loop`, `loop_ac`, `por_start` and the whole-circuit `wake`, `entry` and `full_wake` at six crossing corners (`benches/extra/crossings.toml`), table in `doc/runs/crossings.md` |
+| `make model-runs` | the model bench at tt, the model's load and supply sequences, ripple spectrum and the `.noise` estimate, and the model bench, `wake` and `steady` at three corners for the model's agreement on the wake and the ripple, in `doc/runs/model.md` and `doc/plots/model_*.png` |
 | `make budget` | quiescent current by block at tt, ss_cold and ff_hot (`benches/extra/budget.sp`), table in `doc/runs/budget.md` |
 | `make load-sweep` | `steady` at tt over twelve loads from 0.1 to 10 mA (`benches/extra/load_sweep.sp`), table in `doc/runs/load_sweep.md` and `doc/plots/load_sweep.png` |
-| `make transitions` | wakes to 1, 1.7 and 10 mA, sleep entries, wakes soon after a sleep entry and `en` pulses (`benches/extra/transitions.toml`), figures in `doc/runs/transitions.md` |
+| `make transitions` | wakes to 1, 1.7 and 10 mA, sleep entries, wakes 5 to 50 us after a sleep entry and partial releases at every corner, and `en` pulses (`benches/extra/transitions.toml`), figures in `doc/runs/transitions.md` |
 | `make wake-mismatch` | `wake` at ff_hot, 10 fixed-seed samples, table in `doc/runs/wake_mismatch.md` |
 | `make flow` | `gyre_ctrl` through OpenROAD-flow-scripts into `build/flow/run`, as the `flow` bench does |
 | `make layout-plots`, `make flow-plot` | the layout pictures in `doc/plots/`, KLayout in batch |
@@ -109,7 +117,7 @@ The folders hold the following.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `power_unit`, `array_bias`, `aux_ldo`, `comparator`, `bias`, `release_clamp`, `undershoot_clamp`, `output_discharge`, `power_on_reset` |
+| `xschem/` | leaf cells: `power_unit`, `power_unit_lift`, `array_bias`, `aux_ldo`, `aux_boost`, `gate_limit`, `comparator`, `bias`, `release_clamp`, `undershoot_clamp`, `output_discharge`, `output_sink`, `power_on_reset` |
 | `layout/` | one Magic script a drawn block (`bias.tcl`, `aux_ldo.tcl`), `extract.tcl` for their simulation netlists, and `plot.rb` for the pictures |
 | `spice/` | levels above: `gyre.spice` by hand, `power_array.spice` and `gyre_ctrl.spice` written by the Tcl scripts beside them |
 | `rtl/` | `gyre_ctrl.sv`, its d_cosim wrapper, and the real-number model `gyre_model.sv` |
@@ -122,24 +130,19 @@ The folders hold the following.
 
 ## 4. Open design points
 
-The points below remain. Each names the run that gave its figure.
+The points below remain, and `signoff/pending` lists each with its key. Each names the run that gave its figure.
 
 | Point | Figure | Where it bites |
 |---|---|---|
-| Ripple above its 10 mV design target at tt and ff_hot | 10.89 mV at tt and 11.21 mV at ff_hot nominal (CI run above), and a mean plus 3 sigma of 10.90 mV at tt and 15.85 mV at ff_hot (`make mismatch`, schematic) | The row's 20 mV limit is met. The comparator has one threshold, so a code whose settled auxiliary current lies near 0.6 mA is decided both ways and the dither spans three codes. Three recorded attempts and the analysis are in `doc/notes/array_bias-vgon-kick.md`, section 5 |
-| Wake undershoot above its 40 mV design target | 47.16 to 51.85 mV over the corners (CI run above) | The 60 mV row is met. Twelve lifted units reach 44 to 47 mV but re-fire the clamp after the wake. The attempts are in `doc/notes/gyre-wake-undershoot.md` |
-| Wake to 10 mA | a fall of 104.0 to 106.2 mV over the corners, 1.6 to 2.5 us outside 1.2 V +/- 3 % (`make transitions`) | Eight lifted units carry 2.1 mA, and the auxiliary LDO takes the rest from its resting state. The datasheet states it (section 4) |
-| Wake soon after a sleep entry | at tt a wake back to 3.4 mA falls 160.5 mV 10 us after a sleep entry from 3.4 mA, 81.1 mV after 50 us and 47.0 mV after 70 us (`make transitions`, `signoff sim benches/extra/transitions.toml sleep_wake`) | The overshoot of the entry drives the auxiliary LDO's pass gate off, and a wake before it has returned to its resting point leans on the undershoot clamp alone. The datasheet asks for at least 70 us of sleep (section 4); the other corners were not run |
-| `en` pulsed with VREF held up | 51.4 to 72.3 mA from VIN and a peak of 1.2579 to 1.2636 V after a 200 ns to 3 us low pulse at tt (`make transitions`) | The datasheet's enable conditions ask for VREF to ramp after `en` rises (section 3) |
-| Quiescent current away from tt | 39.08 uA at ss_cold and 76.50 uA at ff_hot (`steady`, CI run above) | The row is stated at tt. At ff_hot the leakage sink of `output_discharge` takes about 17 uA and the auxiliary LDO 26.5 uA (`doc/runs/budget.md`) |
-| Figures of the dither from run to run | `steady` at tt read 46.97 uA and 10.89 mV in the CI run above, and 46.37 uA and 10.34 mV in a `signoff sim` of the same benches in the working tree, whose extracted netlists list the same capacitors in another order; `line_step` at tt read 4.26 mV in the runs of e2a28ff and 1866f79 and 6.06 mV in that of 5330299 | The three-code dither is sensitive to the solver's steps, so its ripple and the supply current that follows it move by about 0.6 mV and 0.6 uA between equal runs |
-| Controller current | 5.33 uA at 1.8 V from the typical Liberty under a one-unit dither (`flow`) | An estimate from the flow's power report, not a transistor simulation. A three-code dither moves more bits per clock |
-| `code_out` after start-up | loads its first settled code, 10, at 46.6 us at tt, inside the window of `steady` that starts at 45 us, and then holds (CI run above) | The tester procedure reads it at 100 us |
-| Comparator test on the tester | an offset moves the auxiliary target by about 2.3 uA a mV (datasheet, tester procedure) | The settled code finds a stuck or grossly offset comparator, not one a few mV off |
-| Mismatch of the drawn blocks | `make mismatch` runs on schematic netlists, as in its recorded tables, and predates the undershoot clamp | Only the six CI samples a corner of `mean_output` and the ten samples of `make wake-mismatch` run on the extraction |
+| Output sink and boost unbiased at power-up | `power_up` at tt and ff_hot ran for more than 35 minutes in the clean-clone run of bee4c35 (`start_float`) | While VREF is low their comparators have no tail current and their outputs float, so ngspice works about seven times harder per step. The outputs need a defined state while the tail is off |
+| CI time | the `gyre` spec check of bee4c35 ran 3264 s and ended on the `power_up` time-out (`ci_time`) | Above the 30-minute aim. `entry` and `full_wake` add six whole-circuit runs |
+| Undershoot at ss_cold | 45.58 mV against 17.72 mV in the CI run of 1866f79 (`undershoot_ss_cold`) | The 60 mV row is met and the 40 mV stretch row is missed at ss_cold. The cause was not found |
+| Ripple above its 10 mV design target at ff_hot | 10.98 mV nominal, up to 15.25 mV in a sample at ss_cold (`ripple_target`) | The row's 20 mV limit is met. The comparator has one threshold, so the dither can span three codes (`doc/notes/array_bias-vgon-kick.md`, section 5) |
+| Sleep entry above its 2 us design target | 4.06 to 4.51 us over the corners (`entry_target`) | The 5 us row is met. The falling-edge sample of `allow` and three count-down clocks take about 3 us before the sink may act (`doc/notes/gyre-entry-settle.md`) |
+| Wake to 10 mA above its 40 mV design target | 42.72 mV at tt and 55.30 mV at ff_hot (`full_wake_target`) | The 60 mV row is met. At ff_hot the fall starts from a sleep level 13 mV above VREF |
+| Boost inside the dither at ff_hot | onset 2 mV below VREF and 1.86 uA at rest at ff_hot (`boost_onset`) | It adds a few microamps to the OTA tail at the dither's dips. Its mismatch spread was not run |
+| `en` pulsed with VREF held up | 136 mA from VIN at tt after a 3 us low pulse, peak 1.2548 V (`enable_inrush`) | The datasheet's enable conditions ask for VREF to ramp after `en` rises (datasheet, section 3) |
+| Records not rerun | `make crossings`, `make transitions`, `make mismatch` and `make wake-mismatch` predate this design (`records_not_rerun`) | The duty-cycle benches now belong to `make crossings`, and the gaps and partial releases to `make transitions` |
+| Hold band and drawn leaves | not built (`hold_band`, `drawn_leaves`) | Architecture, sections 8.4 and 8.5 |
+| Controller current | 5.38 uA at 1.8 V from the typical Liberty under a one-unit dither (`flow`) | An estimate from the flow's power report, not a transistor simulation |
 | Current meter in the top level | `spice/gyre.spice` holds `vaux`, a 0 V source between the auxiliary LDO's output and VOUT | It is a wire in the layout, kept because the extracted pass device has no single device to probe |
-| Blocks not drawn | `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge`, `power_on_reset` | They are simulated as schematics with wire-load estimates |
-| Brown-out | `power_on_reset` re-arms only when VIN falls to about 0.3 V (`por_start`, schematic, `rearm_v`) | A dip of the rail that stays above that level does not reset the controller |
-| Unknown flops in the whole-circuit runs | Verilator starts every flop at 0 in d_cosim | `power_up` shows start-up with `en` high and the reset released, but not a flop that powers up set; that case is shown only by the Icarus reset test |
-| Logic thresholds in d_cosim | the bridges switch at half of the corner's nominal rail, not of VIN | During `power_up` a pin strapped to VIN reads high from VIN = 0.9 V at tt, where silicon would read it high from the start |
-| CI time | 1212 s for the CI run above, 1211 s for that of 5330299 and 1516 s for that of e2a28ff, with the same benches | Under the 30 minutes aimed at, with runs that slow each other down on a shared machine (`doc/notes/gyre-ci-time.md`, section 5) |

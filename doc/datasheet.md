@@ -4,7 +4,7 @@
 
 GYRE regulates a 1.62 to 1.98 V rail to 1.2 V at up to 10 mA in SKY130, from -20 to 85 C, into 10 nF with 20 mOhm of series resistance off-chip. It serves duty-cycled sensor and logic domains, which sleep at about 10 uA and wake to full load.
 
-A small auxiliary LDO holds the output against the reference at all times and answers load steps within its own loop. A 64-unit array of PMOS current cells carries the bulk of the load. A 1 MHz digital loop moves the array code only to keep the auxiliary LDO's own current near 0.6 mA, so the code steps reach the output through the auxiliary loop and not directly. A release clamp turns every unit off while the output is 5 % high, because the auxiliary LDO cannot sink current. Its mirror, the undershoot clamp, turns units 1 to 8 on while the output is about 15 mV low at code 0, so a wake from sleep is carried while the auxiliary LDO moves its pass gate out of its resting state. The block diagram below shows the signal flow.
+A small auxiliary LDO holds the output against the reference at all times and answers load steps within its own loop. A 64-unit array of PMOS current cells carries the bulk of the load. A 1 MHz digital loop moves the array code only to keep the auxiliary LDO's own current near 0.6 mA, so the code steps reach the output through the auxiliary loop and not directly. A release clamp turns every unit off while the output is 5 % high, because the auxiliary LDO cannot sink current. Its mirror, the undershoot clamp, turns units 1 to 8 on while the output is about 15 mV low at code 0, so a wake from sleep is carried while the auxiliary LDO moves its pass gate out of its resting state. An adaptive bias raises the auxiliary OTA's tail on an output error and a gate limit keeps the pass gate near its sleep rest, so the auxiliary LDO answers a wake from its first millivolts. On a sleep entry the controller cuts the code by more than half a clock while the release clamp holds, and an output sink takes the charge left at code 0. The block diagram below shows the signal flow.
 
 ```
             vin ───────────┬───────────────────────┬──────────────────┐
@@ -22,6 +22,10 @@ A small auxiliary LDO holds the output against the reference at all times and an
           └── bias (beta multiplier): OTA tails, cascode bias, clamp tail
    en ──────────► output_discharge: VOUT to ground while en is low, leakage sink
    vin ─────────► power_on_reset ── por_n ─► gyre_ctrl: flops cleared until VIN is up
+   vout, vref ──► output_sink: at code 0, VOUT pulled back toward VREF after a sleep entry
+   vout, vref ──► aux_boost ── tail ─► aux_ldo: OTA tail raised while VOUT is low
+   vref ────────► gate_limit ── gate ─► aux_ldo: pass gate held near its sleep rest
+          gyre_ctrl ◄── allow (release clamp): code more than halved a clock while low
 ```
 
 Every figure below names its source (the model, the schematic or the extracted layout) and the run that made it. "CI run" is the `signoff run signoff/gyre.toml` of the clean-clone `.ci/run` given in the README, in which `aux_ldo` and `bias` are simulated as their extracted layouts and the other blocks as their schematics.
@@ -46,7 +50,7 @@ The top-level cell `gyre` (`spice/gyre.spice`) has the following pins.
 
 The mode is set by `en` and by `test` at the rising edge of `en`. The table below lists the modes.
 
-| Mode | Entered by | Array | Auxiliary LDO | Release and undershoot clamps | `code_out` |
+| Mode | Entered by | Array | Auxiliary LDO | Clamps, sink, boost and gate limit | `code_out` |
 |---|---|---|---|---|---|
 | Reset | VIN below the power-on reset threshold | code 0 | off | inactive | 0 |
 | Off | `en` low | code 0 | off | inactive, VOUT held at ground | 0 |
@@ -56,6 +60,12 @@ The mode is set by `en` and by `test` at the rising edge of `en`. The table belo
 The power-on reset holds the controller cleared until VIN passes about two NMOS thresholds (0.98 to 1.35 V over the corners), so a part powered up with `en` already high starts in normal mode, never in test mode.
 
 In normal mode the comparator decides at each falling clock edge whether the auxiliary current is above its target, and the controller adds or removes one unit at the next rising edge. The code saturates at 0 and 63.
+
+While the release clamp holds the array off, the controller removes more than half of the code at each clock. A flop samples `allow` at each falling clock edge, which gives it half a period to resolve, and when that sample is low and the code is above 0 the next rising edge loads (code - 1) / 2 rounded down (36, 17, 8, 3, 1, 0, or 12, 5, 2, 0). A sleep entry therefore reaches code 0 within three to five clocks. A partial release is cut once: by the next falling edge the array already carries less than the load, VOUT has fallen below the clamp's release level, and the code returns to one unit a clock. Test mode ignores `allow`.
+
+At code 0 in normal mode the output sink pulls about 0.3 mA from VOUT while VOUT is more than 17 to 26 mV above VREF over the corners, so the charge that a sleep entry leaves on the output is removed within about 1 us instead of by the sleep load alone. The sink stops 7 to 15 mV above VREF and draws 0.4 uA from VIN while idle.
+
+Two circuits keep the auxiliary LDO ready for a wake. An adaptive bias adds up to about 170 uA to the OTA's 14 uA tail while VOUT is more than about 8 mV below VREF (2 mV at ff_hot), so the pass gate is slewed within tens of nanoseconds of a load step, and it stops once the error has gone. A gate limit holds the pass gate 53 to 258 mV above its sleep rest over the corners while VOUT is high, so that a wake soon after a sleep entry does not start from a pass device fully off. Both are held off by `assist_en`, in test mode and with `en` low.
 
 The undershoot clamp compares VOUT with a tap of VREF. While the code is 0 and VOUT is below its trip level (13 to 19 mV low over the corners) it raises `lift`, which turns units 1 to 8 on, and it releases `lift` when VOUT is back within 3 to 8 mV of VREF or the code leaves 0. The clamp is meant for the wake from sleep, where the code rests at 0 and the auxiliary pass device is nearly off. Above code 0 the auxiliary LDO answers a step within its own loop. The release clamp's `allow` turns every unit off whatever `lift` asks, and `lift` is held low in test mode and while `en` is low.
 
@@ -79,6 +89,9 @@ Raise `en` with VREF at 0 V and ramp VREF to 1.2 V after it, as in section 4. Th
 |---|---|---|---|---|
 | 200 ns | 0.754 V | 1.2579 V | 51.4 mA | 1.71 us |
 | 3 us | 0.129 V | 1.2636 V | 72.3 mA | 4.80 us |
+| 3 us, with the boost and the gate limit | 0.128 V | 1.2548 V | 136.1 mA | 4.62 us |
+
+The first two rows were run on the design before the output sink, the boost and the gate limit (`make transitions` of that design), and the last on the present one (`signoff sim benches/extra/transitions.toml enable_pulse --corner tt --at tlow=3u`, extracted). The boost drives the pass gate hard on the restart, so the supply peak nearly doubles while the output peak falls.
 
 ## 4. Start-up, sleep and wake
 
@@ -92,41 +105,30 @@ The wake-up figures are given in the table below.
 
 | Figure | Condition | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Last entry into 1.2 V +/- 3 % after `en` | 3.4 mA, 1.62 V | 39.81 us | 39.87 us (ss_cold) | extracted, `startup`, CI run |
-| Last entry into 1.2 V +/- 3 % after a 20 us VIN ramp with `en` high | 3.4 mA | 59.79 us | 59.88 us (ss_cold) | extracted, `power_up`, CI run |
-| Bias ready after VIN | | 2.99 us | 11.41 us (ss_cold) | extracted, `bias_start`, CI run |
+| Last entry into 1.2 V +/- 3 % after `en` | 3.4 mA, 1.62 V | 39.82 us | 39.82 us (tt) | extracted, `startup`, CI run |
+| Last entry into 1.2 V +/- 3 % after a 20 us VIN ramp with `en` high | 3.4 mA | POWERUP_TT | POWERUP_WORST | extracted, `power_up`, ss_cold from the CI run, tt and ff_hot from `signoff sim` |
+| Bias ready after VIN | | 3.04 us | 8.68 us (ss_cold) | extracted, `bias_start`, CI run |
 | VIN at which the power-on reset releases | 1 ms ramp | 1.178 V | 0.985 (ff_hot) to 1.346 V (ss_cold) | schematic, `por_start`, CI run |
 
 ### Sleep and wake
 
-In sleep the load falls to about 10 uA, the code counts down to 0 and the auxiliary LDO carries the load alone, with its pass gate close to its off state. The sleep error is the `sleep_load` row of section 5. A wake to 3.4 mA then pulls VOUT down until the undershoot clamp has lifted eight units (2.1 mA at tt), about 27 ns after VOUT crosses its trip level, and the auxiliary LDO and the code take over from them. The table below gives the wake and the sleep entry at each corner. The wake to 3.4 mA is the `wake` bench of the CI run. The other loads and the sleep entry come from `make transitions` (`doc/runs/transitions.md`), one nominal run each. All are extracted.
+In sleep the load falls to about 10 uA, the code is 0 and the auxiliary LDO carries the load alone, with its pass gate close to its off state. The sleep error is the `sleep_load` row of section 5. On a wake the boost raises the auxiliary OTA's tail as soon as VOUT is a few millivolts low, so the pass gate is slewed within tens of nanoseconds, and the undershoot clamp lifts eight units (2.1 mA at tt) about 35 ns after VOUT crosses its trip level. The auxiliary LDO and the code then take over from them.
 
-| Case | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Wake from 10 uA to 3.4 mA, 100 ns edge | fall from the sleep level | 49.97 mV | 47.16 mV | 51.85 mV |
-| | time outside 1.2 V +/- 3 % | 0.34 us | 0.24 us | 0.15 us |
-| Wake from 10 uA to 1 mA | fall from the sleep level | 25.1 mV | 19.7 mV | 35.4 mV |
-| Wake from 10 uA to 1.7 mA | fall from the sleep level | 28.0 mV | 24.4 mV | 37.9 mV |
-| Wake from 10 uA to 10 mA | fall from the sleep level | 106.2 mV | 104.0 mV | 105.5 mV |
-| | time outside 1.2 V +/- 3 % | 1.84 us | 2.49 us | 1.62 us |
-| Sleep entry from 3.4 mA to 10 uA, 100 ns edge | VOUT peak | 1.2691 V | 1.2647 V | 1.2729 V |
-| | time outside 1.2 V +/- 3 % | 26.6 us | 23.8 us | 20.9 us |
+On a sleep entry the release clamp turns the array off about 150 ns after the edge, with VOUT 65 to 73 mV high. The controller cuts the code by more than half at each clock while `allow` is low (section 3), so it reaches 0 within three clocks from 3.4 mA, and the output sink then takes VOUT back inside 1.2 V +/- 3 %. While VOUT is high the gate limit keeps the pass gate near its sleep rest, so a wake soon after the entry starts from about the same state as a wake from a settled sleep.
 
-Under mismatch the wake to 3.4 mA at ff_hot, where the sleep level sits highest, reads 52.8 mV mean with a sigma of 1.3 mV and 55.0 mV at worst over 10 fixed-seed samples (`make wake-mismatch`, `doc/runs/wake_mismatch.md`, extracted). The wake to 10 mA is not within the 60 mV undershoot limit, because eight units carry only 2.1 mA and the auxiliary LDO must take the rest from its resting state.
+The table below gives the sleep and wake cases at each corner from the CI run (extracted).
 
-A sleep entry leaves VOUT high while the release clamp holds the array off and the code counts down to 0, and the auxiliary LDO is off while VOUT is high. The table below gives a wake back to 3.4 mA at a gap after a sleep entry from 3.4 mA, at tt (`sleep_wake` of `make transitions`, extracted).
+| Case | Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Wake from 10 uA to 3.4 mA, 100 ns edge | fall from the sleep level | 34.21 mV | 30.12 mV | 38.37 mV | `wake` |
+| Wake from 10 uA to 10 mA, 100 ns edge | fall from the sleep level | 42.72 mV | 38.91 mV | 55.30 mV | `full_wake` |
+| Sleep entry from 3.4 mA to 10 uA, 100 ns edge | VOUT peak above 1.2 V | 69.7 mV | 64.8 mV | 73.0 mV | `entry` |
+| | time outside 1.2 V +/- 3 % | 4.39 us | 4.51 us | 4.06 us | `entry` |
+| Wake back to 3.4 mA 20 us after that entry | lowest point below 1.2 V | 29.04 mV | 28.28 mV | 25.14 mV | `entry` |
+| Wake back to 3.4 mA 5 us after a second entry | lowest point below 1.2 V | 30.78 mV | 27.63 mV | 28.01 mV | `entry` |
+| Release from 10 to 0.1 mA | time outside 1.2 V +/- 3 % | 6.88 us | 6.08 us | 5.83 us | `release` |
 
-| Gap after the sleep entry | VOUT before the wake | Undershoot below 1.2 V | Fall from the level before |
-|---|---|---|---|
-| 10 us | 1.2576 V | 102.9 mV | 160.5 mV |
-| 20 us | 1.2450 V | 92.7 mV | 137.7 mV |
-| 30 us | 1.2327 V | 90.1 mV | 122.8 mV |
-| 50 us | 1.2084 V | 72.7 mV | 81.1 mV |
-| 70 us | 1.2048 V | 42.3 mV | 47.0 mV |
-| 100 us | 1.2051 V | 44.7 mV | 49.8 mV |
-| 200 us | 1.2052 V | 44.8 mV | 50.0 mV |
-
-The gaps of 10 to 50 us come from `make transitions` and those of 70 to 200 us from `signoff sim benches/extra/transitions.toml sleep_wake --corner tt --at gap=70u` and `--at gap=100u,200u`. The clamp lifts in every case. VOUT is back within 3.2 mV of its sleep level 50 us after the entry, yet the wake then falls 81.1 mV, so the larger fall comes from the auxiliary LDO, whose pass gate the overshoot of the entry drove off and which has not yet returned to its resting point. A domain that sleeps for at least 70 us after leaving 3.4 mA wakes within the 60 mV undershoot limit at tt; the other corners were not run.
+At ff_hot the wakes to 1 and 1.7 mA fall 28.9 and 31.4 mV from the sleep level, with no overshoot above it (`signoff sim benches/extra/transitions.toml wake --corner ff_hot --at iwake=0.99m,1.69m`, extracted). The time outside the band after a sleep entry is set by the controller: up to 1 us until the falling-edge sample of `allow`, three clocks of count-down, and about 0.7 us of sink, so it stays above its 2 us design target (`doc/notes/gyre-entry-settle.md`). The wakes after other gaps and the partial releases are recorded by `make transitions` (`doc/runs/transitions.md`).
 
 ## 5. Electrical characteristics
 
@@ -134,31 +136,35 @@ The table below gives every row of the specification and the project's own rows.
 
 | Parameter | Condition | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Mean output voltage | 3.4 mA, untrimmed, 6 mismatch samples a corner | 1.18 to 1.22 V | 1.1971 to 1.2011 V | 1.2034 V (ff_hot) | extracted, `steady` |
-| Output ripple, peak to peak | 3.4 mA | at most 20 mV | 10.89 mV | 11.21 mV (ff_hot) | extracted, `steady` |
-| Current efficiency | 3.4 mA, controller included | at least 98.5 % | 98.64 % | stated at tt | extracted, `steady` |
-| Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 46.97 uA | stated at tt (76.50 uA at ff_hot) | extracted, `steady` |
-| Reference input current | 3.4 mA, into `vref` | | 3.51 uA | 3.91 uA (ff_hot) | extracted, `make budget` (section 6) |
-| Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 17.72 mV | 17.72 mV (tt) | extracted, `load_step` |
-| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 4.26 mV | 7.18 mV (ff_hot) | extracted, `line_step` |
-| Mean output error at full load | 10 mA, 1.62 V, -20 and 85 C | at most 20 mV | 1.47 to 1.48 mV | 1.51 mV (ss_cold, -20 C) | extracted, `full_load` |
+| Mean output voltage | 3.4 mA, untrimmed, 6 mismatch samples a corner | 1.18 to 1.22 V | 1.1982 to 1.2010 V | 1.2030 V (ff_hot) | extracted, `steady` |
+| Output ripple, peak to peak | 3.4 mA | at most 20 mV | 9.40 mV | 10.98 mV (ff_hot) | extracted, `steady` |
+| Current efficiency | 3.4 mA, controller included | at least 98.5 % | 98.77 % | stated at tt | extracted, `steady` |
+| Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 42.20 uA | stated at tt (74.14 uA at ff_hot) | extracted, `steady` |
+| Reference input current | 3.4 mA, into `vref` | | 3.17 uA | 3.54 uA (ff_hot) | extracted, `make budget` (section 6) |
+| Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 9.97 mV | 45.58 mV (ss_cold) | extracted, `load_step` |
+| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 5.66 mV | 7.51 mV (ff_hot) | extracted, `line_step` |
+| Mean output error at full load | 10 mA, 1.62 V, -20 and 85 C | at most 20 mV | 1.48 to 1.53 mV | 1.60 mV (ss_cold, 85 C) | extracted, `full_load` |
 | Spare units above the dither | 10 mA, 1.62 V, -20 and 85 C | at least 4 | 24 to 27 | 20 (ss_cold, 85 C) | extracted, `full_load` |
-| Auxiliary loop phase margin | 0.1, 1, 3.4 and 10 mA | at least 45 deg | 64.1 to 75.7 deg | 59.0 deg (ss_cold, 1 mA) | extracted, `loop_ac` |
-| On-level loop phase margin | no unit and every unit on | at least 45 deg | 90.7 deg | 90.7 deg (ss_cold) | extracted, `bias_loop` |
-| Smallest output rise between forced codes | test mode, 350 Ohm | at least 0.2 mV | 0.738 mV | stated at tt | extracted, `test_mode` |
-| Release overshoot | 10 to 0.1 mA, 100 ns edges | at most 100 mV | 79.17 mV | 82.95 mV (ff_hot) | extracted, `release` |
-| Light-load error | 0.1 mA, code 0 | at most 20 mV | 1.49 mV | 6.90 mV (ff_hot) | extracted, `light_load` |
-| Sleep-load error | 10 uA, 40 to 100 us after a sleep entry from 0.1 mA | at most 20 mV | 5.40 mV | 13.12 mV (ff_hot) | extracted, `wake` |
-| Wake undershoot | 10 uA to 3.4 mA, 100 ns edge, fall from the sleep level | at most 60 mV | 49.97 mV | 51.85 mV (ff_hot) | extracted, `wake` |
-| Output with `en` low | 10 uA | at most 0.1 V | 0.04 mV | 14.19 mV (ff_hot) | extracted, `disabled` |
+| Auxiliary loop phase margin | 0.1, 1, 3.4 and 10 mA | at least 45 deg | 65.3 to 78.4 deg | 60.5 deg (ss_cold, 1 mA) | extracted, `loop_ac` |
+| On-level loop phase margin | no unit and every unit on | at least 45 deg | 93.3 to 93.5 deg | 93.2 deg (ff_hot) | extracted, `bias_loop` |
+| Smallest output rise between forced codes | test mode, 350 Ohm | at least 0.2 mV | 0.737 mV | stated at tt | extracted, `test_mode` |
+| Release overshoot | 10 to 0.1 mA, 100 ns edges | at most 100 mV | 79.37 mV | 83.06 mV (ff_hot) | extracted, `release` |
+| Time outside 1.2 V +/- 3 % after that release | 10 to 0.1 mA | at most 10 us | 6.88 us | 6.88 us (tt) | extracted, `release` |
+| Time outside 1.2 V +/- 3 % after a sleep entry | 3.4 mA to 10 uA, 100 ns edge | at most 5 us (design target 2 us) | 4.39 us | 4.51 us (ss_cold) | extracted, `entry` |
+| Wake 5 us after that entry, lowest point below 1.2 V | back to 3.4 mA | at most 60 mV (design target 40 mV) | 30.78 mV | 30.78 mV (tt) | extracted, `entry` |
+| Light-load error | 0.1 mA, code 0 | at most 20 mV | 1.34 mV | 6.48 mV (ff_hot) | extracted, `light_load` |
+| Sleep-load error | 10 uA, 40 to 100 us after a sleep entry from 0.1 mA | at most 20 mV | 5.49 mV | 13.08 mV (ff_hot) | extracted, `wake` |
+| Wake undershoot | 10 uA to 3.4 mA, 100 ns edge, fall from the sleep level | at most 60 mV (design target 40 mV) | 34.21 mV | 38.37 mV (ff_hot) | extracted, `wake` |
+| Wake to full load | 10 uA to 10 mA, 100 ns edge, fall from the sleep level | at most 60 mV (design target 40 mV) | 42.72 mV | 55.30 mV (ff_hot) | extracted, `full_wake` |
+| Output with `en` low | 10 uA | at most 0.1 V | 0.04 mV | 14.35 mV (ff_hot) | extracted, `disabled` |
 | Power-on reset delay | 2 us ramp to the rail | at most 5 us | 1.71 us | 2.14 us (ss_cold) | schematic, `por_start` |
-| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 2.12 mV | 5.12 mV (ff_hot) | model and extracted, `model` |
+| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 1.52 mV | 5.04 mV (ss_cold) | model and extracted, `model` |
 | Controller bench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | RTL, `logic` |
-| Controller timing | slow and fast Liberty, 5 % derate | slack at least 0 | setup 12.859 ns, hold 0.147 ns | | routed, `flow` |
+| Controller timing | slow and fast Liberty, 5 % derate | slack at least 0 | setup 11.412 ns, hold 0.150 ns | | routed, `flow` |
 | Controller routing, antenna and DRC violations | | 0 | 0 | | routed, `flow` |
-| Controller supply current | 1 MHz, one-unit dither, 1.8 V | | 5.33 uA (9.593 uW) | | routed netlist, typical Liberty, `flow` |
+| Controller supply current | 1 MHz, one-unit dither, 1.8 V | | 5.38 uA (9.691 uW) | | routed netlist, typical Liberty, `flow` |
 
-"Extracted" means that `aux_ldo` and `bias` are simulated as their extracted layouts and the other blocks as their schematics. Every transistor-level figure comes from the CI run, and the wake-up figures are in section 4.
+"Extracted" means that `aux_ldo` and `bias` are simulated as their extracted layouts and the other blocks as their schematics. Every transistor-level figure comes from the CI run (the clean-clone run of bee4c35 named in the README), and the wake-up figures are in section 4. The undershoot at ss_cold rose from 17.72 mV in the earlier CI run to 45.58 mV in this one, within the row and above the stretch row. Which of the changes of this design moved it was not found (`signoff/pending`).
 
 ### Load sweep
 
@@ -172,25 +178,28 @@ The real-number model (`rtl/gyre_model.sv`, around `rtl/gyre_ctrl.sv` itself) ta
 
 ## 6. Quiescent budget and reference input current
 
-The table below splits the quiescent current at 3.4 mA by block at each corner's rail (`make budget`, `benches/extra/budget.sp`, aux_ldo and bias extracted, written to `doc/runs/budget.md`). The controller's figure is the flow bench's power at 1 MHz under a one-unit dither (9.593 uW at 1.8 V, tt_025C_1v80), scaled with the rail, which `steady` carries as a current source.
+The table below splits the quiescent current at 3.4 mA by block at each corner's rail (`make budget`, `benches/extra/budget.sp`, 30 to 60 us after a 10 us reference ramp, aux_ldo and bias extracted, written to `doc/runs/budget.md`). The controller's figure is the flow bench's power at 1 MHz under a one-unit dither (9.691 uW at 1.8 V, tt_025C_1v80), scaled with the rail, which `steady` carries as a current source.
 
 | Block | tt (uA) | ss_cold (uA) | ff_hot (uA) |
 |---|--:|--:|--:|
-| `aux_ldo`: OTA tails, sense branch and cascode diode | 21.42 | 17.92 | 26.51 |
-| `array_bias`: replica loop | 10.98 | 9.26 | 13.40 |
-| `gyre_ctrl` at 1 MHz, from the flow | 5.33 | 4.80 | 5.86 |
-| `undershoot_clamp`: comparator tail and gates | 3.26 | 2.74 | 5.43 |
-| `release_clamp`, from VIN and VOUT | 2.96 | 2.43 | 4.55 |
+| `aux_ldo`: OTA tail, sense branch and cascode diode | 18.71 | 15.21 | 24.25 |
+| `array_bias`: replica loop | 7.10 | 6.26 | 8.26 |
+| `gyre_ctrl` at 1 MHz, from the flow | 5.38 | 4.85 | 5.92 |
+| `release_clamp`, from VIN and VOUT | 2.96 | 2.43 | 4.54 |
+| `aux_boost`: its share of the OTA tail, from VIN | 2.33 | 1.73 | 4.29 |
+| `undershoot_clamp`: comparator tail and gates | 2.26 | 1.89 | 4.15 |
 | `bias` | 2.03 | 1.58 | 2.69 |
+| `output_sink` | 0.40 | 0.33 | 1.59 |
 | `power_on_reset` | 0.39 | 0.22 | 0.69 |
-| `output_discharge`, leakage sink from VOUT and switch | 0.14 | 0.01 | 17.02 |
+| `gate_limit` | 0.38 | 0.27 | 0.39 |
+| `output_discharge`, leakage sink from VOUT and switch | 0.11 | 0.01 | 17.02 |
 | `comparator` | 0.10 | 0.08 | 0.31 |
-| `power_array`, not delivered to VOUT | 0.05 | 0.05 | 0.04 |
-| Total, as `steady` computes it | 46.67 | 39.08 | 76.50 |
-| Reference input current into `vref` | 3.51 | 3.21 | 3.91 |
-| Regulator consumption, quiescent and reference input | 50.18 | 42.29 | 80.40 |
+| `power_array`, not delivered to VOUT | 0.04 | 0.05 | 0.04 |
+| Total, as `steady` computes it | 42.20 | 34.88 | 74.14 |
+| Reference input current into `vref` | 3.17 | 2.89 | 3.54 |
+| Regulator consumption, quiescent and reference input | 45.37 | 37.77 | 77.68 |
 
-The reference input current flows in the 400 kOhm tap string of `aux_ldo` and the 24 kOhm and 2.3 MOhm divider of `undershoot_clamp`, and is not part of the quiescent figure. The quiescent row counts VIN only and is stated at tt, where it reads 46.97 uA in the CI run and 46.67 uA in the budget run; with the reference input the regulator draws 50.18 uA in the budget run, just above the 50 uA that the quiescent row allows VIN alone. At ff_hot the leakage sink of `output_discharge`, a mirror of one off pass-device finger that keeps leakage from lifting a sleep load, takes most of the rise.
+The boost's pair sits on the auxiliary OTA's own tail, so its 2.33 uA at tt is part of the 14 uA that the bias block sinks there and the OTA's own figure is lower by as much. The reference input current flows in the 400 kOhm tap string of `aux_ldo` and the divider of `undershoot_clamp`, and is not part of the quiescent figure. The quiescent row counts VIN only and is stated at tt, where it reads 42.20 uA in the CI run and in the budget run; with the reference input the regulator draws 45.37 uA. The replica loop of `array_bias` runs its OTA on 2 uA with a wide weak-inversion pair, where it ran on 6 uA (note on the array_bias tail current). At ff_hot the leakage sink of `output_discharge`, a mirror of one off pass-device finger that keeps leakage from lifting a sleep load, takes most of the rise.
 
 ## 7. Tester procedure
 
@@ -225,9 +234,9 @@ The nominal codes are the `code_out` that `steady` and `full_load` read at the e
 
 | Block | Drawn by | Area | Checks in the CI run |
 |---|---|---|---|
-| `aux_ldo` | `layout/aux_ldo.tcl` | 41,769 um2, 2253 fF of wiring | DRC clean, LVS match (34 devices, 10 ports) |
-| `bias` | `layout/bias.tcl` | 4,502 um2, 243 fF of wiring | DRC clean, LVS match (25 devices, 6 ports) |
-| `gyre_ctrl` | `flow/flow.tcl`, stock flow | 5,759 um2 of cells (714 instances, 94 flops) in a 140 by 140 um die | 0 routing, antenna and DRC violations |
+| `aux_ldo` | `layout/aux_ldo.tcl` | 41,769 um2, 2253 fF of wiring | DRC clean, LVS match (34 devices, 11 ports) |
+| `bias` | `layout/bias.tcl` | 4,502 um2, 236 fF of wiring | DRC clean, LVS match (25 devices, 6 ports) |
+| `gyre_ctrl` | `flow/flow.tcl`, stock flow | 5,859 um2 of cells (98 flops) in a 140 by 140 um die | 0 routing, antenna and DRC violations |
 
 ![aux_ldo layout](plots/aux_ldo_layout.png)
 
@@ -237,17 +246,19 @@ The nominal codes are the `code_out` that `steady` and `full_load` read at the e
 
 ## 9. Limitations
 
-The points below bound the use of GYRE. Each figure comes from the CI run unless another run is named.
+The points below bound the use of GYRE. Each figure comes from the CI run unless another run is named, and `signoff/pending` lists each open point.
 
-- The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79.2 mV at tt and 83.0 mV at ff_hot (`release`) while the clamp holds the array off and the code counts down.
-- A sleep entry from 3.4 mA to 10 uA leaves VOUT above 1.236 V for 20.9 to 26.6 us over the corners, with a peak of 1.2647 to 1.2729 V (`make transitions`). The undershoot clamp does not act on a release.
-- A wake soon after a sleep entry is not within the undershoot limit: at tt a wake back to 3.4 mA falls 160.5 mV 10 us after a sleep entry from 3.4 mA, 81.1 mV after 50 us and 47.0 mV after 70 us, so a domain should sleep at least 70 us (section 4).
-- A wake from sleep to 10 mA falls by 104.0 to 106.2 mV and leaves 1.2 V +/- 3 % for 1.6 to 2.5 us (`make transitions`), because the eight lifted units carry 2.1 mA. The wake to 3.4 mA is 47.2 to 51.8 mV, within its limit and above its 40 mV design target (`signoff/pending`).
-- `en` pulsed low with VREF held at 1.2 V restarts the auxiliary LDO into a discharged output, with up to 72.3 mA from VIN and an overshoot to 1.2636 V (section 3).
-- At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output. The error is 6.90 mV at 0.1 mA (`light_load`) and 13.1 mV at a 10 uA sleep load (`wake`), both at ff_hot.
-- The ripple at 3.4 mA is 10.9 mV at tt and 11.2 mV at ff_hot (`steady`), above its 10 mV design target, because the loop dithers over three codes there. Three recorded attempts did not bring it down (`signoff/pending`).
-- The quiescent current is stated at tt. It reads 76.5 uA at ff_hot (section 6), and the undershoot clamp takes 0.5 uA from VREF beside the auxiliary LDO's tap.
+- The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79.4 mV at tt and 83.1 mV at ff_hot (`release`) while the clamp holds the array off, and stays outside 1.2 V +/- 3 % for up to 6.9 us.
+- A sleep entry from 3.4 mA leaves VOUT outside 1.2 V +/- 3 % for 4.1 to 4.5 us (`entry`), within the 5 us row and above its 2 us design target.
+- A wake from sleep to 10 mA falls by 42.7 mV at tt and 55.3 mV at ff_hot (`full_wake`), within the 60 mV row and above its 40 mV design target.
+- The undershoot of the 1.7 to 3.4 mA step reads 45.6 mV at ss_cold, within its 60 mV row and above the 40 mV stretch row.
+- While VREF is still low at power-up the comparators of the output sink and the boost have no tail current and their outputs are not defined. No row fails, but the `power_up` simulation runs about seven times slower.
+- At ff_hot the boost's onset lies 2 mV below VREF, inside the dither, and it draws 1.9 uA at rest there.
+- `en` pulsed low with VREF held at 1.2 V restarts the auxiliary LDO into a discharged output, with up to 136 mA from VIN at tt after a 3 us pulse and a peak of 1.2548 V (`signoff sim benches/extra/transitions.toml enable_pulse --corner tt --at tlow=3u`, extracted), so `en` should rise before VREF ramps (section 3).
+- At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output. The error is 6.5 mV at 0.1 mA (`light_load`) and 13.1 mV at a 10 uA sleep load (`wake`), both at ff_hot.
+- The ripple at 3.4 mA is 11.0 mV at ff_hot (`steady`), above its 10 mV design target, because the loop can dither over three codes.
+- The quiescent current is stated at tt. It reads 74.1 uA at ff_hot (section 6).
 - The controller's current is the flow's power estimate under a one-unit dither, not a transistor simulation.
 - The output noise is a `.noise` estimate of the auxiliary loop (section 5).
-- `power_unit`, `power_unit_lift`, `array_bias`, `comparator`, `release_clamp`, `undershoot_clamp`, `output_discharge` and `power_on_reset` are not drawn, and are simulated as schematics with wire-load estimates.
+- Only `aux_ldo` and `bias` are drawn. The other analog leaves are simulated as schematics with wire-load estimates.
 - The power-on reset re-arms only when VIN falls to about 0.3 V, so a brown-out that stays above that level does not reset the controller.

@@ -38,3 +38,20 @@ The sizes below are those of the schematic.
 | MS | nfet_01v8 | 4 / 0.15 | switch, about 0.3 kOhm |
 | R9 | res_high_po_1p41 | L 10 | 2.5 kOhm, sets the sink current |
 | Cw_sink_on, Cw_cmp_out, Cw_vout | wire load | 10, 5, 10 fF | estimates |
+
+## 4. Results
+
+The table below gives the figures of `signoff sim benches/extra/blocks.toml output_sink_dc --corner C` (schematic). The bench moves VOUT at 0.5 mV/us up to 60 mV above VREF and back, then lets it fall from 60 mV at 40 mV/us, about the fall of 10 nF under the sink's own current, with the code at 0 and `assist_en` high. The trip and stop levels are VOUT less VREF where the switch's gate crosses VIN/2.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trip level, slow rise (mV) | 21.4 | 17.4 | 26.4 |
+| Stop level, slow fall (mV) | 21.2 | 17.1 | 26.2 |
+| Stop level, fall of 40 mV/us (mV) | 10.5 | 7.3 | 15.2 |
+| Sink current at VOUT 1.26 V (mA) | 0.276 | 0.196 | 0.373 |
+| Idle current from VIN (uA) | 0.40 | 0.33 | 1.47 |
+| Idle current from VOUT and VREF | below 1 nA | below 1 nA | below 1 nA |
+
+Under mismatch the trip level spreads by 2.53 mV sigma at ff_hot (21.8 to 32.7 mV over 30 fixed-seed samples) and 2.62 mV at ss_cold (12.6 to 23.9 mV), and the stop level on the fall by 2.66 and 2.79 mV (`--samples 30`, schematic). At 3 sigma the trip stays above the ff_hot sleep level of 13 mV, and the stop level stays below the band edge at 36 mV. At ss_cold a 3 sigma part may stop about 1 mV below VREF, which the auxiliary LDO takes over.
+
+In the whole circuit the sink brings VOUT back inside 1.2 V +/- 3 % within about 0.7 us of code 0 after a sleep entry from 3.4 mA (`entry`, section 4 of the datasheet). While VREF is still low at power-up the comparator has no tail current and its output is not defined (`signoff/pending`, `start_float`).

@@ -10,4 +10,4 @@ The shim that vlnggen builds reads Verilator's port members by width. It has no 
 
 ## 3. Fix
 
-The wrapper `rtl/gyre_ctrl_cosim.v` passes one input vector of 10 bits and three output vectors of at most 32 bits. The SPICE wrapper `spice/gyre_ctrl.spice`, written by `spice/controller.tcl`, lists the nodes in the order that the shim uses: `code_out[5:0]`, then `therm[31:0]`, then `assist_en` with `therm[62:32]`, most significant bit first. A ramp of the code in `steady` at tt shows the array code and `code_out` in step (`doc/plots/steady_tt.png`).
+The wrapper `rtl/gyre_ctrl_cosim.v` passes one input vector, now of 12 bits with `allow`, and three output vectors of at most 32 bits. The SPICE wrapper `spice/gyre_ctrl.spice`, written by `spice/controller.tcl`, lists the nodes in the order that the shim uses: `code_out[5:0]`, then `therm[31:0]`, then `assist_en` with `therm[62:32]`, most significant bit first. A ramp of the code in `steady` at tt shows the array code and `code_out` in step (`doc/plots/steady_tt.png`).

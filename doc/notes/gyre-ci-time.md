@@ -57,3 +57,7 @@ With these changes the clean-clone `.ci/run` of commit e2a28ff took 1516 s on 8 
 The clean-clone `.ci/run` of commit 5330299, whose benches are those of e2a28ff, took 1211 s, 998 s of it in the `spec` check and 165 s in the faults, with every figure within 0.06 mV of the run of e2a28ff except those of the three-code dither (`line_step` at tt read 6.06 mV against 4.26 mV). Since the work is the same, the difference in time comes from the load on the machine.
 
 The clean-clone `.ci/run` of commit 1866f79, which changed only the internals of three record scripts outside the sign-off, took 1212 s, 988 s of it in the `spec` check and 181 s in the faults, with `line_step` at tt back at 4.26 mV.
+
+## 6. Duty-cycle rows and the power-up run
+
+The clean-clone `.ci/run` of commit bee4c35, which added the `entry` and `full_wake` benches, the output sink, the boost and the gate limit, did not finish within 30 minutes. Its `gyre` spec check ran 3264 s and ended in an error, because `power_up` had not finished after its 35 minutes at tt and ff_hot. At ss_cold it took 395 s. A copy of the tt run stopped at 25 us took 118 s, against 37 s without the boost and 39 s without the sink: from 21 us, where VIN has reached its rail and VREF is still below 0.1 V, both comparators have no tail current, the sink's `cmp_out` floats at about 0.93 V with its gate asserted and the boost's drive sits at 0.86 V, and ngspice takes many more Newton iterations a step. `power_up` now allows 90 minutes and leads the project's rows, and `signoff/pending` lists the undefined state (`start_float`) and the CI time (`ci_time`). The new benches themselves took 4 to 6 minutes a run in that CI run (`entry` 4.1 to 5.5, `full_wake` 3.9 to 4.6).
