@@ -584,7 +584,10 @@ the README names, unless a row names another run.
        the wake and the ripple at each corner, with a 5 mV design target
        on the wake, and the model carries the faster count-down and the
        output sink.
-     - ``make model-runs`` (``doc/runs/model.md``).
+     - ``make model-runs`` (``doc/runs/model.md``, section 7: the wake
+       within -3.89, -4.35 and +4.16 mV of the transistors at tt, ss_cold
+       and ff_hot; the ripple 3.47, 3.15 and 10.38 mV against 9.40, 8.20
+       and 10.98 mV).
 
 8. Review of the plan beyond the specification
 ==============================================

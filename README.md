@@ -64,7 +64,7 @@ Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of co
 | `por_release` | `por_start` | ≥ 0.9, ≤ 1.55 V | 1.178 | 0.985 to 1.346 V (ff_hot, ss_cold) | schematic | met |
 | `por_ready` | `por_start` | ≤ 5 us | 1.714 | 2.142 us (ss_cold) | schematic | met |
 
-The `power_up` row at tt and ff_hot reads POWERUP_FIGURES. The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.691 uW at 1.8 V (5.38 uA) in the typical session (tt_025C_1v80); `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 74.14 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). The sleep entry of `entry` reaches code 0 through the controller's faster count-down in three clocks, and the output sink then takes VOUT back inside the band; the design targets still open are listed in `signoff/pending`.
+The `power_up` row at tt and ff_hot reads POWERUP_FIGURES. The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.691 uW at 1.8 V (5.38 uA) in the typical session (tt_025C_1v80); `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 74.14 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). The model's wake from sleep lies within -3.89, -4.35 and +4.16 mV of the transistors' at tt, ss_cold and ff_hot, inside its 5 mV design target, while its ripple (3.47, 3.15 and 10.38 mV) is lower than the transistors' at tt and ss_cold (`make model-runs`, `doc/runs/model.md`, section 7). The sleep entry of `entry` reaches code 0 through the controller's faster count-down in three clocks, and the output sink then takes VOUT back inside the band; the design targets still open are listed in `signoff/pending`.
 
 The drawn blocks pass zero-error DRC (KLayout's deck and Magic's full rules) and an LVS match in the same run. Each configuration carries planted faults, patches that `signoff` applies to a copy and that must fail the item named. The table below gives the drawn figures and the faults.
 
@@ -142,7 +142,7 @@ The points below remain, and `signoff/pending` lists each with its key. Each nam
 | Wake to 10 mA above its 40 mV design target | 42.72 mV at tt and 55.30 mV at ff_hot (`full_wake_target`) | The 60 mV row is met. At ff_hot the fall starts from a sleep level 13 mV above VREF |
 | Boost inside the dither at ff_hot | onset 2 mV below VREF and 1.86 uA at rest at ff_hot (`boost_onset`) | It adds a few microamps to the OTA tail at the dither's dips. Its mismatch spread was not run |
 | `en` pulsed with VREF held up | 136 mA from VIN at tt after a 3 us low pulse, peak 1.2548 V (`enable_inrush`) | The datasheet's enable conditions ask for VREF to ramp after `en` rises (datasheet, section 3) |
-| Records not rerun | `make crossings`, `make transitions`, `make mismatch` and `make wake-mismatch` predate this design (`records_not_rerun`) | The duty-cycle benches now belong to `make crossings`, and the gaps and partial releases to `make transitions` |
+| Records not rerun | `make crossings` and `make transitions` ran only in part on this design, and `make mismatch` and `make wake-mismatch` not at all (`records_not_rerun`); at ss_hot `entry_settle` read 4.77 us, 0.23 us from its limit | The duty-cycle benches now belong to `make crossings`, and the gaps and partial releases to `make transitions` |
 | Hold band and drawn leaves | not built (`hold_band`, `drawn_leaves`) | Architecture, sections 8.4 and 8.5 |
 | Controller current | 5.38 uA at 1.8 V from the typical Liberty under a one-unit dither (`flow`) | An estimate from the flow's power report, not a transistor simulation |
 | Current meter in the top level | `spice/gyre.spice` holds `vaux`, a 0 V source between the auxiliary LDO's output and VOUT | It is a wire in the layout, kept because the extracted pass device has no single device to probe |

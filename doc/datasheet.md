@@ -128,7 +128,7 @@ The table below gives the sleep and wake cases at each corner from the CI run (e
 | Wake back to 3.4 mA 5 us after a second entry | lowest point below 1.2 V | 30.78 mV | 27.63 mV | 28.01 mV | `entry` |
 | Release from 10 to 0.1 mA | time outside 1.2 V +/- 3 % | 6.88 us | 6.08 us | 5.83 us | `release` |
 
-At ff_hot the wakes to 1 and 1.7 mA fall 28.9 and 31.4 mV from the sleep level, with no overshoot above it (`signoff sim benches/extra/transitions.toml wake --corner ff_hot --at iwake=0.99m,1.69m`, extracted). The time outside the band after a sleep entry is set by the controller: up to 1 us until the falling-edge sample of `allow`, three clocks of count-down, and about 0.7 us of sink, so it stays above its 2 us design target (`doc/notes/gyre-entry-settle.md`). The wakes after other gaps and the partial releases are recorded by `make transitions` (`doc/runs/transitions.md`).
+At ff_hot the wakes to 1 and 1.7 mA fall 28.9 and 31.4 mV from the sleep level, with no overshoot above it (`signoff sim benches/extra/transitions.toml wake --corner ff_hot --at iwake=0.99m,1.69m`, extracted). The time outside the band after a sleep entry is set by the controller: up to 1 us until the falling-edge sample of `allow`, three clocks of count-down, and about 0.7 us of sink, so it stays above its 2 us design target (`doc/notes/gyre-entry-settle.md`). A release from 10 to 5 mA peaks 70.8 mV high and then falls 25.2 mV below 1.2 V, and a release from 3.4 to 1.7 mA falls 19.2 mV below 1.2 V. Wakes back to 3.4 mA 5 and 15 us after a sleep entry fall 30.8 and 30.5 mV below 1.2 V. These are tt figures of `make transitions` (`doc/runs/transitions.md`, extracted); the other corners and gaps were not run on this design.
 
 ## 5. Electrical characteristics
 
@@ -174,7 +174,7 @@ The figure below gives the ripple and the settled code against load at tt, 1.8 V
 
 The output noise is an estimate, because ngspice has no periodic noise analysis: `.noise` of the auxiliary loop at its working point at 3.4 mA and tt gives 51.0 uV rms from 10 Hz to 1 MHz (`make model-noise`, schematic). The clocked comparator and the dither are not in that analysis.
 
-The real-number model (`rtl/gyre_model.sv`, around `rtl/gyre_ctrl.sv` itself) takes its parameters from block simulations at each corner. Its records of a duty-cycled load, a supply sequence and the ripple spectrum are in `doc/runs/model.md` (`make model-runs`, model). They describe the model, not the circuit.
+The real-number model (`rtl/gyre_model.sv`, around `rtl/gyre_ctrl.sv` itself) takes its parameters from block simulations at each corner. Its records of a duty-cycled load, a supply sequence and the ripple spectrum are in `doc/runs/model.md` (`make model-runs`, model). They describe the model, not the circuit. The model carries the faster count-down, the output sink, the boost and the gate limit, and its wake from sleep lies within 5 mV of the transistors at tt, ss_cold and ff_hot (section 7 of that record).
 
 ## 6. Quiescent budget and reference input current
 

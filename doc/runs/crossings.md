@@ -139,3 +139,25 @@ output_discharge_leak ss_cold_1v98: sink_ua=0.00070411, pass_leak_ua=1.89e-06
 por_start ss_passives_low: release_t=0.00083085, release_v=1.346, rearm_t=0.002028, rearm_v=0.27867, iq=-2.2259e-07, ready_t=2.1424e-06, ready_us=2.1424, iq_ua=0.22259
 por_start ss_cold_1v98: release_t=0.00068464, release_v=1.3556, rearm_t=0.0020611, rearm_v=0.27495, iq=-4.3345e-07, ready_t=1.7797e-06, ready_us=1.7797, iq_ua=0.43345
 ```
+
+## Duty-cycle benches on the present design
+
+The part below was written by `make crossings CROSSINGS="ss_hot ff_hot_1v62" CROSSING_BENCH="entry full_wake"` on 2026-12-25, on the design with the faster count-down, the output sink, the boost and the gate limit. The table above and the other crossings and benches predate that design and were not rerun.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Time outside 1.2 V +/- 3% after a 3.4 mA to 10 uA step with a 100 ns edge | at most 5 | 4.2716 | us | ff_hot_1v62 | 4.2716 | 4.2716 | met on the schematic |
+| Lowest point below 1.2 V for a wake back to 3.4 mA 5 us after a sleep entry from 3.4 mA | at most 60 | 29.98 | mV | ff_hot_1v62 | 29.98 | 29.98 | met on the schematic |
+| Time outside 1.2 V +/- 3% after a 3.4 mA to 10 uA step with a 100 ns edge | at most 5 | 4.7694 | us | ss_hot | 4.7694 | 4.7694 | met on the schematic |
+| Lowest point below 1.2 V for a wake back to 3.4 mA 5 us after a sleep entry from 3.4 mA | at most 60 | 33.813 | mV | ss_hot | 33.813 | 33.813 | met on the schematic |
+| Fall from the sleep level for a wake from 10 uA to 10 mA with a 100 ns edge | at most 60 | 55.464 | mV | ff_hot_1v62 | 55.464 | 55.464 | met on the schematic |
+| Fall from the sleep level for a wake from 10 uA to 10 mA with a 100 ns edge | at most 60 | 50.714 | mV | ss_hot | 50.714 | 50.714 | met on the schematic |
+
+Figures printed by each run, as signoff sim printed them:
+
+```
+entry ff_hot_1v62: entry_max=1.2696, gap_min=1.1724, short_max=1.27, short_min=1.17, lift_high=2.1308e-06, entry_peak_mv=69.566, gap_wake_mv=27.55, short_start_mv=70.031, short_wake_mv=29.98, lift_us=1.3153, outside_us=4.2716, last_entry_us=4.4668
+entry ss_hot: entry_max=1.2689, gap_min=1.1669, short_max=1.268, short_min=1.1662, lift_high=2.071e-06, entry_peak_mv=68.907, gap_wake_mv=33.05, short_start_mv=67.98, short_wake_mv=33.813, lift_us=1.2784, outside_us=4.7694, last_entry_us=4.9148
+full_wake ff_hot_1v62: before_wake=1.2104, wake_min=1.155, wake_max=1.2104, lift_high=2.2723e-06, fall_mv=55.464, sleep_level_mv=10.424, wake_peak_mv=10.413, lift_us=1.4027
+full_wake ss_hot: before_wake=1.2056, wake_min=1.1549, wake_max=1.2057, lift_high=2.2755e-06, fall_mv=50.714, sleep_level_mv=5.591, wake_peak_mv=5.672, lift_us=1.4046
+```

@@ -16,12 +16,12 @@ The model integrates the regulator's equations at a fixed 1 ns step around the c
 | GATE_C | 1.057e-12 |
 | LAG_R | 7.157e+04 |
 | LAG_C | 4.155e-11 |
-| BOOST_ONSET | 0.007634 |
-| BOOST_GAIN | 0.00783 |
-| BOOST_MAX | 0.0001519 |
-| BOOST_EXP | 0.8 |
-| BOOST_ON_DELAY | 2.032e-08 |
-| BOOST_OFF_DELAY | 0 |
+| BOOST_ONSET | 0.0103 |
+| BOOST_GAIN | 0.006004 |
+| BOOST_MAX | 0.0001464 |
+| BOOST_EXP | 0.81 |
+| BOOST_ON_DELAY | 2.182e-08 |
+| BOOST_OFF_DELAY | 1.012e-08 |
 | VSG_FLOOR | 0.2315 |
 | PASS_IS | 0.003545 |
 | PASS_VT | 0.7797 |
@@ -55,9 +55,9 @@ The load cycles through 0.1, 3.4 and 10 mA, 100 us at each level with 100 ns edg
 
 | Level (mA) | Lowest (mV) | Highest (mV) | Settled mean, least (mV) | Settled mean, greatest (mV) |
 |---|---|---|---|---|
-| 0.1 | -10.79 | 61.14 | 2.30 | 2.30 |
-| 3.4 | -18.62 | 16.47 | -0.01 | -0.01 |
-| 10 | -26.30 | 46.61 | 0.14 | 0.14 |
+| 0.1 | -12.82 | 61.14 | 2.30 | 2.30 |
+| 3.4 | -21.36 | 16.47 | -0.01 | -0.01 |
+| 10 | -28.88 | 46.61 | 0.14 | 0.14 |
 
 ## 3. Wake from sleep
 
@@ -65,12 +65,12 @@ The load sleeps at 10 uA from 60 us and wakes to 3.4 mA at 160 us with a 100 ns 
 
 | Figure | Value |
 |---|---|
-| Undershoot | 27.50 mV |
-| Highest VOUT | 5.03 mV |
-| `lift` high | 0.05 us |
-| `lift` pulses | 1 |
+| Undershoot | 30.32 mV |
+| Highest VOUT | 4.97 mV |
+| `lift` high | 0.60 us |
+| `lift` pulses | 10 |
 
-The model's array takes the on-level kick only of units turned on beside units already on, so the units that `lift` turns on from sleep take none. The model's wake through the `wake` bench's own sequence is compared with the transistors in section 7.
+The release of `lift` removes more current than the clamp's hysteresis spans, so VOUT falls back past the trip level and `lift` pulses again while the code is still 0. The model's array takes the on-level kick only of units turned on beside units already on, so the units that `lift` turns on from sleep take none. The model's wake through the `wake` bench's own sequence is compared with the transistors in section 7.
 
 ## 4. Supply sequence
 
@@ -121,18 +121,18 @@ The wake sleeps at 10 uA from 30 us after a 10 us reference ramp and wakes to 3.
 
 | Corner | Transistors (mV) | Model (mV) | Model less transistors (mV) | Within 5 mV | Transistor run | Model parameters |
 |---|---|---|---|---|---|---|
-| tt | 33.30 | 27.50 | -5.80 | missed | `signoff sim signoff/gyre.toml wake --corner tt --samples 0` | `signoff sim signoff/gyre.toml model --corner tt` |
-| ss_cold | 23.18 | none | | missed, no model | `signoff sim signoff/gyre.toml wake --corner ss_cold --samples 0` | `signoff sim signoff/gyre.toml model --corner ss_cold` |
+| tt | 34.21 | 30.32 | -3.89 | met | `signoff sim signoff/gyre.toml wake --corner tt --samples 0` | `signoff sim signoff/gyre.toml model --corner tt` |
+| ss_cold | 30.10 | 25.75 | -4.35 | met | `signoff sim signoff/gyre.toml wake --corner ss_cold --samples 0` | `signoff sim signoff/gyre.toml model --corner ss_cold` |
 | ff_hot | 38.44 | 42.60 | +4.16 | met | `signoff sim signoff/gyre.toml wake --corner ff_hot --samples 0` | `signoff sim signoff/gyre.toml model --corner ff_hot` |
 
-The model misses the 5 mV target at tt and ss_cold. At ss_cold the model bench stopped in its characterisation ("the boost draws 9.2e-05 A at an error of -0.00032 V"), so there is no model to compare.
+The model meets the 5 mV target at every corner.
 
 The ripple is the peak-to-peak VOUT at 3.4 mA from 30 to 60 us, with no target. The table below gives it with the range of the array code over the same window (`lower_code` and `upper_code` of the `steady` bench).
 
 | Corner | Transistors (mV) | Codes | Model (mV) | Codes | Model less transistors (mV) | Transistor run | Model parameters |
 |---|---|---|---|---|---|---|---|
-| tt | 9.18 | 10 to 12 | 3.47 | 10 to 11 | -5.71 | `signoff sim signoff/gyre.toml steady --corner tt --samples 0` | `signoff sim signoff/gyre.toml model --corner tt` |
-| ss_cold | 1.89 | 12 to 13 | none | | | `signoff sim signoff/gyre.toml steady --corner ss_cold --samples 0` | `signoff sim signoff/gyre.toml model --corner ss_cold` |
+| tt | 9.40 | 10 to 12 | 3.47 | 10 to 11 | -5.93 | `signoff sim signoff/gyre.toml steady --corner tt --samples 0` | `signoff sim signoff/gyre.toml model --corner tt` |
+| ss_cold | 8.20 | 11 to 13 | 3.15 | 11 to 12 | -5.05 | `signoff sim signoff/gyre.toml steady --corner ss_cold --samples 0` | `signoff sim signoff/gyre.toml model --corner ss_cold` |
 | ff_hot | 10.98 | 9 to 11 | 10.38 | 9 to 11 | -0.60 | `signoff sim signoff/gyre.toml steady --corner ff_hot --samples 0` | `signoff sim signoff/gyre.toml model --corner ff_hot` |
 
-The model's ripple is at most 5.71 mV from the transistors' at the corners with a model. The circuit dithers over more codes than the model at tt.
+The model's ripple is at most 5.93 mV from the transistors'. The circuit dithers over more codes than the model at tt and ss_cold.
