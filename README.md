@@ -58,13 +58,13 @@ Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of co
 | `entry_settle` | `entry` | ≤ 5 us | 4.389 | 4.510 us (ss_cold) | extracted and schematic | met, above the 2 us design target |
 | `short_wake` | `entry` | ≤ 60 mV | 30.78 | 30.782 mV (tt) | extracted and schematic | met, within the 40 mV design target |
 | `full_wake` | `full_wake` | ≤ 60 mV | 42.72 | 55.300 mV (ff_hot) | extracted and schematic | met, above the 40 mV design target at tt and ff_hot |
-| `power_up` | `power_up` | ≤ 100 us | see below | 62.856 us (ss_cold) | extracted and schematic | see below |
+| `power_up` | `power_up` | ≤ 100 us | 59.81 | 62.856 us (ss_cold) | extracted and schematic | met at tt and ss_cold; the ff_hot run had not finished, see below |
 | `disabled_output` | `disabled` | ≤ 0.1 V | 0.00004 | 0.014349 V (ff_hot) | extracted and schematic | met |
 | `light_load` | `light_load` | ≤ 20 mV | 1.340 | 6.477 mV (ff_hot) | extracted and schematic | met |
 | `por_release` | `por_start` | ≥ 0.9, ≤ 1.55 V | 1.178 | 0.985 to 1.346 V (ff_hot, ss_cold) | schematic | met |
 | `por_ready` | `por_start` | ≤ 5 us | 1.714 | 2.142 us (ss_cold) | schematic | met |
 
-The `power_up` row at tt and ff_hot reads POWERUP_FIGURES. The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.691 uW at 1.8 V (5.38 uA) in the typical session (tt_025C_1v80); `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 74.14 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). The model's wake from sleep lies within -3.89, -4.35 and +4.16 mV of the transistors' at tt, ss_cold and ff_hot, inside its 5 mV design target, while its ripple (3.47, 3.15 and 10.38 mV) is lower than the transistors' at tt and ss_cold (`make model-runs`, `doc/runs/model.md`, section 7). The sleep entry of `entry` reaches code 0 through the controller's faster count-down in three clocks, and the output sink then takes VOUT back inside the band; the design targets still open are listed in `signoff/pending`.
+The `power_up` row reads 59.81 us at tt in a run of 46 minutes alone; the run at ff_hot had not finished after 48 minutes when these documents were written, so that corner is not reported here (`signoff/pending`, `start_float`). The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.691 uW at 1.8 V (5.38 uA) in the typical session (tt_025C_1v80); `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 74.14 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). The model's wake from sleep lies within -3.89, -4.35 and +4.16 mV of the transistors' at tt, ss_cold and ff_hot, inside its 5 mV design target, while its ripple (3.47, 3.15 and 10.38 mV) is lower than the transistors' at tt and ss_cold (`make model-runs`, `doc/runs/model.md`, section 7). The sleep entry of `entry` reaches code 0 through the controller's faster count-down in three clocks, and the output sink then takes VOUT back inside the band; the design targets still open are listed in `signoff/pending`.
 
 The drawn blocks pass zero-error DRC (KLayout's deck and Magic's full rules) and an LVS match in the same run. Each configuration carries planted faults, patches that `signoff` applies to a copy and that must fail the item named. The table below gives the drawn figures and the faults.
 
@@ -88,7 +88,7 @@ The long runs outside CI are recorded in `doc/runs/`, failures included: `mismat
 | Ripple at most 10 mV (design target) | `steady`, tt, ss_cold, ff_hot | up to 10.90, 10.48 and 15.85 mV (greatest sample 10.31, 11.24 and 13.41 mV) | missed |
 | Wake undershoot at most 60 mV | `wake`, ff_hot, 10 samples | 48.98 to 56.67 mV (mean 52.82, sigma 1.28, greatest sample 54.97 mV) | met |
 
-CI_TIME_PARAGRAPH
+The `.ci/run` above ran for about 70 minutes on 8 cores and ended in the error named at the head of this section: 3264 s in the `spec` check of `gyre`, 662 s in its planted faults (both caught), and the rest in the build, the project's tests (261 of 261) and the two drawn blocks, which read SIGNOFF PASS. Two of its `power_up` runs hit the 35-minute time-out, and the session's other long runs shared the machine for its last twenty minutes. The CI time is above the 30-minute aim (`signoff/pending`, `ci_time`, and `doc/notes/gyre-ci-time.md`, section 6).
 
 ## 2. Use
 

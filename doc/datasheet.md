@@ -106,7 +106,7 @@ The wake-up figures are given in the table below.
 | Figure | Condition | tt | Worst (corner) | Source |
 |---|---|---|---|---|
 | Last entry into 1.2 V +/- 3 % after `en` | 3.4 mA, 1.62 V | 39.82 us | 39.82 us (tt) | extracted, `startup`, CI run |
-| Last entry into 1.2 V +/- 3 % after a 20 us VIN ramp with `en` high | 3.4 mA | POWERUP_TT | POWERUP_WORST | extracted, `power_up`, ss_cold from the CI run, tt and ff_hot from `signoff sim` |
+| Last entry into 1.2 V +/- 3 % after a 20 us VIN ramp with `en` high | 3.4 mA | 59.81 us | 62.86 us (ss_cold), ff_hot not finished | extracted, `power_up`, ss_cold from the CI run, tt and ff_hot from `signoff sim` |
 | Bias ready after VIN | | 3.04 us | 8.68 us (ss_cold) | extracted, `bias_start`, CI run |
 | VIN at which the power-on reset releases | 1 ms ramp | 1.178 V | 0.985 (ff_hot) to 1.346 V (ss_cold) | schematic, `por_start`, CI run |
 
