@@ -147,3 +147,40 @@ C {capa.sym} 500 150 0 0 {name=Cw_vrep m=1 value=10f footprint=1206 device="cera
 C {lab_pin.sym} 500 120 0 1 {name=l63 lab=vrep}
 C {lab_pin.sym} 500 180 0 1 {name=l64 lab=vss}
 T {wire load estimate} 560 130 0 0 0.25 0.25 {}
+T {Start slew} 860 380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MS1 L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=l65 lab=vin}
+C {lab_pin.sym} 920 530 0 1 {name=l66 lab=slew}
+C {lab_pin.sym} 880 500 0 0 {name=l67 lab=vrep}
+C {lab_pin.sym} 920 500 0 1 {name=l68 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l69 lab=slew}
+C {lab_pin.sym} 920 630 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 880 600 0 0 {name=l71 lab=vrep}
+C {lab_pin.sym} 920 600 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MS3 L=2 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l73 lab=vgon}
+C {lab_pin.sym} 1220 530 0 1 {name=l74 lab=pull}
+C {lab_pin.sym} 1180 500 0 0 {name=l75 lab=slew}
+C {lab_pin.sym} 1220 500 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l77 lab=pull}
+C {lab_pin.sym} 1220 630 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 1180 600 0 0 {name=l79 lab=release}
+C {lab_pin.sym} 1220 600 0 1 {name=l80 lab=vss}
+T {MS3 pulls vgon down at about 20 uA after the hold releases,
+until the replica has half its current (vrep near 0.6 V),
+because the 2 uA tail alone slews 18 pF too slowly at ss_cold.
+The inverter MS1, MS2 draws at most 5 nA once VREF is up.} 860 680 0 0 0.25 0.25 {}

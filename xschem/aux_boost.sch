@@ -49,6 +49,15 @@ C {lab_pin.sym} 320 -330 0 0 {name=l13 lab=vin}
 C {lab_pin.sym} 280 -300 0 1 {name=l14 lab=sense}
 C {lab_pin.sym} 320 -270 0 0 {name=l15 lab=det}
 C {lab_pin.sym} 320 -300 0 0 {name=l16 lab=vin}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -600 0 0 {name=M11 L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 320 -630 0 0 {name=ls1 lab=vin}
+C {lab_pin.sym} 320 -570 0 0 {name=ls2 lab=det}
+C {lab_pin.sym} 280 -600 0 1 {name=ls3 lab=vref}
+C {lab_pin.sym} 320 -600 0 0 {name=ls4 lab=vin}
+T {start: HVT 0.42/8, on only while VREF is more than about 0.8 V below VIN, so det (boost off) is defined before the tail has current; 1.8 nA at ff, 85 C and 1.98 V once VREF is up} 370 -620 0 0 0.2 0.2 {}
 T {Extra tail} 700 -560 0 0 0.4 0.4 {}
 T {M9 and M10 take the leakage of M5 while det sits near VIN.
 M7 copies M6 four times into the tail, while assist_en is high.} 700 -520 0 0 0.2 0.2 {}

@@ -142,6 +142,15 @@ mult=1}
 C {lab_pin.sym} 300 1070 0 0 {name=l50 lab=tail_7}
 C {lab_pin.sym} 300 1130 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 280 1100 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 40 0 0 {name=M18 L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 920 10 0 0 {name=ls1 lab=vin}
+C {lab_pin.sym} 920 70 0 0 {name=ls2 lab=cmp_out}
+C {lab_pin.sym} 880 40 0 1 {name=ls3 lab=vref}
+C {lab_pin.sym} 920 40 0 0 {name=ls4 lab=vin}
+T {start: HVT 0.42/8, on only while VREF is more than about 0.8 V below VIN, so cmp_out (sink off) is defined before the tail has current; 1.8 nA at ff, 85 C and 1.98 V once VREF is up, 0.3 mV of trip} 970 20 0 0 0.2 0.2 {}
 T {Gate} 1300 -100 0 0 0.4 0.4 {}
 T {The sink acts only at code 0 in normal mode. Above code 0 the array is still sourcing, and the release clamp and the count-down take the excess.} 1300 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 40 0 0 {name=M5 L=0.35 W=1 nf=1 mult=1

@@ -29,9 +29,14 @@ The devices and the reasons for their sizes are listed below.
 | MD2 | nfet_01v8 | 0.42 / 10 um | VREF detector input, trips near the OTA's working point |
 | MI1, MI2 | pfet_01v8, nfet_01v8 | 0.42 / 0.15 um | inverter driving the hold switch |
 | MH | pfet_01v8 | 0.42 / 0.5 um | holds `vgon` at `vin`, off with VSG 0 after release |
+| MS1, MS2 | pfet_01v8, nfet_01v8 | 0.42 / 8 um, 0.42 / 1 um | start slew inverter on `vrep`, trips near half the replica current |
+| MS3 | nfet_01v8 | 0.42 / 2 um | pulls `vgon` down at 19 to 29 uA until the replica reaches half its current |
+| MS4 | nfet_01v8 | 1 / 0.15 um | on `release`, keeps MS3 off while the hold is on |
 | Cw_vgon, Cw_vrep | wire load | 20 fF, 10 fF | routes to the capacitor bank and the resistor head |
 
 The detector is an inverter with VREF at its input, a weak long PMOS and a long NMOS. It trips at VREF 0.67 to 0.70 V over the corners (`array_bias_start`, schematic simulation), near the NMOS threshold. With a stronger PMOS (L = 2 um) the trip followed VIN and came at VREF 0.89 V at 1.98 V, so the code counted up while no unit could conduct and overshot the load after the reference ramp (note on the late ff_hot settling). Below the trip point its output `ref_low` is high, so `release` is low and MH holds `vgon` at `vin` with no unit conducting. Above the trip point MH is off with VSG 0. The OTA branch voltages over the corners are given in the note on OTA headroom at 1.62 V. With the L 0.18 um units, `vgon` sits at 0.60 V at ss_cold and 1.62 V, about 55 mV lower than with L 0.15 um, and the OTA still holds V(vrep) within 6 mV of VREF there (7 mV at ss, 85 C and 1.62 V). With the 2 uA tail and the wide pair the tail node sits at 0.50 V at ss_cold and 1.62 V, 90 mV below `vgon` (note on the OTA tail current, from a copy of `power_unit_switch.sp` that also reads the tail node, schematic).
+
+After the hold releases, the OTA alone would slew `vgon` down over CD with its 2 uA tail, about 0.07 V/us at ss_cold. The start slew MS1 to MS4 pulls `vgon` down at 19 to 29 uA while `vrep` is below about 0.6 V, so the replica reaches its current before the code can climb far past the load's need. Once VREF is up MS3 is off, and the inverter draws 1.6 pA at ss_cold, 30 pA at tt and 5.4 nA at ff_hot (note on the load-step undershoot at ss_cold).
 
 ## 2. Results
 

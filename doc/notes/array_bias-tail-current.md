@@ -28,4 +28,4 @@ The trials are listed below, each from `power_unit_switch.sp` at the four corner
 
 The 24 um pair overshoots, because its gate capacitance on `fb` and the 233 kOhm replica resistor add a pole near the loop's unity gain. With 16 um the small-signal loop is slower than before (unity gain 0.80 MHz against 1.06 MHz at tt with 63 units on, `bias_loop`), but its phase margin is 93 degrees and the gain margin about 14 dB, and the step recovers sooner than with the narrow pair.
 
-The slew of `vgon` after the start-up hold releases is now set by 2 uA into CD, a third of before. With the reference ramps of the whole-circuit benches this did not show. The figures after the fix are given on the block page.
+The slew of `vgon` after the start-up hold releases is now set by 2 uA into CD, a third of before. It did show at ss_cold, where the code climbed to 13 before `vgon` arrived and `load_step` then read 45.58 mV from an unsettled start. The start slew that mends it is described in the note on the load-step undershoot at ss_cold. The figures after the fix are given on the block page.
