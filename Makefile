@@ -287,19 +287,22 @@ TRANSITIONS     := wake:tt:iwake=0.99m,1.69m,9.99m wake:ss_cold:iwake=0.99m,1.69
 .PHONY: transitions
 
 # Each run's figures as signoff sim printed them; a run that prints none
-# stays in the record with its exit status.
+# stays in the record with its exit status. Every case takes about 0.5 GB,
+# so at most TRANSITION_JOBS run at once, each sweep one value at a time.
+TRANSITION_JOBS := 6
+
 transitions: build
 	@mkdir -p $(TRANSITION_RUNS) doc/runs
-	@rm -f $(TRANSITION_RUNS)/figures.txt
-	@for run in $(TRANSITIONS); do ( \
-	    set -- $$(echo $$run | tr ':' ' '); \
+	@rm -f $(TRANSITION_RUNS)/figures.txt $(TRANSITION_RUNS)/*.figures
+	@printf '%s\n' $(TRANSITIONS) | xargs -P $(TRANSITION_JOBS) -I RUN sh -c '\
+	    set -- $$(echo RUN | tr ":" " "); \
 	    folder=$(TRANSITION_RUNS)/$$1_$$2; \
-	    signoff sim benches/extra/transitions.toml $$1 --corner $$2 --samples 0 $${3:+--at $$3} \
+	    signoff sim benches/extra/transitions.toml $$1 --corner $$2 --samples 0 -j 1 $${3:+--at $$3} \
 	        --out $$folder >$$folder.log 2>&1; status=$$?; \
 	    figures=$$(grep -E "^$$1 $$2" $$folder.log); \
 	    [ -n "$$figures" ] || figures="$$1 $$2: no figure printed (exit $$status)"; \
-	    echo "$$figures" >>$(TRANSITION_RUNS)/figures.txt; echo "$$figures" ) & \
-	done; wait
+	    echo "$$figures" >$$folder.figures; echo "$$figures"'
+	cat $(TRANSITION_RUNS)/*.figures >$(TRANSITION_RUNS)/figures.txt
 	{ echo "Written by \`make transitions\` on $$(date -u +%Y-%m-%d), one nominal run a case, \`signoff sim benches/extra/transitions.toml\` with the netlists that signoff/gyre.toml gives (aux_ldo and bias extracted, the other blocks schematic)."; \
 	  echo; echo "Figures printed by each run, as signoff sim printed them:"; echo; \
 	  echo '```'; sort $(TRANSITION_RUNS)/figures.txt; echo '```'; } >doc/runs/transitions.md

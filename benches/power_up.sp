@@ -8,7 +8,9 @@ GYRE power-up with en already high
 .include ../spice/gyre.spice
 
 .param vdd=1.8 tclock=1u iload=3.4m
-.options num_threads=1 method=gear klu
+* KLU stalls this run at ff_hot about 70 us in, with steps near 0.3 ps that
+* never grow back, so the deck keeps ngspice's own sparse solver
+.options num_threads=1 method=gear
 
 * rail: 20 us ramp from 1 us, 0.2 ohm and 100 nF on the board
 vsupply vsupply vss pwl(0 0 1u 0 21u {vdd})

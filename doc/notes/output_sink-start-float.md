@@ -22,3 +22,5 @@ The block benches show no shift beyond 0.3 mV (`signoff sim benches/extra/blocks
 | Boost onset below VREF, with the start device (mV) | 7.82 | 7.51 | 2.06 |
 
 `signoff sim signoff/gyre.toml power_up --corner tt` (aux_ldo and bias extracted, the other blocks schematic) now runs in 4 minutes 41 seconds alone and settles at 59.81 us, the figure of the 46-minute run.
+
+At ff_hot `power_up` still stalled after this fix, near 70 us and for another cause, which the note on the power-up stall under KLU describes. With both fixes `power_up` takes 4.5 to 4.7 minutes at each corner and settles at 59.81, 59.92 and 59.75 us at tt, ss_cold and ff_hot (`signoff sim signoff/gyre.toml power_up --corner C`, run alone).
