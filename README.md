@@ -26,26 +26,26 @@ GYRE is an analog-assisted digital LDO in SKY130. It takes a 1.62 to 1.98 V rail
 
 ## 1. Results
 
-Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit bee4c35, with the exceptions named here. That run ended in an error: its `gyre` spec check gave every row a value except `power_up` at tt and ff_hot, whose runs had not finished after the 35 minutes that the bench then allowed (`signoff/pending`, `start_float`). `aux_ldo` and `bias` read SIGNOFF PASS in it. The bench now allows 90 minutes, and the `power_up` figures at tt and ff_hot come from `signoff sim signoff/gyre.toml power_up --corner C --samples 0` of the same design. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). The other leaves are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The rows from `release_overshoot` down are the project's own. `steady` judges 30 to 60 us after a 10 us reference ramp, where it judged 45 to 60 us after a 40 us ramp before, so its figures are those of a settled state.
+Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of commit cef02ff with an empty HOME. That run passed, and `gyre`, `aux_ldo` and `bias` read SIGNOFF PASS in it. Its clone had no shared lock folder beside it, so the lock check of each configuration read not applicable there. `aux_ldo` and `bias` are drawn, and every bench simulates their extracted layouts (Magic, capacitance only, through `layout/extract.tcl`, which leaves out the dummies whose every terminal lies on one rail, as `doc/notes/gyre-ci-time.md` explains). The other leaves are not drawn and are simulated as schematics with wire-load estimates, so `signoff` reports the whole-circuit rows as met on the schematic. The tt column gives the nominal run, or the six mismatch samples for `mean_output` and each load, temperature or unit count where a row names several. The worst value is taken over tt, ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The rows from `release_overshoot` down are the project's own. `steady` judges 30 to 60 us after a 10 us reference ramp, where it judged 45 to 60 us after a 40 us ramp before, so its figures are those of a settled state.
 
 | Row | Bench | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|---|
-| `mean_output` | `steady` | ≥ 1.18, ≤ 1.22 V | 1.1982 to 1.2010 (6 samples) | 1.2030 V (ff_hot sample 5) | extracted and schematic | met |
-| `ripple` | `steady` | ≤ 20 mV | 9.40 | 10.976 mV (ff_hot) | extracted and schematic | met, above the 10 mV design target at ff_hot |
+| `mean_output` | `steady` | ≥ 1.18, ≤ 1.22 V | 1.1977 to 1.2008 (6 samples) | 1.2034 V (ff_hot sample 5) | extracted and schematic | met |
+| `ripple` | `steady` | ≤ 20 mV | 9.38 | 10.991 mV (ff_hot) | extracted and schematic | met, above the 10 mV design target at ff_hot |
 | `efficiency` | `steady` | ≥ 98.5 % | 98.77 | 98.773 % (tt) | extracted and schematic, controller from `flow` | met |
 | `quiescent` | `steady` | ≤ 50 uA | 42.20 | 42.204 uA (tt) | extracted and schematic, controller from `flow` | met |
-| `undershoot` | `load_step` | ≤ 60 mV | 9.97 | 45.584 mV (ss_cold) | extracted and schematic | met |
-| `undershoot_stretch` | `load_step` | ≤ 40 mV | 9.97 | 45.584 mV (ss_cold) | extracted and schematic | missed at ss_cold (stretch, gates nothing) |
-| `line_step` | `line_step` | ≤ 40 mV | 5.66 | 7.507 mV (ff_hot) | extracted and schematic | met (stretch) |
+| `undershoot` | `load_step` | ≤ 60 mV | 12.92 | 13.937 mV (ff_hot) | extracted and schematic | met |
+| `undershoot_stretch` | `load_step` | ≤ 40 mV | 12.92 | 13.937 mV (ff_hot) | extracted and schematic | met (stretch) |
+| `line_step` | `line_step` | ≤ 40 mV | 5.70 | 7.503 mV (ff_hot) | extracted and schematic | met (stretch) |
 | `full_load_output` | `full_load` | ≤ 20 mV | 1.48 to 1.53 (2 points) | 1.599 mV (ss_cold, 85 C, 1.62 V) | extracted and schematic | met |
 | `spare_units` | `full_load` | ≥ 4 units | 24 to 27 (2 points) | 20 units (ss_cold, 85 C, 1.62 V) | extracted and schematic | met |
 | `phase_margin` | `loop_ac` | ≥ 45 deg | 65.30 to 78.45 (4 loads) | 60.507 deg (ss_cold, 1 mA) | extracted and schematic | met |
-| `aux_phase_margin` | `loop_ac` (`aux_ldo.toml`) | ≥ 45 deg | 70.78 to 78.43 (2 loads) | 68.514 deg (ff_hot, 0.1 mA) | extracted | met |
-| `array_bias_margin` | `bias_loop` | ≥ 45 deg | 93.32 to 93.55 (2 points) | 93.215 deg (ff_hot, 63 units) | extracted and schematic | met |
-| `startup` | `startup` | ≤ 80 us | 39.82 | 39.818 us (tt, 1.62 V) | extracted and schematic | met |
+| `aux_phase_margin` | `loop_ac` (`aux_ldo.toml`) | ≥ 45 deg | 70.78 to 78.43 (2 loads) | 68.507 deg (ff_hot, 0.1 mA) | extracted | met |
+| `array_bias_margin` | `bias_loop` | ≥ 45 deg | 92.93 to 93.02 (2 points) | 92.736 deg (ff_hot, 63 units) | extracted and schematic | met |
+| `startup` | `startup` | ≤ 80 us | 39.83 | 39.826 us (tt, 1.62 V) | extracted and schematic | met |
 | `bias_start` | `bias_start` (`gyre.toml`, `bias.toml`) | ≤ 20 us | 3.043 | 8.684 us (ss_cold) | extracted | met |
 | `test_mode` | `test_mode` | ≥ 0.2 mV | 0.737 | 0.73726 mV (tt) | extracted and schematic | met |
-| `model_undershoot` | `model` | ≤ 10 mV | 1.516 | 5.037 mV (ss_cold) | model against extracted and schematic | met |
+| `model_undershoot` | `model` | ≤ 10 mV | 1.469 | 1.580 mV (ff_hot) | model against extracted and schematic | met |
 | `logic_bench` | `logic` | 0 failures | 0 | 0 | RTL in Icarus | met |
 | `logic_reset` | `logic` | 0 outputs | 0 | 0 | RTL in Icarus | met |
 | `route_violations` | `flow` | 0 violations | 0 | 0 | routed `gyre_ctrl` | met |
@@ -54,17 +54,17 @@ Every row below was judged by `signoff run` in `.ci/run`, in a clean clone of co
 | `release_overshoot` | `release` | ≤ 100 mV | 79.37 | 83.064 mV (ff_hot) | extracted and schematic | met |
 | `release_settle` | `release` | ≤ 10 us | 6.88 | 6.880 us (tt) | extracted and schematic | met |
 | `sleep_load` | `wake` | ≤ 20 mV | 5.491 | 13.076 mV (ff_hot) | extracted and schematic | met |
-| `wake_undershoot` | `wake` | ≤ 60 mV | 34.21 | 38.366 mV (ff_hot) | extracted and schematic | met, within the 40 mV design target |
-| `entry_settle` | `entry` | ≤ 5 us | 4.389 | 4.510 us (ss_cold) | extracted and schematic | met, above the 2 us design target |
-| `short_wake` | `entry` | ≤ 60 mV | 30.78 | 30.782 mV (tt) | extracted and schematic | met, within the 40 mV design target |
-| `full_wake` | `full_wake` | ≤ 60 mV | 42.72 | 55.300 mV (ff_hot) | extracted and schematic | met, above the 40 mV design target at tt and ff_hot |
-| `power_up` | `power_up` | ≤ 100 us | 59.81 | 62.856 us (ss_cold) | extracted and schematic | met at tt and ss_cold; the ff_hot run had not finished, see below |
-| `disabled_output` | `disabled` | ≤ 0.1 V | 0.00004 | 0.014349 V (ff_hot) | extracted and schematic | met |
+| `wake_undershoot` | `wake` | ≤ 60 mV | 34.32 | 38.585 mV (ff_hot) | extracted and schematic | met, within the 40 mV design target |
+| `entry_settle` | `entry` | ≤ 5 us | 4.389 | 4.514 us (ss_cold) | extracted and schematic | met, above the 2 us design target |
+| `short_wake` | `entry` | ≤ 60 mV | 30.94 | 30.944 mV (tt) | extracted and schematic | met, within the 40 mV design target |
+| `full_wake` | `full_wake` | ≤ 60 mV | 42.51 | 55.800 mV (ff_hot) | extracted and schematic | met, above the 40 mV design target at tt and ff_hot |
+| `power_up` | `power_up` | ≤ 100 us | 59.81 | 59.921 us (ss_cold) | extracted and schematic | met |
+| `disabled_output` | `disabled` | ≤ 0.1 V | 0.00004 | 0.014354 V (ff_hot) | extracted and schematic | met |
 | `light_load` | `light_load` | ≤ 20 mV | 1.340 | 6.477 mV (ff_hot) | extracted and schematic | met |
 | `por_release` | `por_start` | ≥ 0.9, ≤ 1.55 V | 1.178 | 0.985 to 1.346 V (ff_hot, ss_cold) | schematic | met |
 | `por_ready` | `por_start` | ≤ 5 us | 1.714 | 2.142 us (ss_cold) | schematic | met |
 
-The `power_up` row reads 59.81 us at tt in a run of 46 minutes alone; the run at ff_hot had not finished after 48 minutes when these documents were written, so that corner is not reported here (`signoff/pending`, `start_float`). The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.691 uW at 1.8 V (5.38 uA) in the typical session (tt_025C_1v80); `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 74.14 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). The model's wake from sleep lies within -3.89, -4.35 and +4.16 mV of the transistors' at tt, ss_cold and ff_hot, inside its 5 mV design target, while its ripple (3.47, 3.15 and 10.38 mV) is lower than the transistors' at tt and ss_cold (`make model-runs`, `doc/runs/model.md`, section 7). The sleep entry of `entry` reaches code 0 through the controller's faster count-down in three clocks, and the output sink then takes VOUT back inside the band; the design targets still open are listed in `signoff/pending`.
+The `power_up` runs take about 5 minutes a corner, now that the output sink and the boost are held off while VREF is low and the deck runs on ngspice's own sparse solver (the notes on the outputs of the sink and the boost at power-up and on the power-up stall under KLU). The flow bench prints the controller's power at 1 MHz under a one-unit dither, 9.691 uW at 1.8 V (5.38 uA) in the typical session (tt_025C_1v80); `steady` carries it as a current source from `vin`, so the quiescent and efficiency rows include the controller. The quiescent row is stated at tt. At ff_hot `steady` reads 74.12 uA, of which about 17 uA is the leakage sink of `output_discharge` (`doc/runs/budget.md`). The model's wake from sleep lies within -3.89, -4.35 and +4.16 mV of the transistors' at tt, ss_cold and ff_hot, inside its 5 mV design target, while its ripple (3.47, 3.15 and 10.38 mV) is lower than the transistors' at tt and ss_cold (`make model-runs`, `doc/runs/model.md`, section 7). The sleep entry of `entry` reaches code 0 through the controller's faster count-down in three clocks, and the output sink then takes VOUT back inside the band; the design targets still open are listed in `signoff/pending`.
 
 The drawn blocks pass zero-error DRC (KLayout's deck and Magic's full rules) and an LVS match in the same run. Each configuration carries planted faults, patches that `signoff` applies to a copy and that must fail the item named. The table below gives the drawn figures and the faults.
 
@@ -77,7 +77,7 @@ The drawn blocks pass zero-error DRC (KLayout's deck and Magic's full rules) and
 
 `doc/plots/aux_ldo_layout.png`, `doc/plots/bias_layout.png` and `doc/plots/gyre_ctrl_layout.png` show the layouts (`make layout-plots`, `make flow-plot`).
 
-The long runs outside CI are recorded in `doc/runs/`, failures included: `mismatch.md` (`make mismatch`, 30 fixed-seed samples a run on schematic netlists), `crossings.md` (`make crossings`, each block's own bench and the loop and start-up rows at six crossing corners, drawn blocks extracted), `model.md` (`make model-runs`, the model's load, wake and supply sequences, its ripple spectrum and the output noise estimate), `budget.md` (`make budget`, the quiescent current by block at three corners), `load_sweep.md` (`make load-sweep`), `transitions.md` (`make transitions`, wakes to other loads, sleep entries, wakes soon after a sleep entry and `en` pulses) and `wake_mismatch.md` (`make wake-mismatch`). The table below gives the mismatch results against the design targets (`doc/runs/mismatch.md`, 30 fixed-seed samples, schematic netlists, and `doc/runs/wake_mismatch.md`, 10 samples, extracted). `mismatch.md` was run before the undershoot clamp was added; the clamp does not act in `steady` or `full_load`, where the code is above 0. The mismatch records below were made on the design before the faster count-down, the output sink, the boost, the gate limit and the leaner `array_bias`, and were not rerun on it (`signoff/pending`, `records_not_rerun`); `budget.md` and `model.md` were rerun on the present design.
+The long runs outside CI are recorded in `doc/runs/`, failures included: `mismatch.md` (`make mismatch`, 30 fixed-seed samples a run on schematic netlists), `crossings.md` (`make crossings`, each block's own bench and the loop and start-up rows at six crossing corners, drawn blocks extracted), `model.md` (`make model-runs`, the model's load, wake and supply sequences, its ripple spectrum and the output noise estimate), `budget.md` (`make budget`, the quiescent current by block at three corners), `load_sweep.md` (`make load-sweep`), `transitions.md` (`make transitions`, wakes to other loads, sleep entries, wakes soon after a sleep entry and `en` pulses) and `wake_mismatch.md` (`make wake-mismatch`). The table below gives the mismatch results against the design targets (`doc/runs/mismatch.md`, 30 fixed-seed samples, schematic netlists, and `doc/runs/wake_mismatch.md`, 10 samples, extracted). `mismatch.md` was run before the undershoot clamp was added; the clamp does not act in `steady` or `full_load`, where the code is above 0. `mismatch.md` was made on the design before the faster count-down, the output sink, the boost, the gate limit and the leaner `array_bias`, and was not rerun on it (`signoff/pending`, `records_not_rerun`). `crossings.md`, `transitions.md` and `wake_mismatch.md` were rerun on the design of cef02ff. `budget.md` and `model.md` were run on the design just before it, without the start devices of the sink and the boost and the start slew of `array_bias`, which act only while VREF is low or before the replica reaches half its current. Every row holds at every crossing corner, the closest being `full_wake` at 58.78 mV (ff_passives_high) and `entry_settle` at 4.68 us (ss_hot).
 
 | Target | Run | Mean -/+ 3 sigma | Verdict |
 |---|---|---|---|
@@ -86,9 +86,9 @@ The long runs outside CI are recorded in `doc/runs/`, failures included: `mismat
 | Mean output inside 1.18 to 1.22 V | `steady`, ff_hot, 30 samples | 1.198 to 1.207 V | met |
 | Spare units, mean - 3 sigma at least 4 | `full_load`, ss_cold and 85 C, 30 samples | 10.0 (mean 21.1, sigma 3.7) | met |
 | Ripple at most 10 mV (design target) | `steady`, tt, ss_cold, ff_hot | up to 10.90, 10.48 and 15.85 mV (greatest sample 10.31, 11.24 and 13.41 mV) | missed |
-| Wake undershoot at most 60 mV | `wake`, ff_hot, 10 samples | 48.98 to 56.67 mV (mean 52.82, sigma 1.28, greatest sample 54.97 mV) | met |
+| Wake undershoot at most 60 mV | `wake`, ff_hot, 10 samples | 31.02 to 45.59 mV (mean 38.30, sigma 2.43, greatest sample 42.93 mV, above the 40 mV design target) | met |
 
-The `.ci/run` above ran for about 70 minutes on 8 cores and ended in the error named at the head of this section: 3264 s in the `spec` check of `gyre`, 662 s in its planted faults (both caught), and the rest in the build, the project's tests (261 of 261) and the two drawn blocks, which read SIGNOFF PASS. Two of its `power_up` runs hit the 35-minute time-out, and the session's other long runs shared the machine for its last twenty minutes. The CI time is above the 30-minute aim (`signoff/pending`, `ci_time`, and `doc/notes/gyre-ci-time.md`, section 6).
+The `.ci/run` above ran for 2324 s (39 minutes) on 8 cores: 1793 s in the `spec` check of `gyre`, 458 s in its planted faults (both caught), and the rest in the build, the project's tests (261 of 261) and the two drawn blocks. `make transitions` and `make wake-mismatch` shared the machine at a lower priority for all of it. The CI time is above the 30-minute aim (`signoff/pending`, `ci_time`, and `doc/notes/gyre-ci-time.md`, section 6).
 
 ## 2. Use
 
@@ -134,15 +134,13 @@ The points below remain, and `signoff/pending` lists each with its key. Each nam
 
 | Point | Figure | Where it bites |
 |---|---|---|
-| Output sink and boost unbiased at power-up | `power_up` at tt and ff_hot ran for more than 35 minutes in the clean-clone run of bee4c35 (`start_float`) | While VREF is low their comparators have no tail current and their outputs float, so ngspice works about seven times harder per step. The outputs need a defined state while the tail is off |
-| CI time | the `gyre` spec check of bee4c35 ran 3264 s and ended on the `power_up` time-out (`ci_time`) | Above the 30-minute aim. `entry` and `full_wake` add six whole-circuit runs |
-| Undershoot at ss_cold | 45.58 mV against 17.72 mV in the CI run of 1866f79 (`undershoot_ss_cold`) | The 60 mV row is met and the 40 mV stretch row is missed at ss_cold. The cause was not found |
-| Ripple above its 10 mV design target at ff_hot | 10.98 mV nominal, up to 15.25 mV in a sample at ss_cold (`ripple_target`) | The row's 20 mV limit is met. The comparator has one threshold, so the dither can span three codes (`doc/notes/array_bias-vgon-kick.md`, section 5) |
-| Sleep entry above its 2 us design target | 4.06 to 4.51 us over the corners (`entry_target`) | The 5 us row is met. The falling-edge sample of `allow` and three count-down clocks take about 3 us before the sink may act (`doc/notes/gyre-entry-settle.md`) |
-| Wake to 10 mA above its 40 mV design target | 42.72 mV at tt and 55.30 mV at ff_hot (`full_wake_target`) | The 60 mV row is met. At ff_hot the fall starts from a sleep level 13 mV above VREF |
+| CI time | 2324 s for the clean-clone run of cef02ff, 1793 s of it in the `gyre` spec check (`ci_time`) | Above the 30-minute aim. About 45 whole-circuit runs of 4 to 6 minutes each |
+| Ripple above its 10 mV design target at ff_hot | 10.99 mV nominal, up to 15.73 mV in a sample at ff_hot (`ripple_target`) | The row's 20 mV limit is met. The comparator has one threshold, so the dither can span three codes (`doc/notes/array_bias-vgon-kick.md`, section 5) |
+| Sleep entry above its 2 us design target | 4.06 to 4.51 us over the corners, 4.68 us at the crossing ss_hot (`entry_target`) | The 5 us row is met. The falling-edge sample of `allow` and three count-down clocks take about 3 us before the sink may act (`doc/notes/gyre-entry-settle.md`) |
+| Wake to 10 mA above its 40 mV design target | 42.51 mV at tt and 55.80 mV at ff_hot, 58.78 mV at the crossing ff_passives_high (`full_wake_target`) | The 60 mV row is met with 1.2 mV to spare at that crossing. At ff_hot the fall starts from a sleep level 12 to 13 mV above VREF |
 | Boost inside the dither at ff_hot | onset 2 mV below VREF and 1.86 uA at rest at ff_hot (`boost_onset`) | It adds a few microamps to the OTA tail at the dither's dips. Its mismatch spread was not run |
 | `en` pulsed with VREF held up | 136 mA from VIN at tt after a 3 us low pulse, peak 1.2548 V (`enable_inrush`) | The datasheet's enable conditions ask for VREF to ramp after `en` rises (datasheet, section 3) |
-| Records not rerun | `make crossings` and `make transitions` ran only in part on this design, and `make mismatch` and `make wake-mismatch` not at all (`records_not_rerun`); at ss_hot `entry_settle` read 4.77 us, 0.23 us from its limit | The duty-cycle benches now belong to `make crossings`, and the gaps and partial releases to `make transitions` |
+| Records not rerun | `make mismatch` was not rerun on the present design (`records_not_rerun`) | Its 120 runs of `steady` and `full_load` take about ten hours of one core. The ripple samples of the CI run reach 15.73 mV at ff_hot |
 | Hold band and drawn leaves | not built (`hold_band`, `drawn_leaves`) | Architecture, sections 8.4 and 8.5 |
 | Controller current | 5.38 uA at 1.8 V from the typical Liberty under a one-unit dither (`flow`) | An estimate from the flow's power report, not a transistor simulation |
 | Current meter in the top level | `spice/gyre.spice` holds `vaux`, a 0 V source between the auxiliary LDO's output and VOUT | It is a wire in the layout, kept because the extracted pass device has no single device to probe |

@@ -89,15 +89,16 @@ Raise `en` with VREF at 0 V and ramp VREF to 1.2 V after it, as in section 4. Th
 |---|---|---|---|---|
 | 200 ns | 0.754 V | 1.2579 V | 51.4 mA | 1.71 us |
 | 3 us | 0.129 V | 1.2636 V | 72.3 mA | 4.80 us |
-| 3 us, with the boost and the gate limit | 0.128 V | 1.2548 V | 136.1 mA | 4.62 us |
+| 200 ns, with the boost and the gate limit | 0.754 V | 1.2556 V | 81.4 mA | 1.58 us |
+| 3 us, with the boost and the gate limit | 0.128 V | 1.2555 V | 136.2 mA | 4.62 us |
 
-The first two rows were run on the design before the output sink, the boost and the gate limit (`make transitions` of that design), and the last on the present one (`signoff sim benches/extra/transitions.toml enable_pulse --corner tt --at tlow=3u`, extracted). The boost drives the pass gate hard on the restart, so the supply peak nearly doubles while the output peak falls.
+The first two rows were run on the design before the output sink, the boost and the gate limit (`make transitions` of that design), and the last two on the present one (`make transitions` of cef02ff, extracted). The boost drives the pass gate hard on the restart, so the supply peak nearly doubles while the output peak falls.
 
 ## 4. Start-up, sleep and wake
 
 ### Start-up
 
-After `en` rises, the reference is expected to rise from 0 to 1.2 V over 40 us. The auxiliary LDO takes over once VREF passes about 0.6 V. The array's on-level rail `vgon` is held at VIN until VREF passes 0.67 to 0.70 V at every corner, so no unit conducts before the replica loop works and the code does not run ahead of the array. The code then follows the load. The figure below shows the wake-up into 3.4 mA at tt (`make`, `steady`, aux_ldo and bias extracted).
+After `en` rises, the reference is expected to rise from 0 to 1.2 V over 40 us. The auxiliary LDO takes over once VREF passes about 0.6 V. The array's on-level rail `vgon` is held at VIN until VREF passes 0.67 to 0.70 V at every corner, so no unit conducts before the replica loop works and the code does not run ahead of the array. After the release a start slew pulls `vgon` down at about 20 uA until the replica carries half its current, so the units reach their current before the code climbs past the load. The output sink and the boost are held off while VREF is more than about 0.8 V below VIN. The code then follows the load. The figure below shows the wake-up into 3.4 mA at tt (`make`, `steady`, aux_ldo and bias extracted).
 
 ![Wake-up into 3.4 mA at tt](plots/steady_tt.png)
 
@@ -105,8 +106,8 @@ The wake-up figures are given in the table below.
 
 | Figure | Condition | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Last entry into 1.2 V +/- 3 % after `en` | 3.4 mA, 1.62 V | 39.82 us | 39.82 us (tt) | extracted, `startup`, CI run |
-| Last entry into 1.2 V +/- 3 % after a 20 us VIN ramp with `en` high | 3.4 mA | 59.81 us | 62.86 us (ss_cold), ff_hot not finished | extracted, `power_up`, ss_cold from the CI run, tt and ff_hot from `signoff sim` |
+| Last entry into 1.2 V +/- 3 % after `en` | 3.4 mA, 1.62 V | 39.83 us | 39.83 us (tt) | extracted, `startup`, CI run |
+| Last entry into 1.2 V +/- 3 % after a 20 us VIN ramp with `en` high | 3.4 mA | 59.81 us | 59.92 us (ss_cold) | extracted, `power_up`, CI run |
 | Bias ready after VIN | | 3.04 us | 8.68 us (ss_cold) | extracted, `bias_start`, CI run |
 | VIN at which the power-on reset releases | 1 ms ramp | 1.178 V | 0.985 (ff_hot) to 1.346 V (ss_cold) | schematic, `por_start`, CI run |
 
@@ -120,15 +121,15 @@ The table below gives the sleep and wake cases at each corner from the CI run (e
 
 | Case | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Wake from 10 uA to 3.4 mA, 100 ns edge | fall from the sleep level | 34.21 mV | 30.12 mV | 38.37 mV | `wake` |
-| Wake from 10 uA to 10 mA, 100 ns edge | fall from the sleep level | 42.72 mV | 38.91 mV | 55.30 mV | `full_wake` |
+| Wake from 10 uA to 3.4 mA, 100 ns edge | fall from the sleep level | 34.32 mV | 29.59 mV | 38.59 mV | `wake` |
+| Wake from 10 uA to 10 mA, 100 ns edge | fall from the sleep level | 42.51 mV | 38.83 mV | 55.80 mV | `full_wake` |
 | Sleep entry from 3.4 mA to 10 uA, 100 ns edge | VOUT peak above 1.2 V | 69.7 mV | 64.8 mV | 73.0 mV | `entry` |
 | | time outside 1.2 V +/- 3 % | 4.39 us | 4.51 us | 4.06 us | `entry` |
-| Wake back to 3.4 mA 20 us after that entry | lowest point below 1.2 V | 29.04 mV | 28.28 mV | 25.14 mV | `entry` |
-| Wake back to 3.4 mA 5 us after a second entry | lowest point below 1.2 V | 30.78 mV | 27.63 mV | 28.01 mV | `entry` |
+| Wake back to 3.4 mA 20 us after that entry | lowest point below 1.2 V | 29.17 mV | 28.28 mV | 25.27 mV | `entry` |
+| Wake back to 3.4 mA 5 us after a second entry | lowest point below 1.2 V | 30.94 mV | 27.63 mV | 28.21 mV | `entry` |
 | Release from 10 to 0.1 mA | time outside 1.2 V +/- 3 % | 6.88 us | 6.08 us | 5.83 us | `release` |
 
-At ff_hot the wakes to 1 and 1.7 mA fall 28.9 and 31.4 mV from the sleep level, with no overshoot above it (`signoff sim benches/extra/transitions.toml wake --corner ff_hot --at iwake=0.99m,1.69m`, extracted). The time outside the band after a sleep entry is set by the controller: up to 1 us until the falling-edge sample of `allow`, three clocks of count-down, and about 0.7 us of sink, so it stays above its 2 us design target (`doc/notes/gyre-entry-settle.md`). A release from 10 to 5 mA peaks 70.8 mV high and then falls 25.2 mV below 1.2 V, and a release from 3.4 to 1.7 mA falls 19.2 mV below 1.2 V. Wakes back to 3.4 mA 5 and 15 us after a sleep entry fall 30.8 and 30.5 mV below 1.2 V. These are tt figures of `make transitions` (`doc/runs/transitions.md`, extracted); the other corners and gaps were not run on this design.
+At ff_hot the wakes to 1 and 1.7 mA fall 28.9 and 31.6 mV from the sleep level, with no overshoot above it. The time outside the band after a sleep entry is set by the controller: up to 1 us until the falling-edge sample of `allow`, three clocks of count-down, and about 0.7 us of sink, so it stays above its 2 us design target (`doc/notes/gyre-entry-settle.md`). Releases from 10 to 5 mA and from 3.4 to 1.7 mA fall at most 22.7 and 19.2 mV below 1.2 V over the three corners, against the 60 mV that a wake may take. A wake back to 3.4 mA 15, 30 or 50 us after a sleep entry falls at most 30.2 mV below 1.2 V at any corner, and 31.0 mV after 5 us. These figures come from `make transitions` of cef02ff (`doc/runs/transitions.md`, extracted), and the crossing corners from `make crossings` (`doc/runs/crossings.md`).
 
 ## 5. Electrical characteristics
 
@@ -136,35 +137,35 @@ The table below gives every row of the specification and the project's own rows.
 
 | Parameter | Condition | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Mean output voltage | 3.4 mA, untrimmed, 6 mismatch samples a corner | 1.18 to 1.22 V | 1.1982 to 1.2010 V | 1.2030 V (ff_hot) | extracted, `steady` |
-| Output ripple, peak to peak | 3.4 mA | at most 20 mV | 9.40 mV | 10.98 mV (ff_hot) | extracted, `steady` |
+| Mean output voltage | 3.4 mA, untrimmed, 6 mismatch samples a corner | 1.18 to 1.22 V | 1.1977 to 1.2008 V | 1.2034 V (ff_hot) | extracted, `steady` |
+| Output ripple, peak to peak | 3.4 mA | at most 20 mV | 9.38 mV | 10.99 mV (ff_hot) | extracted, `steady` |
 | Current efficiency | 3.4 mA, controller included | at least 98.5 % | 98.77 % | stated at tt | extracted, `steady` |
-| Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 42.20 uA | stated at tt (74.14 uA at ff_hot) | extracted, `steady` |
+| Quiescent current | 3.4 mA, from VIN, controller included | at most 50 uA | 42.20 uA | stated at tt (74.12 uA at ff_hot) | extracted, `steady` |
 | Reference input current | 3.4 mA, into `vref` | | 3.17 uA | 3.54 uA (ff_hot) | extracted, `make budget` (section 6) |
-| Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 9.97 mV | 45.58 mV (ss_cold) | extracted, `load_step` |
-| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 5.66 mV | 7.51 mV (ff_hot) | extracted, `line_step` |
+| Undershoot | 1.7 to 3.4 mA, 100 ns edges | at most 60 mV (stretch 40 mV) | 12.92 mV | 13.94 mV (ff_hot) | extracted, `load_step` |
+| Output change for a supply step | 100 mV, 1 us edges, 3.4 mA | at most 40 mV (stretch) | 5.70 mV | 7.50 mV (ff_hot) | extracted, `line_step` |
 | Mean output error at full load | 10 mA, 1.62 V, -20 and 85 C | at most 20 mV | 1.48 to 1.53 mV | 1.60 mV (ss_cold, 85 C) | extracted, `full_load` |
 | Spare units above the dither | 10 mA, 1.62 V, -20 and 85 C | at least 4 | 24 to 27 | 20 (ss_cold, 85 C) | extracted, `full_load` |
 | Auxiliary loop phase margin | 0.1, 1, 3.4 and 10 mA | at least 45 deg | 65.3 to 78.4 deg | 60.5 deg (ss_cold, 1 mA) | extracted, `loop_ac` |
-| On-level loop phase margin | no unit and every unit on | at least 45 deg | 93.3 to 93.5 deg | 93.2 deg (ff_hot) | extracted, `bias_loop` |
+| On-level loop phase margin | no unit and every unit on | at least 45 deg | 92.9 to 93.0 deg | 92.7 deg (ff_hot) | extracted, `bias_loop` |
 | Smallest output rise between forced codes | test mode, 350 Ohm | at least 0.2 mV | 0.737 mV | stated at tt | extracted, `test_mode` |
 | Release overshoot | 10 to 0.1 mA, 100 ns edges | at most 100 mV | 79.37 mV | 83.06 mV (ff_hot) | extracted, `release` |
 | Time outside 1.2 V +/- 3 % after that release | 10 to 0.1 mA | at most 10 us | 6.88 us | 6.88 us (tt) | extracted, `release` |
 | Time outside 1.2 V +/- 3 % after a sleep entry | 3.4 mA to 10 uA, 100 ns edge | at most 5 us (design target 2 us) | 4.39 us | 4.51 us (ss_cold) | extracted, `entry` |
-| Wake 5 us after that entry, lowest point below 1.2 V | back to 3.4 mA | at most 60 mV (design target 40 mV) | 30.78 mV | 30.78 mV (tt) | extracted, `entry` |
+| Wake 5 us after that entry, lowest point below 1.2 V | back to 3.4 mA | at most 60 mV (design target 40 mV) | 30.94 mV | 30.94 mV (tt) | extracted, `entry` |
 | Light-load error | 0.1 mA, code 0 | at most 20 mV | 1.34 mV | 6.48 mV (ff_hot) | extracted, `light_load` |
 | Sleep-load error | 10 uA, 40 to 100 us after a sleep entry from 0.1 mA | at most 20 mV | 5.49 mV | 13.08 mV (ff_hot) | extracted, `wake` |
-| Wake undershoot | 10 uA to 3.4 mA, 100 ns edge, fall from the sleep level | at most 60 mV (design target 40 mV) | 34.21 mV | 38.37 mV (ff_hot) | extracted, `wake` |
-| Wake to full load | 10 uA to 10 mA, 100 ns edge, fall from the sleep level | at most 60 mV (design target 40 mV) | 42.72 mV | 55.30 mV (ff_hot) | extracted, `full_wake` |
+| Wake undershoot | 10 uA to 3.4 mA, 100 ns edge, fall from the sleep level | at most 60 mV (design target 40 mV) | 34.32 mV | 38.59 mV (ff_hot) | extracted, `wake` |
+| Wake to full load | 10 uA to 10 mA, 100 ns edge, fall from the sleep level | at most 60 mV (design target 40 mV) | 42.51 mV | 55.80 mV (ff_hot) | extracted, `full_wake` |
 | Output with `en` low | 10 uA | at most 0.1 V | 0.04 mV | 14.35 mV (ff_hot) | extracted, `disabled` |
 | Power-on reset delay | 2 us ramp to the rail | at most 5 us | 1.71 us | 2.14 us (ss_cold) | schematic, `por_start` |
-| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 1.52 mV | 5.04 mV (ss_cold) | model and extracted, `model` |
+| Model against circuit, undershoot | 1.7 to 3.4 mA | at most 10 mV | 1.47 mV | 1.58 mV (ff_hot) | model and extracted, `model` |
 | Controller bench failures, unknown outputs after reset | Icarus | 0 | 0, 0 | | RTL, `logic` |
 | Controller timing | slow and fast Liberty, 5 % derate | slack at least 0 | setup 11.412 ns, hold 0.150 ns | | routed, `flow` |
 | Controller routing, antenna and DRC violations | | 0 | 0 | | routed, `flow` |
 | Controller supply current | 1 MHz, one-unit dither, 1.8 V | | 5.38 uA (9.691 uW) | | routed netlist, typical Liberty, `flow` |
 
-"Extracted" means that `aux_ldo` and `bias` are simulated as their extracted layouts and the other blocks as their schematics. Every transistor-level figure comes from the CI run (the clean-clone run of bee4c35 named in the README), and the wake-up figures are in section 4. The undershoot at ss_cold rose from 17.72 mV in the earlier CI run to 45.58 mV in this one, within the row and above the stretch row. Which of the changes of this design moved it was not found (`signoff/pending`).
+"Extracted" means that `aux_ldo` and `bias` are simulated as their extracted layouts and the other blocks as their schematics. Every transistor-level figure comes from the CI run (the clean-clone run of cef02ff named in the README), and the wake-up figures are in section 4. The undershoot at ss_cold read 45.58 mV in an earlier CI run, because the loop had not settled before the step; the start slew of `array_bias` mends it (note on the load-step undershoot at ss_cold).
 
 ### Load sweep
 
@@ -249,10 +250,8 @@ The nominal codes are the `code_out` that `steady` and `full_load` read at the e
 The points below bound the use of GYRE. Each figure comes from the CI run unless another run is named, and `signoff/pending` lists each open point.
 
 - The auxiliary LDO sources current only. A release from 10 mA to 0.1 mA overshoots by 79.4 mV at tt and 83.1 mV at ff_hot (`release`) while the clamp holds the array off, and stays outside 1.2 V +/- 3 % for up to 6.9 us.
-- A sleep entry from 3.4 mA leaves VOUT outside 1.2 V +/- 3 % for 4.1 to 4.5 us (`entry`), within the 5 us row and above its 2 us design target.
-- A wake from sleep to 10 mA falls by 42.7 mV at tt and 55.3 mV at ff_hot (`full_wake`), within the 60 mV row and above its 40 mV design target.
-- The undershoot of the 1.7 to 3.4 mA step reads 45.6 mV at ss_cold, within its 60 mV row and above the 40 mV stretch row.
-- While VREF is still low at power-up the comparators of the output sink and the boost have no tail current and their outputs are not defined. No row fails, but the `power_up` simulation runs about seven times slower.
+- A sleep entry from 3.4 mA leaves VOUT outside 1.2 V +/- 3 % for 4.1 to 4.5 us (`entry`), and for 4.7 us at the crossing ss_hot (`make crossings`), within the 5 us row and above its 2 us design target.
+- A wake from sleep to 10 mA falls by 42.5 mV at tt and 55.8 mV at ff_hot (`full_wake`), and by 58.8 mV at the crossing ff_passives_high (`make crossings`), within the 60 mV row and above its 40 mV design target.
 - At ff_hot the boost's onset lies 2 mV below VREF, inside the dither, and it draws 1.9 uA at rest there.
 - `en` pulsed low with VREF held at 1.2 V restarts the auxiliary LDO into a discharged output, with up to 136 mA from VIN at tt after a 3 us pulse and a peak of 1.2548 V (`signoff sim benches/extra/transitions.toml enable_pulse --corner tt --at tlow=3u`, extracted), so `en` should rise before VREF ramps (section 3).
 - At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output. The error is 6.5 mV at 0.1 mA (`light_load`) and 13.1 mV at a 10 uA sleep load (`wake`), both at ff_hot.

@@ -37,6 +37,7 @@ The sizes below are those of the schematic.
 | M7 | nfet_01v8 | 4 / 0.5, nf 2 | four times M6 into the tail, about 200 uA at most |
 | M8 | nfet_01v8 | 4 / 0.15 | enable switch in the source of M7 |
 | M9, M10 | nfet_01v8 | 0.42 / 15 each | sink on `drive` with gates on VIN, so the leakage of M5 at ff_hot does not reach M7; long, because it sets the current at which the boost starts |
+| M11 | pfet_01v8_hvt | 0.42 / 8 | start device, holds `det` at VIN while VREF is more than about 0.8 V below VIN, so the boost is off before the OTA tail carries current; 1.8 nA at ff, 85 C and 1.98 V once VREF is up |
 | Cw_det, Cw_drive, Cw_tail | wire load | 3, 3, 10 fF | estimates |
 
 ## 4. Results

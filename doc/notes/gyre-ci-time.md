@@ -61,3 +61,5 @@ The clean-clone `.ci/run` of commit 1866f79, which changed only the internals of
 ## 6. Duty-cycle rows and the power-up run
 
 The clean-clone `.ci/run` of commit bee4c35, which added the `entry` and `full_wake` benches, the output sink, the boost and the gate limit, did not finish within 30 minutes. Its `gyre` spec check ran 3264 s and ended in an error, because `power_up` had not finished after its 35 minutes at tt and ff_hot. At ss_cold it took 395 s. A copy of the tt run stopped at 25 us took 118 s, against 37 s without the boost and 39 s without the sink: from 21 us, where VIN has reached its rail and VREF is still below 0.1 V, both comparators have no tail current, the sink's `cmp_out` floats at about 0.93 V with its gate asserted and the boost's drive sits at 0.86 V, and ngspice takes many more Newton iterations a step. `power_up` now allows 90 minutes and leads the project's rows, and `signoff/pending` lists the undefined state (`start_float`) and the CI time (`ci_time`). The new benches themselves took 4 to 6 minutes a run in that CI run (`entry` 4.1 to 5.5, `full_wake` 3.9 to 4.6).
+
+With the start devices of the sink and the boost, and with `power_up` on ngspice's own sparse solver (the notes on the outputs of the sink and the boost at power-up and on the power-up stall under KLU), `power_up` takes about 5 minutes a corner and is allowed 40. The clean-clone `.ci/run` of commit cef02ff passed in 2324 s, 1793 s of it in the `spec` check of `gyre` and 458 s in its faults. `make transitions` and `make wake-mismatch` ran beside it at a lower priority for the whole run, so its time is an upper bound for this machine. The spec check alone is about 30 minutes of about 45 whole-circuit runs, so the 30-minute aim needs fewer or shorter whole-circuit runs, for example the sleep-entry and wake cases folded into one deck, and stays open (`signoff/pending`, `ci_time`).

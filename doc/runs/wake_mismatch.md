@@ -2,5 +2,5 @@ Written by `make wake-mismatch` (scripts/mismatch.tcl) on 2026-12-25, 10 fixed-s
 
 | Figure | Corner | Samples | Nominal | Mean | Sigma | Least | Greatest | Mean -/+ 3 sigma | Target | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `wake.undershoot_mv` | ff_hot | 10 | 51.82 | 52.82 | 1.28 | 51.4 | 54.97 | 48.98 to 56.67 | at most 60 | met |
-| `wake.sleep_error_mv` | ff_hot | 10 | 13.12 | 12.92 | 1.68 | 9.597 | 14.99 | 7.87 to 17.96 | at most 20 | met |
+| `wake.undershoot_mv` | ff_hot | 10 | 38.58 | 38.3 | 2.43 | 33.16 | 42.93 | 31.02 to 45.59 | at most 60 | met |
+| `wake.sleep_error_mv` | ff_hot | 10 | 13.08 | 13.38 | 1.63 | 10.69 | 15.49 | 8.489 to 18.26 | at most 20 | met |
