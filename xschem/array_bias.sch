@@ -183,4 +183,4 @@ C {lab_pin.sym} 1220 600 0 1 {name=l80 lab=vss}
 T {MS3 pulls vgon down at about 20 uA after the hold releases,
 until the replica has half its current (vrep near 0.6 V),
 because the 2 uA tail alone slews 18 pF too slowly at ss_cold.
-The inverter MS1, MS2 draws at most 5 nA once VREF is up.} 860 680 0 0 0.25 0.25 {}
+The inverter MS1, MS2 draws about 5.4 nA at ff_hot once VREF is up.} 860 680 0 0 0.25 0.25 {}

@@ -135,7 +135,7 @@ The points below remain, and `signoff/pending` lists each with its key. Each nam
 | Point | Figure | Where it bites |
 |---|---|---|
 | CI time | 2324 s for the clean-clone run of cef02ff, 1793 s of it in the `gyre` spec check (`ci_time`) | Above the 30-minute aim. About 45 whole-circuit runs of 4 to 6 minutes each |
-| Ripple above its 10 mV design target at ff_hot | 10.99 mV nominal, up to 15.73 mV in a sample at ff_hot (`ripple_target`) | The row's 20 mV limit is met. The comparator has one threshold, so the dither can span three codes (`doc/notes/array_bias-vgon-kick.md`, section 5) |
+| Ripple above its 10 mV design target at ff_hot | 10.99 mV nominal, up to 15.73 mV in a sample at ff_hot, in the clean-clone CI run of cef02ff, extracted (`ripple_target`) | The row's 20 mV limit is met. The comparator has one threshold, so the dither can span three codes (`doc/notes/array_bias-vgon-kick.md`, section 5) |
 | Sleep entry above its 2 us design target | 4.06 to 4.51 us over the corners, 4.68 us at the crossing ss_hot (`entry_target`) | The 5 us row is met. The falling-edge sample of `allow` and three count-down clocks take about 3 us before the sink may act (`doc/notes/gyre-entry-settle.md`) |
 | Wake to 10 mA above its 40 mV design target | 42.51 mV at tt and 55.80 mV at ff_hot, 58.78 mV at the crossing ff_passives_high (`full_wake_target`) | The 60 mV row is met with 1.2 mV to spare at that crossing. At ff_hot the fall starts from a sleep level 12 to 13 mV above VREF |
 | Boost inside the dither at ff_hot | onset 2 mV below VREF and 1.86 uA at rest at ff_hot (`boost_onset`) | It adds a few microamps to the OTA tail at the dither's dips. Its mismatch spread was not run |
