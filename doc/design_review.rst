@@ -588,6 +588,12 @@ the README names, unless a row names another run.
        within -3.89, -4.35 and +4.16 mV of the transistors at tt, ss_cold
        and ff_hot; the ripple 3.47, 3.15 and 10.38 mV against 9.40, 8.20
        and 10.98 mV).
+   * - M5
+     - The ``en`` restart's 136 mA was stated as drawn from VIN. It is
+       the peak of the supply source behind 0.2 Ohm and 100 nF.
+     - minor
+     - The documents name these conditions.
+     - Datasheet, sections 3 and 9.
 
 8. Review of the plan beyond the specification
 ==============================================

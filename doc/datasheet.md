@@ -83,16 +83,16 @@ While the last eight codes lie within three codes, only the first rule can load 
 
 ### Enable conditions
 
-Raise `en` with VREF at 0 V and ramp VREF to 1.2 V after it, as in section 4. The controller needs no shortest low time on `en`: any low level clears it at once, and it leaves reset at the second rising clock edge after `en` rises. The output does: `en` low turns the auxiliary LDO off and discharges VOUT through the 230 Ohm switch, so with VREF held at 1.2 V across the pulse the auxiliary LDO restarts into a low output with its full drive. The table below gives that case at 3.4 mA and tt (`enable_pulse` of `make transitions`, extracted, `doc/runs/transitions.md`). A system that pulses `en` with the reference up must allow this inrush and the overshoot, or bring VREF down with `en`.
+Raise `en` with VREF at 0 V and ramp VREF to 1.2 V after it, as in section 4. The controller needs no shortest low time on `en`: any low level clears it at once, and it leaves reset at the second rising clock edge after `en` rises. The output does: `en` low turns the auxiliary LDO off and discharges VOUT through the 230 Ohm switch, so with VREF held at 1.2 V across the pulse the auxiliary LDO restarts into a low output with its full drive. The table below gives that case at 3.4 mA and tt (`enable_pulse` of `make transitions`, extracted, `doc/runs/transitions.md`), with a 353 Ohm load. Its current peak is that of the supply source, which reaches `vin` through 0.2 Ohm with 100 nF of decoupling at the pin. The peak at the `vin` pin itself is higher and is not given. A system that pulses `en` with the reference up must allow this inrush and the overshoot, or bring VREF down with `en`.
 
-| `en` low for | VOUT at its lowest | VOUT peak after `en` rises | Supply current peak | Time outside 1.2 V +/- 3 % |
+| `en` low for | VOUT at its lowest | VOUT peak after `en` rises | Supply source peak | Time outside 1.2 V +/- 3 % |
 |---|---|---|---|---|
 | 200 ns | 0.754 V | 1.2579 V | 51.4 mA | 1.71 us |
 | 3 us | 0.129 V | 1.2636 V | 72.3 mA | 4.80 us |
 | 200 ns, with the boost and the gate limit | 0.754 V | 1.2556 V | 81.4 mA | 1.58 us |
 | 3 us, with the boost and the gate limit | 0.128 V | 1.2555 V | 136.2 mA | 4.62 us |
 
-The first two rows were run on the design before the output sink, the boost and the gate limit (`make transitions` of that design), and the last two on the present one (`make transitions` of cef02ff, extracted). The boost drives the pass gate hard on the restart, so the supply peak nearly doubles while the output peak falls.
+The first two rows were run on the design before the output sink, the boost and the gate limit (`make transitions` of that design), and the last two on the present one (`make transitions` of cef02ff, extracted). The boost drives the pass gate hard on the restart, so the source's peak nearly doubles while the output peak falls.
 
 ## 4. Start-up, sleep and wake
 
@@ -253,7 +253,7 @@ The points below bound the use of GYRE. Each figure comes from the CI run unless
 - A sleep entry from 3.4 mA leaves VOUT outside 1.2 V +/- 3 % for 4.1 to 4.5 us (`entry`), and for 4.7 us at the crossing ss_hot (`make crossings`), within the 5 us row and above its 2 us design target.
 - A wake from sleep to 10 mA falls by 42.5 mV at tt and 55.8 mV at ff_hot (`full_wake`), and by 58.8 mV at the crossing ff_passives_high (`make crossings`), within the 60 mV row and above its 40 mV design target.
 - At ff_hot the boost's onset lies 2 mV below VREF, inside the dither, and it draws 1.9 uA at rest there.
-- `en` pulsed low with VREF held at 1.2 V restarts the auxiliary LDO into a discharged output, with up to 136 mA from VIN at tt after a 3 us pulse and a peak of 1.2548 V (`signoff sim benches/extra/transitions.toml enable_pulse --corner tt --at tlow=3u`, extracted), so `en` should rise before VREF ramps (section 3).
+- `en` pulsed low with VREF held at 1.2 V restarts the auxiliary LDO into a discharged output. After a 3 us pulse at tt into a 353 Ohm load, the supply source behind 0.2 Ohm, with 100 nF of decoupling at `vin`, peaks at 136 mA, and VOUT peaks at 1.2555 V (`enable_pulse` of `make transitions` of cef02ff, extracted). The peak at the `vin` pin itself is higher and is not given. `en` should therefore rise before VREF ramps (section 3).
 - At light load, with the code at 0, the auxiliary LDO's own DC gain sets the output. The error is 6.5 mV at 0.1 mA (`light_load`) and 13.1 mV at a 10 uA sleep load (`wake`), both at ff_hot.
 - The ripple at 3.4 mA is 11.0 mV at ff_hot (`steady`), above its 10 mV design target, because the loop can dither over three codes.
 - The quiescent current is stated at tt. It reads 74.1 uA at ff_hot (section 6).
