@@ -139,7 +139,7 @@ The points below remain, and `signoff/pending` lists each with its key. Each nam
 | Sleep entry above its 2 us design target | 4.06 to 4.51 us over the corners, 4.68 us at the crossing ss_hot (`entry_target`) | The 5 us row is met. The falling-edge sample of `allow` and three count-down clocks take about 3 us before the sink may act (`doc/notes/gyre-entry-settle.md`) |
 | Wake to 10 mA above its 40 mV design target | 42.51 mV at tt and 55.80 mV at ff_hot, 58.78 mV at the crossing ff_passives_high (`full_wake_target`) | The 60 mV row is met with 1.2 mV to spare at that crossing. At ff_hot the fall starts from a sleep level 12 to 13 mV above VREF |
 | Boost inside the dither at ff_hot | onset 2 mV below VREF and 1.86 uA at rest at ff_hot (`boost_onset`) | It adds a few microamps to the OTA tail at the dither's dips. Its mismatch spread was not run |
-| `en` pulsed with VREF held up | 136 mA peak at tt after a 3 us low pulse into 353 Ohm, from the supply source behind 0.2 Ohm with 100 nF at `vin`, and a VOUT peak of 1.2555 V (`make transitions` of cef02ff, `enable_inrush`). The `vin` pin's own peak is higher and is not given | The datasheet's enable conditions ask for VREF to ramp after `en` rises (datasheet, section 3) |
+| `en` pulsed with VREF held up | 136 mA peak at tt after a 3 us low pulse into 353 Ohm, from the supply source behind 0.2 Ohm with 100 nF at `vin`, and a VOUT peak of 1.2555 V (`make transitions` of cef02ff, `aux_ldo` and `bias` extracted, `enable_inrush`). The `vin` pin's own peak is higher and is not given | The datasheet's enable conditions ask for VREF to ramp after `en` rises (datasheet, section 3) |
 | Records not rerun | `make mismatch` was not rerun on the present design (`records_not_rerun`) | Its 120 runs of `steady` and `full_load` take about ten hours of one core. The ripple samples of the CI run reach 15.73 mV at ff_hot |
 | Hold band and drawn leaves | not built (`hold_band`, `drawn_leaves`) | Architecture, sections 8.4 and 8.5 |
 | Controller current | 5.38 uA at 1.8 V from the typical Liberty under a one-unit dither (`flow`) | An estimate from the flow's power report, not a transistor simulation |
